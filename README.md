@@ -56,8 +56,8 @@ as listed in `signoff/pending`).
 The production trim procedure is `cgmbias/trim.py` (`python3 -m cgmbias.trim choose --temp 27
 I1 I2` gives the code from two readings of the summed current at code 32; `verify` judges the four
 outputs read twice after trim). What is not met or not built yet is listed in `signoff/pending`,
-which CI prints; design failures met on the way are in `docs/design-notes.md`, the design review's
-findings with their tests in `docs/review.md`.
+which CI prints; design failures met on the way are in `doc/design-notes.md`, the design review's
+findings with their tests in `doc/review.md`.
 
 ## Set up and run
 
@@ -87,4 +87,4 @@ that everything that failed stands in `signoff/pending`.
 | `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches) |
 | `signoff/` | cgm_bias.toml (the configuration), cgm_bias.limits.toml (lock copy), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `docs/`, `doc/` | design notes, review table; the second reading of the plan |
+| `doc/` | design notes, review table, the second reading of the plan |

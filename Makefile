@@ -1,18 +1,34 @@
 # cgm_bias -- make targets
 #   make sim     the macro at typical: four output currents and the supply current (function bench)
-#   make test    what CI runs: pytest, then signoff run whole on each configuration, then the
-#                pending list
+#   make layout  the drawn output core: build/layout/out_core.gds from layout/out_core.tcl (Magic)
+#   make layout-png  doc/out_core_layout.png from that GDS (KLayout's Python module; not in CI)
+#   make test    what CI runs: the layout, pytest, then signoff run whole on each configuration,
+#                then the pending list
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(PYTHON_EXE)
+
+.PHONY: sim test pytest signoff pending layout layout-png
 
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
 	@echo "== the four outputs and the supply current (schematic, tt, 27 C, 3.3 V, code 32):"
 	@cat build/signoff/cgm_bias.sim.function/spec/function/tt/post.log
 
-test: pytest signoff pending
+test: layout pytest signoff pending
+
+# the GDS is rebuilt every time (about a second); a Magic error leaves no GDS, so the target fails
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/out_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/out_core.tcl </dev/null >build/layout/out_core.log 2>&1 || true
+	@tail -1 build/layout/out_core.log
+	@test -s build/layout/out_core.gds || { echo "make layout: no GDS; see build/layout/out_core.log" >&2; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/plot_layout.py build/layout/out_core.gds doc/out_core_layout.png
 
 pytest:
 	$(PY) -m pytest -q -p no:cacheprovider tests

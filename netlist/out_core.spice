@@ -14,6 +14,10 @@
 *        IOUT1..4  sink outputs, each = I(IREF); regulate from about 1.3 V (slow)
 * Currents  IREF (20.8 uA) + 4 x 2.5 uA feedback branches from VDD; outputs excluded.
 * Internal net  GL (filtered gate line).
+* Drawn: layout/out_core.tcl (Magic, the kit's generators): MIN and the four M3 as one
+* common-centroid array, each as four fingers of W 7; M5 as four fingers of W 5; RF as a
+* serpentine of the kit's 0.35 um res_high_po. Its wires are extracted from the layout, so this
+* file and rc_cell.spice hold devices only (the schematic that LVS matches).
 
 .subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4
 * MIN: input diode, the same W and L as each cell's M3 (336 um^2, Vgst about 0.42 V at 20 uA).
@@ -33,9 +37,4 @@ X1 VDD VSS PD GL VBP IOUT1 rc_cell
 X2 VDD VSS PD GL VBP IOUT2 rc_cell
 X3 VDD VSS PD GL VBP IOUT3 rc_cell
 X4 VDD VSS PD GL VBP IOUT4 rc_cell
-
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-* the plan's 100 fF on the gate line and 100 fF on IREF
-CWGL GL VSS 100f
-CWIREF IREF VSS 100f
 .ends out_core

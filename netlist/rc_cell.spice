@@ -15,6 +15,7 @@
 *           VDD: 2.5 uA through M7/M4 (11 units of I_C/44).
 * Internal nets  X (M3 drain, M5 source, M4 gate), G (M5 gate).
 * Off (PD high): output < 1 nA (0.4 nA at 125 C, junction leakage); no supply current.
+* Drawn as part of out_core (layout/out_core.tcl); its wires are extracted from that layout.
 
 .subckt rc_cell VDD VSS PD GATE VBP OUT
 * M3: output mirror device, same size as out_core's input diode; W x L = 336 um^2 >= 300 so that
@@ -50,8 +51,4 @@ XMPD G PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 *      about VDD - 1.2 V turns M5 hard off at once (< 0.15 nA at 0.1 us, all corners). Off when
 *      running (Vgs = -X, about -1.15 V). W/L = 1, minimum load on X.
 XMPX VDD PD X VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-CWX X VSS 5f
-CWG G VSS 5f
 .ends rc_cell

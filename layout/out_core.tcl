@@ -112,13 +112,19 @@ set rows {{D 1 2 M 3 4 D} {D 4 3 M 2 1 D} {D 3 4 M 1 2 D} {D 2 1 M 4 3 D}}
 # sources of the row above; IREF and X1..X4 its drains; IREF and GL the gates of the row below.
 set tracks {VSS 0 IREF 1 X1 2 X2 3 X3 4 X4 5 GL 6}
 proc ty {r net} { global PY tracks; return [expr {$r*$PY - 5.2 - 0.8*[dict get $tracks $net] - ($net eq "VSS" ? 0 : 0.2)}] }
-# risers: IREF and GL outside the right edge; X1..X4 over the array, above each cell's X input
+# risers: IREF and GL outside the right edge; X1..X4 over the array's middle, two each side of
+# the centre of the drains' columns (x 32.855), so that every output's X tracks add up to the same
+# length (the four use the same four columns); under the array each X jogs in m4 to its cell.
 set xIREF 86.6
 set xGL 87.6
 set CW 27.0
 set X0 -7.6
 proc xcell {k} { global X0 CW; return [expr {$X0 + $CW*($k-1)}] }
-foreach k {1 2 3 4} { set xX($k) [expr {[xcell $k] + 9.5}] }
+foreach k {1 2 3 4} dx {-7.5 -2.5 2.5 7.5} yj {-10.2 -11.2 -11.2 -10.2} {
+  set xX($k) [expr {32.855 + $dx}]
+  set xXc($k) [expr {[xcell $k] + 9.5}]
+  set yXj($k) $yj
+}
 # array ring (VSS)
 set ayb -10.4
 set ayt [expr {4*$PY - 5.2}]
@@ -213,7 +219,7 @@ foreach k {1 2 3 4} {
   place d_m4 $x4 $y4
   place d_sw $xpd $ypd
   place d_mcc $xcc $ycc
-  set xXr $xX($k)
+  set xXr $xXc($k)
   set xGr [expr {$x0+12.5}]
   set xOr [expr {$x0+0.6}]
   # M5: drains (three columns) to OUT, sources (two) to X, the four gate pads joined to G
@@ -264,7 +270,10 @@ foreach k {1 2 3 4} {
   via1 $xs [expr {$gy-9.71}]
   m1v $gx [expr {$gy+9.0}] $yVBP
   # risers: X from the array to both channels, G between the channels, OUT down to its pin
-  m3v $xXr [expr {$yXl-0.2}] [expr {[ty 3 X$k]+0.2}]
+  m3v $xX($k) [expr {$yXj($k)-0.2}] [expr {[ty 3 X$k]+0.2}]
+  rect metal4 [expr {min($xX($k),$xXr)-0.2}] [expr {$yXj($k)-0.2}] [expr {max($xX($k),$xXr)+0.2}] [expr {$yXj($k)+0.2}]
+  foreach xv [list $xX($k) $xXr] { cbox $xv $yXj($k) 0.16 0.16; sky130::via3_draw }
+  m3v $xXr [expr {$yXl-0.2}] [expr {$yXj($k)+0.2}]
   via2 $xXr $yXu; via2 $xXr $yXl
   m3v $xGr [expr {$yGl-0.2}] [expr {$yGu+0.2}]
   via2 $xGr $yGu; via2 $xGr $yGl

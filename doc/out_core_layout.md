@@ -1,0 +1,89 @@
+# out_core layout
+
+The output core (`netlist/out_core.spice` with its four `rc_cell` instances) is drawn by
+`layout/out_core.tcl`, a Magic script that takes every device from the kit's generators and writes
+the placement and the wires itself. `make layout` runs it into `build/layout/out_core.gds`; the
+configuration `signoff/out_core.toml` checks that GDS (DRC in KLayout and Magic, LVS against the
+netlists, extraction) and simulates the extracted core alone on one row.
+
+![out_core layout](out_core_layout.png)
+
+The picture is generated: `make layout-png` draws it from the GDS with `layout/plot_layout.py`
+(KLayout's Python module); it is not edited by hand.
+
+## Floor plan
+
+118.9 x 98.9 um (11,755 um^2), against the plan's "about 120 x 120 um".
+
+- Top left, x -8 to 86 um: MIN and the four M3 in one array, in a VSS tap ring.
+- Top right: RF, a res_high_po serpentine of the kit's 0.35 um width (8 legs), over MCF (W 18,
+  L 18) over MPDG, each in the tap ring that its generator draws.
+- Middle: the four cells' NMOS (M5, MPX, M4, MPD, MCC, in that order) in one row over one tie
+  strip, 27 um a cell, each cell the same drawing shifted.
+- Bottom: each cell's M7, eleven W 1, L 10 units stacked with their gates joined in poly, in its
+  own n-well with an n+ ring on VDD; the VBP bus (m1) above them and the VDD bus (m2) below.
+
+Wiring: m1 for device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 for the
+four X jogs under the array. Ports are labelled in the top cell: VSS (m1, the array ring), IREF
+(m3), PD (m2), VBP (m1), VDD (m2), IOUT1..4 (m3, bottom edge). Only VSS taps the substrate.
+
+## The mirror array
+
+Each of MIN and the four M3 (W 28, L 12) is four fingers of W 7, L 12, all with the drain on the
+left. Four rows of five active fingers lie between a dummy finger at each end of every row; every
+row holds one finger of each device, and the four outputs form a Latin square over the four side
+columns (MIN takes the middle column):
+
+| row \ column | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| 3 | D | 2 | 1 | M | 4 | 3 | D |
+| 2 | D | 3 | 4 | M | 1 | 2 | D |
+| 1 | D | 4 | 3 | M | 2 | 1 | D |
+| 0 | D | 1 | 2 | M | 3 | 4 | D |
+
+So every device's centroid is the array's centre, and the four outputs see the same second-order
+gradients in x and in y (each has one finger in each row and one in each side column). The dummies
+have gate, drain, source and body on VSS. Between the rows lie substrate-tie strips, so every
+row has the same neighbours below it; there is no dummy row.
+
+Gates: MIN's gate is IREF (with its drain, the diode) and the M3 gates are GL, on the far side of
+RF, so two gate buses run through the array: in the channel above each row an IREF track and a GL
+track, joined only through RF beside the array (IREF and GL risers at its right edge). The
+channel below each row holds a wide VSS track for that row's sources (fed from the ring at both
+ends) and the drain tracks IREF and X1..X4. Each output's X risers run over the array's middle,
+two on each side of the centre of the drains' columns, so that every output's X tracks add up to
+the same length (78 um, since the four use the same four columns); under the array each X jogs in
+m4 to its cell.
+
+## Figures
+
+From `signoff run signoff/out_core.toml` (whole) and `signoff extract signoff/out_core.toml
+out_core` on the layout of commit edb0143:
+
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: the layout matches the
+  netlists (the dummies are dropped as shorted). Area 11,755 um^2.
+- RF is extracted as sky130_fd_pr__res_high_po_0p35 with l = 200.03 um (schematic: res_high_po,
+  W 0.35, L 200; the match accepts it, and in the sign-off's model set the 0.35 um device is the
+  same res_high_po at W 0.35).
+- Wire capacitance from the extraction (Magic, capacitance only; device capacitances are in the
+  device models), against the estimate of 5 fF that the schematic held on each cell's X and G:
+
+  | net | cell 1 | cell 2 | cell 3 | cell 4 |
+  |---|---|---|---|---|
+  | X (M3 drain, M5 source, M4 gate) | 37.1 fF | 34.0 fF | 36.9 fF | 42.2 fF |
+  | G (M5 gate, M4 and M7 drains) | 17.1 fF | 17.1 fF | 17.1 fF | 17.0 fF |
+
+  Gate line GL 134 fF, IREF 77 fF (the schematic held 100 fF on each).
+- The row out_error, each output's error against IREF over 1.6 to 3.0 V (bench
+  `benches/out_core.sp`: IREF 20 uA from a bench source, VBP from one M7 unit at 0.227 uA, PD
+  low), limit 0.2 % (the plan's error budget for systematic Vds and leakage): extracted 0.028 % at
+  tt, 0.018 % at slow, 0.057 % at fast; on the schematic (`signoff sim ... --schematic`) 0.028 %,
+  0.017 %, 0.057 %.
+
+## The planted layout fault
+
+`tests/faults/layout_gate_on_iref.patch` takes the gate of output 3's finger in row 1 to the IREF
+track instead of GL. RF carries no DC current, so at DC GL equals IREF and a DC bench cannot see
+the slip; the configuration's
+[[fault]] rebuilds the layout (`make layout`) and LVS refuses it (28 nfet groups in the layout
+against 27 in the schematic, IREF with one gate too many).

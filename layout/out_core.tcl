@@ -10,9 +10,10 @@
 #   y -10 .. 50   the mirror array (x -8 .. 86), its IREF and GL risers, then RF over MCF over MPDG
 #   y -11 .. -25  the four cells' NMOS in one row, 27 um a cell, with a channel above and below
 #   y -26 .. -47  the four cells' M7 groups (11 PMOS units each) in their n-wells; VBP and VDD buses
-# Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers.
+# Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
+# jogs under the array.
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/out_core.gds"}]
+set out build/layout/out_core.gds
 snap internal
 
 # ---- small drawing helpers --------------------------------------------------------------------

@@ -58,7 +58,7 @@ m4 to its cell.
 ## Figures
 
 From `signoff run signoff/out_core.toml` (whole) and `signoff extract signoff/out_core.toml
-out_core` on the layout of commit edb0143:
+out_core` on commit b3abee5 (the drawing is that of edb0143):
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS: the layout matches the
   netlists (the dummies are dropped as shorted). Area 11,755 um^2.

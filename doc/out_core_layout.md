@@ -77,8 +77,9 @@ out_core` on commit b3abee5 (the drawing is that of edb0143):
   46 fF on X at tt (the kit models' capacitances at the operating point of the schematic bench:
   M3 drain 9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring adds 74
   to 92 % where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.64 to
-  0.71 GHz (gm5 0.355 mS), still about 50 times the loop's 8 to 13 MHz crossover (the plan asks
-  for at least 1/0.45). On G the devices put about 160 fF (MCC 138 fF), so its wiring adds 11 %.
+  0.71 GHz (gm5 0.355 mS), still 49 times or more the loop's 8 to 13 MHz crossover (the plan
+  asks for the crossover at most 0.45 gm5/C(X)). On G the devices put about 160 fF (MCC 138 fF),
+  so its wiring adds 11 %.
 - The row out_error, each output's error against IREF over 1.6 to 3.0 V (bench
   `benches/out_core.sp`: IREF 20 uA from a bench source, VBP from one M7 unit at 0.227 uA, PD
   low), limit 0.2 % (the plan's error budget for systematic Vds and leakage): extracted 0.028 % at

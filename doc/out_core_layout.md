@@ -73,7 +73,7 @@ out_core` on commit b3abee5 (the drawing is that of edb0143):
   | X (M3 drain, M5 source, M4 gate) | 37.1 fF | 34.0 fF | 36.9 fF | 42.2 fF |
   | G (M5 gate, M4 and M7 drains) | 17.1 fF | 17.1 fF | 17.1 fF | 17.0 fF |
 
-  Gate line GL 134 fF, IREF 77 fF (the schematic held 100 fF on each). The devices put about
+  Gate line GL 137 fF, IREF 79 fF (the schematic held 100 fF on each). The devices put about
   46 fF on X at tt (the kit models' capacitances at the operating point of the schematic bench:
   M3 drain 9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring adds 74
   to 92 % where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.64 to

@@ -4,12 +4,13 @@
 # places them and writes the wires. Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/out_core.tcl
 # It writes build/layout/out_core.gds (never committed). Units: um; origin at the centre of the
-# array's bottom-left (dummy) finger.
+# left end's dummy finger of the array's lowest active row.
 #
 # Floor plan (x right, y up):
-#   y -10 .. 50   the mirror array (x -8 .. 86), its IREF and GL risers, then RF over MCF over MPDG
-#   y -11 .. -25  the four cells' NMOS in one row, 27 um a cell, with a channel above and below
-#   y -26 .. -47  the four cells' M7 groups (11 PMOS units each) in their n-wells; VBP and VDD buses
+#   y -18 .. 60   the mirror array (x -8 .. 86), its IREF and GL risers, then RF over MCF over MPDG
+#   y -19 .. -32  the four cells' NMOS in one row, 27 um a cell, with a channel above and below
+#   y -33 .. -56  the four cells' M7 groups (11 PMOS units each) in their n-wells; VBP and VDD buses
+# The cells' y are counted from the array ring's bottom side (ayb).
 # Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
 # jogs under the array.
 
@@ -102,44 +103,52 @@ mkdev d_rf    res_high_po_0p35 {l 25.41 nx 8 snake 1 guard 1}
 load out_core -force
 
 # ---- the common-centroid array: MIN (M) and the four M3 (1..4) ---------------------------------
-# Four rows of five fingers between dummy fingers (D); each row holds one finger of every device,
-# and the four outputs form a Latin square over the four side columns, so every device's centroid
-# is the array's centre (column 3, between rows 1 and 2) and the four outputs see the same
-# second-order gradients in x and in y. Every finger has the same orientation (drain left).
+# Four active rows (0 .. 3) of five fingers between dummy fingers (D); each holds one finger of
+# every device, and the four outputs form a Latin square over the four side columns, so every
+# device's centroid is the array's centre (column 3, between rows 1 and 2) and the four outputs
+# see the same second-order gradients in x and in y. A full dummy row below (-1) and above (4),
+# same finger and pitch, so that every active row has a row of fingers above and below it with
+# the same tie strip between. Row r lies at y = r*PY. Every finger has the same orientation (drain
+# left); a dummy has gate, drain, source and body on VSS.
 set PX 13.0
 set PY 13.6
-set rows {{D 1 2 M 3 4 D} {D 4 3 M 2 1 D} {D 3 4 M 1 2 D} {D 2 1 M 4 3 D}}
-# m2 tracks in the channel below row r (r = 4 is the channel above the top row): VSS takes the
-# sources of the row above; IREF and X1..X4 its drains; IREF and GL the gates of the row below.
+set rows {{D D D D D D D}
+          {D 1 2 M 3 4 D} {D 4 3 M 2 1 D} {D 3 4 M 1 2 D} {D 2 1 M 4 3 D}
+          {D D D D D D D}}
+# the array's VSS ring: its bottom side is the lower dummy row's tie strip, its top side about
+# 1.2 um above the upper dummy row's gate pads
+set ayb [expr {-$PY - 4.265}]
+set ayt [expr {4*$PY + 5.0}]
+# m2 tracks in the channel below row r = 0 .. 4: VSS takes the sources of the row above; IREF and
+# X1..X4 its drains; IREF and GL the gates of the row below (only the gate tracks under the upper
+# dummy row, only VSS and drains under row 0).
 set tracks {VSS 0 IREF 1 X1 2 X2 3 X3 4 X4 5 GL 6}
 proc ty {r net} { global PY tracks; return [expr {$r*$PY - 5.2 - 0.8*[dict get $tracks $net] - ($net eq "VSS" ? 0 : 0.2)}] }
 # risers: IREF and GL outside the right edge; X1..X4 over the array's middle, two each side of
 # the centre of the drains' columns (x 32.855), so that every output's X tracks add up to the same
-# length (the four use the same four columns); under the array each X jogs in m4 to its cell.
+# length (the four use the same four columns); under the array each X jogs in m4 to its cell,
+# over the ring's bottom side.
 set xIREF 86.6
 set xGL 87.6
 set CW 27.0
 set X0 -7.6
 proc xcell {k} { global X0 CW; return [expr {$X0 + $CW*($k-1)}] }
-foreach k {1 2 3 4} dx {-7.5 -2.5 2.5 7.5} yj {-10.2 -11.2 -11.2 -10.2} {
+foreach k {1 2 3 4} dx {-7.5 -2.5 2.5 7.5} yj {0.2 -0.8 -0.8 0.2} {
   set xX($k) [expr {32.855 + $dx}]
   set xXc($k) [expr {[xcell $k] + 9.5}]
-  set yXj($k) $yj
+  set yXj($k) [expr {$ayb + $yj}]
 }
-# array ring (VSS)
-set ayb -10.4
-set ayt [expr {4*$PY - 5.2}]
 vssring -7.6 $ayb 85.6 $ayt
 array set span {}
 proc extend {key x} { global span; if {![info exists span($key)]} { set span($key) [list $x $x] }
   lassign $span($key) a b; set span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]] }
-for {set r 0} {$r < 4} {incr r} {
+for {set r -1} {$r <= 4} {incr r} {
   set yr [expr {$r*$PY}]
   # substrate tie strip under the row, joined to the ring
-  tapstrip -7.6 [expr {$yr-4.265}] 85.6 [expr {$yr-4.265}]
+  if {$r >= 0} { tapstrip -7.6 [expr {$yr-4.265}] 85.6 [expr {$yr-4.265}] }
   for {set c 0} {$c < 7} {incr c} {
     set xc [expr {$c*$PX}]
-    set d [lindex [lindex $rows $r] $c]
+    set d [lindex $rows [expr {$r+1}] $c]
     place d_mir $xc $yr
     # source: li into the tie strip, and m1 down to the VSS track
     rect locali [expr {[scol $xc 12]-0.085}] [expr {$yr-4.2}] [expr {[scol $xc 12]+0.085}] [expr {$yr-3.6}]
@@ -188,14 +197,14 @@ pin VSS metal1 -7.765 [expr {$ayt-0.165}] -5.0 [expr {$ayt+0.165}]
 # Each cell is the same drawing shifted by 27 um. NMOS row with the diffusion bottoms on one line;
 # gate stubs go up to the channel above (PD, X, G), drains and sources go down to the channel
 # below (OUT, X, G) or into the tie strip (VSS). M7's group sits below, in its own n-well.
-set yb -21.2                       ;# diffusion bottom of the NMOS row
-set yPD -11.4; set yXu -12.2; set yGu -13.0
+set yb [expr {$ayb-10.8}]          ;# diffusion bottom of the NMOS row
+set yPD [expr {$ayb-1.0}]; set yXu [expr {$ayb-1.8}]; set yGu [expr {$ayb-2.6}]
 set ystrip [expr {$yb - 0.61}]
-set yOUT -22.6; set yXl -23.4; set yGl -24.2
-set yVBP -25.4
-set gy -36.0                       ;# centre of each M7 group
-set yVDD -47.0
-set ybot -48.6
+set yOUT [expr {$ayb-12.2}]; set yXl [expr {$ayb-13.0}]; set yGl [expr {$ayb-13.8}]
+set yVBP [expr {$ayb-15.0}]
+set gy [expr {$ayb-25.6}]          ;# centre of each M7 group
+set yVDD [expr {$ayb-36.6}]
+set ybot [expr {$ayb-38.2}]
 tapstrip -7.6 $ystrip 111.0 $ystrip
 # the array ring's left side and the right column's ties reach the strip in m1
 m1v -7.6 $ystrip $ayb

@@ -13,13 +13,17 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 ## Floor plan
 
-118.9 x 98.9 um (11,755 um^2), against the plan's "about 120 x 120 um".
+119.6 x 115.9 um, the GDS's bounding box (13,868 um^2, the sign-off's area figure), against the
+plan's "about 120 x 120 um". The two dummy rows of the mirror array cost 17.7 um of height
+(2,113 um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
 
-- Top left, x -8 to 86 um: MIN and the four M3 in one array, in a VSS tap ring.
-- Top right: RF, a res_high_po serpentine of the kit's 0.35 um width (8 legs), over MCF (W 18,
-  L 18) over MPDG, each in the tap ring that its generator draws.
+- Top left, x -8 to 86 um, y -18 to 60 um: MIN and the four M3 in one array of six rows (four
+  active between two dummy rows), in a VSS tap ring.
+- Top right, beside the array's middle: RF, a res_high_po serpentine of the kit's 0.35 um width
+  (8 legs), over MCF (W 18, L 18) over MPDG, each in the tap ring that its generator draws.
 - Middle: the four cells' NMOS (M5, MPX, M4, MPD, MCC, in that order) in one row over one tie
-  strip, 27 um a cell, each cell the same drawing shifted.
+  strip, 27 um a cell, each cell the same drawing shifted; the cells hang at fixed distances from
+  the array ring's bottom side.
 - Bottom: each cell's M7, eleven W 1, L 10 units stacked with their gates joined in poly, in its
   own n-well with an n+ ring on VDD; the VBP bus (m1) above them and the VDD bus (m2) below.
 
@@ -30,21 +34,31 @@ four X jogs under the array. Ports are labelled in the top cell: VSS (m1, the ar
 ## The mirror array
 
 Each of MIN and the four M3 (W 28, L 12) is four fingers of W 7, L 12, all with the drain on the
-left. Four rows of five active fingers lie between a dummy finger at each end of every row; every
-row holds one finger of each device, and the four outputs form a Latin square over the four side
-columns (MIN takes the middle column):
+left. Four active rows (0 to 3) of five fingers lie between a dummy finger at each end of every
+row; every active row holds one finger of each device, and the four outputs form a Latin square
+over the four side columns (MIN takes the middle column). A full dummy row of seven fingers of the
+same size and pitch (13.0 um by 13.6 um) lies below row 0 and above row 3:
 
 | row \ column | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
+| 4 | D | D | D | D | D | D | D |
 | 3 | D | 2 | 1 | M | 4 | 3 | D |
 | 2 | D | 3 | 4 | M | 1 | 2 | D |
 | 1 | D | 4 | 3 | M | 2 | 1 | D |
 | 0 | D | 1 | 2 | M | 3 | 4 | D |
+| -1 | D | D | D | D | D | D | D |
 
 So every device's centroid is the array's centre, and the four outputs see the same second-order
-gradients in x and in y (each has one finger in each row and one in each side column). The dummies
-have gate, drain, source and body on VSS. Between the rows lie substrate-tie strips, so every
-row has the same neighbours below it; there is no dummy row.
+gradients in x and in y (each has one finger in each row and one in each side column). Every
+dummy (the 8 row ends and the 14 fingers of the dummy rows) has gate, drain, source and body on
+VSS: drain and source in li into the tie strip under its row, the gate pad strapped in m1 to the
+source. Under every row lies a substrate-tie strip at the same distance (the lower dummy row's is
+the ring's bottom side), so every active row has a row of fingers above and below it, with the
+same tie strip and the same channel between: in diffusion, poly and taps each active finger sees
+the same surroundings, and each side column's finger has a dummy finger on its outer side. What
+still differs between rows is metal only: the channel under row 0 holds no gate tracks (the dummy
+row below has none), and the channel under the upper dummy row holds only row 3's IREF and GL
+gate tracks.
 
 Gates: MIN's gate is IREF (with its drain, the diode) and the M3 gates are GL, on the far side of
 RF, so two gate buses run through the array: in the channel above each row an IREF track and a GL
@@ -52,44 +66,51 @@ track, joined only through RF beside the array (IREF and GL risers at its right 
 channel below each row holds a wide VSS track for that row's sources (fed from the ring at both
 ends) and the drain tracks IREF and X1..X4. Each output's X risers run over the array's middle,
 two on each side of the centre of the drains' columns, so that every output's X tracks add up to
-the same length (78 um, since the four use the same four columns); under the array each X jogs in
-m4 to its cell.
+the same length (78 um of m2, since the four use the same four columns); the X risers cross the
+lower dummy row (equally for the four), and under the array each X jogs in m4, over the ring's
+bottom side, to its cell.
 
 ## Figures
 
-From `signoff run signoff/out_core.toml` (whole) and `signoff extract signoff/out_core.toml
-out_core` on commit b3abee5 (the drawing is that of edb0143):
+From `signoff run signoff/out_core.toml` (whole, verdict SIGNOFF PASS) and `signoff extract
+signoff/out_core.toml out_core`, both on commit fd6626d (the drawing with the two dummy rows):
 
-- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: the layout matches the
-  netlists (the dummies are dropped as shorted). Area 11,755 um^2.
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 32 devices and 9 ports match
+  (the 22 dummies are dropped as shorted). Area 13,868 um^2.
 - RF is extracted as sky130_fd_pr__res_high_po_0p35 with l = 200.03 um (schematic: res_high_po,
   W 0.35, L 200; the match accepts it, and in the sign-off's model set the 0.35 um device is the
   same res_high_po at W 0.35).
 - Wire capacitance from the extraction (Magic, capacitance only; device capacitances are in the
-  device models), against the estimate of 5 fF that the schematic held on each cell's X and G:
+  device models; each figure is the sum of the net's coupling capacitors to every other net),
+  against the estimate of 5 fF that the schematic held on each cell's X and G:
 
   | net | cell 1 | cell 2 | cell 3 | cell 4 |
   |---|---|---|---|---|
-  | X (M3 drain, M5 source, M4 gate) | 37.1 fF | 34.0 fF | 36.9 fF | 42.2 fF |
+  | X (M3 drain, M5 source, M4 gate) | 38.3 fF | 35.0 fF | 38.0 fF | 43.7 fF |
   | G (M5 gate, M4 and M7 drains) | 17.1 fF | 17.1 fF | 17.1 fF | 17.0 fF |
 
-  Gate line GL 137 fF, IREF 79 fF (the schematic held 100 fF on each). The devices put about
-  46 fF on X at tt (the kit models' capacitances at the operating point of the schematic bench:
-  M3 drain 9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring adds 74
-  to 92 % where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.64 to
-  0.71 GHz (gm5 0.355 mS), still 49 times or more the loop's 8 to 13 MHz crossover (the plan
+  Gate line GL 137 fF, IREF 78 fF (the schematic held 100 fF on each); all wiring 619 fF. The
+  dummy rows add 1.0 to 1.5 fF to each X (its m3 riser crosses the lower dummy row) and leave G,
+  GL and IREF within 0.6 fF: without them (commit 294ca2a, `signoff extract` on that drawing) X
+  was 37.1, 34.0, 36.9 and 42.2 fF, GL 137 fF, IREF 79 fF, all wiring 613 fF. The devices put
+  about 46 fF on X at tt (the kit models' capacitances at the operating point of the schematic
+  bench: M3 drain 9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring
+  adds 76 to 95 % where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.63
+  to 0.70 GHz (gm5 0.355 mS), still 48 times or more the loop's 8 to 13 MHz crossover (the plan
   asks for the crossover at most 0.45 gm5/C(X)). On G the devices put about 160 fF (MCC 138 fF),
   so its wiring adds 11 %.
 - The row out_error, each output's error against IREF over 1.6 to 3.0 V (bench
   `benches/out_core.sp`: IREF 20 uA from a bench source, VBP from one M7 unit at 0.227 uA, PD
   low), limit 0.2 % (the plan's error budget for systematic Vds and leakage): extracted 0.028 % at
-  tt, 0.018 % at slow, 0.057 % at fast; on the schematic (`signoff sim ... --schematic`) 0.028 %,
-  0.017 %, 0.057 %.
+  tt, 0.018 % at slow, 0.057 % at fast (the whole run above); on the schematic (`signoff sim
+  signoff/out_core.toml out_core --corner C --schematic`, commit fd6626d) 0.028 %, 0.017 %,
+  0.057 %. The bench is a DC sweep without mismatch, so the dummies, which change only wiring
+  capacitance here, leave it where it was.
 
 ## The planted layout fault
 
-`tests/faults/layout_gate_on_iref.patch` takes the gate of output 3's finger in row 1 to the IREF
-track instead of GL. RF carries no DC current, so at DC GL equals IREF and a DC bench cannot see
-the slip; the configuration's
-[[fault]] rebuilds the layout (`make layout`) and LVS refuses it (28 nfet groups in the layout
-against 27 in the schematic, IREF with one gate too many).
+`tests/faults/layout_gate_on_iref.patch` takes the gate of output 3's finger in active row 1 to
+the IREF track instead of GL. RF carries no DC current, so at DC GL equals IREF and a DC bench
+cannot see the slip; the configuration's [[fault]] rebuilds the layout (`make layout`) and LVS
+refuses it (28 nfet groups in the layout against 27 in the schematic, IREF with one gate too
+many; the whole run on commit fd6626d).

@@ -40,7 +40,7 @@ XM4 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=
 XM7 G VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MCC: compensation MOS capacitor on G (140 fF, inverted at G = 2.2 V): puts the loop's
 *      crossover at 8 to 13 MHz, far below gm5/C(X) (about 1 GHz with the devices' 46 fF on
-*      X; 0.64 to 0.71 GHz with the drawn X wiring's 34 to 42 fF, tt), for 87 deg (schematic)
+*      X; 0.63 to 0.70 GHz with the drawn X wiring's 35 to 44 fF, tt), for 87 deg (schematic)
 *      with 2 pF on OUT at every corner; G still slews from 0 to 2.2 V on M7's 2.5 uA in about
 *      0.15 us.
 XMCC VSS G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=7 L=7 ad=2.03 as=2.03 pd=14.58 ps=14.58

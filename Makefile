@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
 	@echo "== the four outputs and the supply current (schematic, tt, 27 C, 3.3 V, code 32):"
-	@cat build/signoff/cgm_bias.sim.function/spec/function/tt/post.log
+	@grep -E '^(iout_ua|idd_ua) = ' build/signoff/cgm_bias.sim.function/spec/function/tt/command.log
 
 test: pytest signoff pending
 

@@ -6,11 +6,11 @@ is the default; the output cells' current, and so their headroom, gain and settl
     python3 benches/at_codes.py BENCH          (run by the sign-off: $SIGNOFF_* set)
 
 The code is found first, on the transistors, by cgmbias/bench.py's production_trim at 27 C and
-3.3 V; a part the procedure refuses is run at code 32 alone, and says so. Each run's figures
-come from cgmbias/post.py, whose bench rule may print none: a figure missing from either run is
-not printed, so its row fails.
+3.3 V; a part the procedure refuses is run at code 32 alone, and says so. Each run adds to the
+deck the saves of the bench rule's devices, found by their nets in the netlist simulated
+(cgmbias/bench.py run_deck). Each run's figures come from cgmbias/post.py, whose bench rule may
+print none: a figure missing from either run is not printed, so its row fails.
 """
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,15 +34,9 @@ def main(argv) -> int:
     for code in codes:
         run = bench.run_deck(ROOT / "benches" / f"{name}.sp", header, netlist,
                              folder / f"code{code}", code)
-        p = subprocess.run([sys.executable, "-m", "cgmbias.post", name, str(run)], cwd=ROOT,
-                           capture_output=True, text=True, timeout=600)
-        if p.returncode != 0:
-            print(p.stdout + p.stderr, file=sys.stderr)
-            return 1
-        figs = post.parse_figures(p.stdout)
-        for line in p.stdout.splitlines():
-            if line.strip() and not post._FIGURE.match(line.strip()):
-                print(f"note: code {code}: {line.strip()}")
+        figs, notes = bench.post_figures(name, run)
+        for line in notes:
+            print(f"note: code {code}: {line}")
         print(f"note: code {code}: " + ", ".join(f"{k} {' '.join(f'{v:.6g}' for v in vs)}"
                                                  for k, vs in figs.items()))
         runs.append(figs)

@@ -1,10 +1,11 @@
 * cgm_bias function bench: 10 us VDD ramp at code 32, settle, then average each output and the
 * supply current over 10 us. Prints iout_ua (x4) and idd_ua through cgmbias/post.py, only when
-* the outputs are a valid operating point (plan's bench rule).
+* the outputs are a valid operating point (plan's bench rule). benches/deck.py runs it, adding
+* after drive.inc the saves of the rule's devices (M3, M5, M7 of each cell), found by their nets
+* in the netlist simulated (schematic or extracted).
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
-.include probes.inc
 VSUP VSUP 0 PWL(0 0 {tramp} {vdd})
 VEN ENS 0 PWL(0 0 {tramp} {vdd})
 VH1 OUT1 0 2.0

@@ -3,10 +3,11 @@
 * the pin current, so M5's substrate (impact-ionisation) current, which leaves through the bulk,
 * counts against it. cgmbias/post.py prints rout_gohm (x4: the least dV/dI over the sweep) only
 * when every output stays within 8 to 48 uA and M3, M5, M7 saturated over the whole sweep.
+* benches/at_codes.py runs it, adding after drive.inc the saves of those devices, found by their
+* nets in the netlist simulated (schematic or extracted).
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
-.include probes.inc
 VSUP VSUP 0 {vdd}
 VEN ENS 0 {vdd}
 VOUT OUTS 0 2.0

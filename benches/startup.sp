@@ -6,12 +6,14 @@
 *   1200 .. 2200 us VDD rises slowly to {vdd}; held until 2300 us
 * Outputs held at 2.0 V. cgmbias/post.py prints t_settle_us and t_pgood_us (from the start of the
 * ramp), vdd_pg_v (the lowest VDD at which PGOOD > VDD/2 over the whole record), t_en_us,
-* idd_off_ua, iout_off_na and kick_ua (the kick's current once the core runs), only when the
-* outputs are a valid operating point after the first power-up.
+* idd_off_ua, iout_off_na, kick_ua (the kick's current once the core runs) and pg_dev_pct (the
+* largest deviation of any output from its value settled at 150..160 us, while PGOOD is high
+* over the slow fall and rise, 160..2200 us), only when the outputs are a valid operating point
+* after the first power-up. benches/at_codes.py runs it, adding after drive.inc the saves of the
+* bench rule's devices (M3, M5, M7 of each cell), found by their nets.
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
-.include probes.inc
 VSUP VSUP 0 PWL(0 0 {tramp} {vdd} 160u {vdd} 1160u 0 1200u 0 2200u {vdd})
 VEN ENS 0 PWL(0 0 {tramp} {vdd} 60u {vdd} 60.1u 0 100u 0 100.1u {vdd} 160u {vdd} 1160u 0 1200u 0 2200u {vdd})
 VH1 OUT1 0 2.0

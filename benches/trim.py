@@ -21,9 +21,11 @@ from cgmbias.spice import Session, env_paths        # noqa: E402
 def main() -> int:
     header, netlist, folder = env_paths()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    text = bench.deck(header, netlist, bench.HELD_OUTPUTS, "cgm_bias trim bench")
+    probes = bench.rule_probes(netlist)
+    print(f"note: the bench rule's devices found by their nets: {probes.summary()} a cell")
+    text = bench.deck(header, netlist, bench.HELD_OUTPUTS, "cgm_bias trim bench", probes)
     with Session(text, folder, "trim") as s:
-        r = bench.production_trim(s, temp)
+        r = bench.production_trim(s, temp, probes)
     print("untrimmed (code 32): " + ", ".join(f"IOUT{k} {i:.4f} uA"
                                                for k, i in enumerate(r.untrimmed_ua, 1)))
     if r.refused:

@@ -1,13 +1,22 @@
-"""Helpers of the command benches (trim, loop): the standard deck around the macro, and the
+"""Helpers of the command benches: the standard deck around the macro, the bench rule's saves
+generated from the netlist that is simulated, plain decks run with those saves, and the
 production trim procedure run on the transistors in one ngspice session.
+
+The bench rule (plan: "Benches") judges M3, M5 and M7 of every output cell. Their devices are
+found by their nets in the netlist the sign-off gives (cgmbias/loopcut.py output_cells): the
+schematic's rc_cell instances, or the flat extracted out_core with its fingers. Every device of
+each role is saved ([vds] and [vdsat]) and the role is judged by its least margin.
 """
 from __future__ import annotations
 
+import json
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import loopcut
 from . import measure as m
 from . import trim
 from .spice import ERROR_LINE, SPICEINIT, Session, SpiceError
@@ -15,7 +24,9 @@ from .spice import ERROR_LINE, SPICEINIT, Session, SpiceError
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "netlist" / "cgm_bias.spice"
 DRIVE = ROOT / "benches" / "drive.inc"
-PROBES = ROOT / "benches" / "probes.inc"
+DUT = "xdut"                    # the bench's instance of cgm_bias (benches/drive.inc)
+ROLES_FILE = "roles.json"       # the bench rule's devices, beside a deck's data, for cgmbias/post.py
+N_OUT = 4                       # output cells, IOUT1..IOUT4
 
 # tester readings: 1 us averages, 15 us apart (more than 10 gate-line time constants of 1.2 us)
 READ_1 = (39e-6, 40e-6)
@@ -27,15 +38,51 @@ VEN ENS 0 PWL(0 0 {tramp} {vdd})
 """
 
 
-def deck(header: Path, netlist: Path | None, sources: str, title: str,
+@dataclass
+class RuleProbes:
+    """The devices of each role of each output cell, by ngspice name:
+    {"IOUT1": {"M3": [...], "M5": [...], "M7": [...]}, ...}."""
+    roles: dict
+
+    def save_lines(self) -> str:
+        return "".join(f".save @{d}[vds] @{d}[vdsat]\n"
+                       for cell in self.roles.values() for devs in cell.values() for d in devs)
+
+    def write(self, folder: Path) -> Path:
+        out = Path(folder) / ROLES_FILE
+        out.write_text(json.dumps(self.roles, indent=1) + "\n")
+        return out
+
+    def summary(self) -> str:
+        counts = {r: sorted({len(c[r]) for c in self.roles.values()}) for r in loopcut.ROLES}
+        return ", ".join(f"{r} {'/'.join(map(str, n))}" for r, n in counts.items())
+
+
+def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
+    """The bench rule's devices in the blocks of `netlist` (the sign-off's) under the top
+    cgm_bias (netlist/cgm_bias.spice, or top_text), as seen from the bench's instance xdut."""
+    top = top_text if top_text is not None else TOP.read_text()
+    try:
+        text = loopcut.read_expanded(netlist) + "\n" + top
+        xout = loopcut.instance_of(text, "cgm_bias", "out_core")
+        cells = loopcut.output_cells(text, "out_core", N_OUT)
+    except loopcut.CutError as e:
+        raise SpiceError(f"the bench rule's devices: {e}") from None
+    prefix = f"{DUT}.{xout}"
+    return RuleProbes({f"IOUT{k}": {r: [f.spice_name(prefix) for f in c[r]] for r in loopcut.ROLES}
+                       for k, c in enumerate(cells, start=1)})
+
+
+def deck(header: Path, netlist: Path | None, sources: str, title: str, probes: RuleProbes,
          top_text: str | None = None, code: int = trim.CENTRE, ramp: bool = True) -> str:
-    """The macro with the bench drive of benches/drive.inc and the given sources; with ramp, the
-    supply and EN ramp up in 10 us (a power-up). netlist None: top_text holds the blocks too."""
+    """The macro with the bench drive of benches/drive.inc, the bench rule's saves and the given
+    sources; with ramp, the supply and EN ramp up in 10 us (a power-up). netlist None: top_text
+    holds the blocks too."""
     top = top_text if top_text is not None else f".include {TOP}\n"
     cells = f".include {netlist}\n" if netlist is not None else ""
     supply = STANDARD_SOURCES if ramp else ""
     return (f"* {title}\n.include {header}\n{cells}{top}"
-            f".param code={code} tramp=10u\n.include {DRIVE}\n.include {PROBES}\n"
+            f".param code={code} tramp=10u\n.include {DRIVE}\n{probes.save_lines()}"
             f"{supply}{sources}.save i(vm1) i(vm2) i(vm3) i(vm4)\n.end\n")
 
 
@@ -68,9 +115,9 @@ def readings(data: dict, window) -> list:
     return [1e6 * m.window_mean(t, m.column(data, f"i(vm{k})"), *window) for k in range(1, 5)]
 
 
-def check_valid(data: dict) -> list:
+def check_valid(data: dict, probes: RuleProbes) -> list:
     """The bench rule on a power-up record: reasons it is not a valid operating point."""
-    return m.check_operating_point(readings(data, READ_2), m.saturation_margins(data), 12)
+    return m.check_operating_point(readings(data, READ_2), m.role_margins(data, probes.roles))
 
 
 @dataclass
@@ -86,9 +133,9 @@ class TrimRun:
         return max(abs(100 * (i - trim.I_NOM_UA) / trim.I_NOM_UA) for i in self.untrimmed_ua)
 
 
-def production_trim(s: Session, temp_c: float) -> TrimRun:
+def production_trim(s: Session, temp_c: float, probes: RuleProbes) -> TrimRun:
     """The production procedure on transistors: the session's deck must be deck(...) with the
-    outputs held at 2.0 V and code 32. Leaves the session at the chosen code."""
+    outputs held at 2.0 V and code 32, and these probes. Leaves the session at the chosen code."""
     d32 = power_up(s, "code32")
     r1, r2 = readings(d32, READ_1), readings(d32, READ_2)
     try:
@@ -102,24 +149,44 @@ def production_trim(s: Session, temp_c: float) -> TrimRun:
         verdict = trim.verify(temp_c, readings(dt, READ_1), readings(dt, READ_2))
     except trim.TrimError as e:
         return TrimRun(code, r2, None, str(e), [])
-    return TrimRun(code, r2, verdict, None, check_valid(dt))
+    return TrimRun(code, r2, verdict, None, check_valid(dt, probes))
 
 
-def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path, code: int) -> Path:
-    """A plain bench deck of benches/ run by ngspice in batch at a given trim code, in a folder
-    of its own, on the sign-off's header and netlist; returns the folder (its data files)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
+               code: int | None = None) -> str:
+    """A plain bench deck of benches/ made ready to run on the sign-off's header and netlist:
+    absolute includes, the bench rule's saves written after its `.include drive.inc`, and the
+    given trim code (None: the deck's own)."""
     text = deck_file.read_text()
     title, rest = text.split("\n", 1)
-    rest = rest.replace("../netlist/cgm_bias.spice", str(TOP))
-    rest = re.sub(r"(?m)^\.include (drive|probes)\.inc$",
-                  lambda mt: f".include {deck_file.parent / (mt.group(1) + '.inc')}", rest)
-    rest, n = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", rest)
+    rest, n = re.subn(r"(?m)^\.include \.\./netlist/cgm_bias\.spice$", f".include {TOP}", rest)
     if n != 1:
-        raise SpiceError(f"{deck_file}: expected one '.param code=' line")
+        raise SpiceError(f"{deck_file}: expected one '.include ../netlist/cgm_bias.spice' line")
+    if re.search(r"(?im)^\.include\s+probes\.inc", rest):
+        raise SpiceError(f"{deck_file}: the bench rule's saves are generated; no probes.inc")
+    rest, n = re.subn(r"(?m)^\.include drive\.inc$",
+                      lambda mt: f".include {DRIVE}\n{probes.save_lines()}", rest)
+    if n != 1:
+        raise SpiceError(f"{deck_file}: expected one '.include drive.inc' line")
+    if code is not None:
+        rest, n = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", rest)
+        if n != 1:
+            raise SpiceError(f"{deck_file}: expected one '.param code=' line")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path,
+             code: int | None = None) -> Path:
+    """A plain bench deck of benches/ run by ngspice in batch, in a folder of its own, on the
+    sign-off's header and netlist, with the bench rule's saves generated from that netlist (and
+    the roles written to roles.json beside the data, for cgmbias/post.py); at a given trim code,
+    or at the deck's own. Returns the folder (its data files)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    probes = rule_probes(netlist)
+    probes.write(folder)
     run = folder / deck_file.name
-    run.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    run.write_text(plain_deck(deck_file, header, netlist, probes, code))
     sim = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
                          timeout=1800)
     (folder / "run.log").write_text(sim.stdout + sim.stderr)
@@ -133,8 +200,10 @@ def codes_to_run(header: Path, netlist: Path, folder: Path, title: str) -> list:
     """Code 32 and the code the production procedure picks for this part at 27 C and 3.3 V (on
     the transistors, in a session of its own); says so when the part is refused."""
     h27 = header_at(header, folder, 27.0, 3.3)
-    with Session(deck(h27, netlist, HELD_OUTPUTS, f"{title}: trim"), folder / "trim27", "trim") as s:
-        r = production_trim(s, 27.0)
+    probes = rule_probes(netlist)
+    with Session(deck(h27, netlist, HELD_OUTPUTS, f"{title}: trim", probes), folder / "trim27",
+                 "trim") as s:
+        r = production_trim(s, 27.0, probes)
     codes = [trim.CENTRE]
     if r.code is None:
         print(f"note: the production procedure refused this part ({r.refused.replace('=', ':')});"
@@ -143,3 +212,17 @@ def codes_to_run(header: Path, netlist: Path, folder: Path, title: str) -> list:
         codes.append(r.code)
     print("note: codes run: " + ", ".join(str(c) for c in codes))
     return codes
+
+
+def post_figures(name: str, run: Path):
+    """cgmbias/post.py on a run folder of deck `name`: (figures by name, its other lines).
+    Raises SpiceError when post fails (a missing or garbled data file)."""
+    p = subprocess.run([sys.executable, "-m", "cgmbias.post", name, str(run)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    if p.returncode != 0:
+        raise SpiceError(f"cgmbias.post {name} {run}: exit {p.returncode}\n{p.stdout}{p.stderr}")
+    from . import post
+    figs = post.parse_figures(p.stdout)
+    notes = [ln.strip() for ln in p.stdout.splitlines()
+             if ln.strip() and not post.FIGURE_LINE.match(ln.strip())]
+    return figs, notes

@@ -6,6 +6,7 @@ prints no figure rather than a wrong one.
 """
 from __future__ import annotations
 
+import json
 import math
 import re
 from pathlib import Path
@@ -180,33 +181,56 @@ def tian_loop_gain(v_vinj, i_vinj, v_iinj, i_iinj):
     return -1.0 / (1.0 - 1.0 / d)
 
 
-def phase_margin(f, t_complex):
-    """Phase margin (deg) and unity-gain frequency of a return ratio T(f), T > 0 at DC.
+def unity_crossings(f, t_complex) -> list:
+    """Every crossing of |T| = 1 of a return ratio T(f), T > 0 at DC, in frequency order: a list
+    of (frequency, margin in deg, 'down' or 'up').
 
-    Taken at the last crossing of |T| = 1 from above; a loop whose gain never exceeds one, or
-    whose sweep does not reach the crossing, gives no figure.
+    The margin at a crossing is 180 deg less the size of T's phase there, the phase unwrapped
+    from 0 at the lowest frequency: for the usual lagging loop this is 180 + phase; a phase
+    that has lagged past -180 deg reads negative; a lead near +180 deg reads as small as a lag
+    near -180 deg. Frequency and phase are interpolated in log |T| and log f between samples.
+    A sweep that does not start above one with T > 0, or does not end below one, gives none.
     """
     f = np.asarray(f, dtype=float)
     tc = np.asarray(t_complex, dtype=complex)
     if f.ndim != 1 or f.shape != tc.shape or len(f) < 3 or np.any(np.diff(f) <= 0):
         raise MeasureError("need a rising frequency sweep of at least three points")
-    if not np.all(np.isfinite(tc)):
-        raise MeasureError("non-finite loop gain")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(tc))) or np.any(f <= 0):
+        raise MeasureError("non-finite loop gain or frequency")
     mag = np.abs(tc)
     if tc[0].real <= 0:
         raise MeasureError("loop gain is not positive at the lowest frequency (wrong sense or dead loop)")
     if mag[0] <= 1:
         raise MeasureError("loop gain below one at the lowest frequency")
-    above = mag > 1
-    if above[-1]:
+    if mag[-1] >= 1:
         raise MeasureError("loop gain still above one at the highest frequency")
-    k = int(np.nonzero(above)[0][-1])
-    lm0, lm1 = math.log(mag[k]), math.log(mag[k + 1])
-    a = lm0 / (lm0 - lm1)
-    lf = math.log(f[k]) + a * (math.log(f[k + 1]) - math.log(f[k]))
+    if np.any(mag == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    lm = np.log(mag)
     ph = np.unwrap(np.angle(tc))
-    phase = ph[k] + a * (ph[k + 1] - ph[k])
-    return float(math.degrees(phase) + 180.0), float(math.exp(lf))
+    ph = ph - 2 * np.pi * round(ph[0] / (2 * np.pi))
+    out = []
+    for k in np.nonzero(np.sign(lm[:-1]) != np.sign(lm[1:]))[0]:
+        k = int(k)
+        if lm[k] == 0 and k > 0:
+            continue                                  # counted at the sample before
+        a = lm[k] / (lm[k] - lm[k + 1])
+        lf = math.log(f[k]) + a * (math.log(f[k + 1]) - math.log(f[k]))
+        phase = ph[k] + a * (ph[k + 1] - ph[k])
+        out.append((float(math.exp(lf)), 180.0 - abs(math.degrees(phase)),
+                    "down" if lm[k] > lm[k + 1] else "up"))
+    if not out:
+        raise MeasureError("no crossing of unit loop gain found")
+    return out
+
+
+def phase_margin(f, t_complex):
+    """Phase margin (deg) and its frequency: the worst margin over EVERY crossing of |T| = 1
+    (unity_crossings), not only the last, so that a notch or a second crossing can neither hide
+    nor fake one. A loop whose gain never exceeds one, or whose sweep does not reach beyond its
+    last crossing, gives no figure."""
+    pm, fc, _ = min((pm, fc, d) for fc, pm, d in unity_crossings(f, t_complex))
+    return pm, fc
 
 
 _DEV = re.compile(r"^@(?P<dev>.+)\[(?P<par>vds|vdsat)\]$")
@@ -231,19 +255,105 @@ def saturation_margins(data: dict, whole=False) -> dict:
     return out
 
 
-def check_operating_point(currents_ua, margins: dict, need_devices: int) -> list:
+ROLES = ("M3", "M5", "M7")
+
+
+def read_roles(path) -> dict:
+    """The bench rule's devices as a bench wrote them (cgmbias/bench.py RuleProbes):
+    {"IOUT1": {"M3": [device, ...], "M5": [...], "M7": [...]}, ...}. Missing, garbled, or a cell
+    with a role missing or empty is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        roles = json.loads(path.read_text())
+    except ValueError as e:
+        raise MeasureError(f"{path}: does not read: {e}") from None
+    if not isinstance(roles, dict) or not roles:
+        raise MeasureError(f"{path}: no cells")
+    for cell, by_role in roles.items():
+        if not isinstance(by_role, dict) or set(by_role) != set(ROLES):
+            raise MeasureError(f"{path}: {cell} must list exactly the roles {ROLES}")
+        for role, devs in by_role.items():
+            if (not isinstance(devs, list) or not devs
+                    or not all(isinstance(d, str) and d for d in devs)):
+                raise MeasureError(f"{path}: {cell} {role} has no devices")
+    return roles
+
+
+def role_margins(data: dict, roles: dict, whole=False) -> dict:
+    """The least Vds - Vdsat over the devices of each role of each cell: {cell: {role: (margin,
+    device with the least, number of devices)}}, at the record's end or (whole=True) the least
+    over the whole record. Every device must have its [vds] and [vdsat] saved; a role with no
+    device is an error, never a pass."""
+    margins = saturation_margins(data, whole)
+    out = {}
+    for cell, by_role in roles.items():
+        out[cell] = {}
+        for role in ROLES:
+            devs = by_role.get(role) or []
+            if not devs:
+                raise MeasureError(f"{cell}: no {role} device to judge")
+            missing = [d for d in devs if d.lower() not in margins]
+            if missing:
+                raise MeasureError(f"{cell} {role}: no saved Vds/Vdsat for {missing[0]}"
+                                   + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+            least = min(devs, key=lambda d: margins[d.lower()])
+            out[cell][role] = (margins[least.lower()], least, len(devs))
+    return out
+
+
+def check_operating_point(currents_ua, margins: dict) -> list:
     """Reasons why the outputs are not a valid operating point (empty list: valid).
 
-    The plan's bench rule: every output within 8 to 48 uA, and M3, M5, M7 of every cell with
-    Vds > Vdsat + 0.1 V (need_devices: how many devices must have been saved).
+    The plan's bench rule: every output within 8 to 48 uA, and M3, M5, M7 of every cell, each
+    role by its least device, with Vds > Vdsat + 0.1 V. margins is role_margins' result, and
+    must hold every role of exactly the cells IOUT1 .. IOUTn of the currents given.
     """
     why = []
-    for k, i in enumerate(currents_ua, start=1):
+    cells = [f"IOUT{k}" for k in range(1, len(currents_ua) + 1)]
+    for cell, i in zip(cells, currents_ua):
         if not (math.isfinite(i) and I_MIN_UA <= i <= I_MAX_UA):
-            why.append(f"IOUT{k} at {i:.4g} uA, outside {I_MIN_UA}..{I_MAX_UA} uA")
-    if len(margins) < need_devices:
-        why.append(f"only {len(margins)} of {need_devices} devices' saturation saved")
-    for dev, m in sorted(margins.items()):
-        if not m > SAT_MARGIN_V:
-            why.append(f"{dev}: Vds - Vdsat is {m:.3f} V, not above {SAT_MARGIN_V} V")
+            why.append(f"{cell} at {i:.4g} uA, outside {I_MIN_UA}..{I_MAX_UA} uA")
+    if not cells:
+        why.append("no output currents")
+    if set(margins) != set(cells):
+        why.append(f"cells judged {sorted(margins)} are not the outputs {cells}")
+    for cell in cells:
+        for role in ROLES:
+            entry = margins.get(cell, {}).get(role)
+            if entry is None:
+                why.append(f"{cell}: {role} not judged")
+                continue
+            mg, dev, n = entry
+            if not mg > SAT_MARGIN_V:
+                why.append(f"{cell} {role} ({dev}, least of {n}): Vds - Vdsat is {mg:.3f} V, "
+                           f"not above {SAT_MARGIN_V} V")
     return why
+
+
+def deviation_while_high(t, currents, finals, vdd, flag, t0, t1) -> float:
+    """Largest deviation, in % of its settled value, of any output from that value over the
+    samples in [t0, t1] where flag reads high (flag > vdd/2, vdd > 0): the PGOOD drop-out figure
+    (design review L3). currents and finals are lists, one entry per output. A flag that is never
+    high in the window gives no figure (never 0 %)."""
+    t = np.asarray(t, dtype=float)
+    arrays = [np.asarray(a, dtype=float) for a in (vdd, flag, *currents)]
+    if t.ndim != 1 or len(t) < 2 or any(a.shape != t.shape for a in arrays):
+        raise MeasureError("need arrays of equal length, at least two points")
+    if not all(np.all(np.isfinite(a)) for a in (t, *arrays)):
+        raise MeasureError("non-finite values")
+    if len(currents) == 0 or len(currents) != len(finals):
+        raise MeasureError("need one settled value for each output")
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0}..{t1} not inside the record {t[0]}..{t[-1]}")
+    vdd, flag = arrays[0], arrays[1]
+    high = (flag > vdd / 2) & (vdd > 0) & (t >= t0) & (t <= t1)
+    if not np.any(high):
+        raise MeasureError("the flag is never high in the window")
+    worst = 0.0
+    for i, final in zip(arrays[2:], finals):
+        if not (math.isfinite(final) and final != 0):
+            raise MeasureError(f"settled value {final!r} unusable")
+        worst = max(worst, float(np.max(np.abs(i[high] - final))) / abs(final))
+    return 100.0 * worst

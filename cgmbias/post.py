@@ -3,9 +3,11 @@
     python3 -m cgmbias.post BENCH [RUN_FOLDER]       (RUN_FOLDER defaults to $SIGNOFF_DIR)
 
 Prints each figure as "name = number". A bench whose outputs are not a valid operating point
-(plan's bench rule: every output within 8 to 48 uA and M3, M5, M7 of every cell saturated)
-prints its reasons and no figure, so that its rows fail rather than read a dead output as a
-perfect one. A missing or garbled data file is an error (exit 1).
+(plan's bench rule: every output within 8 to 48 uA and M3, M5, M7 of every cell saturated, each
+role by its least device) prints its reasons and no figure, so that its rows fail rather than
+read a dead output as a perfect one. The devices of each role are those the bench found in its
+netlist and wrote to roles.json in the run folder (cgmbias/bench.py). A missing or garbled data
+or roles file is an error (exit 1).
 """
 from __future__ import annotations
 
@@ -20,7 +22,7 @@ import numpy as np
 from . import measure as m
 
 N_OUT = 4
-SAT_DEVICES = 3 * N_OUT          # M3, M5, M7 of each cell
+ROLES_FILE = "roles.json"        # written by cgmbias/bench.py beside the deck's data
 
 # the function bench's timing (benches/function.sp): 10 us ramp, averaged over 70..80 us
 FUNCTION_AVG = (70e-6, 80e-6)
@@ -30,18 +32,31 @@ PSRR_WINDOW = (45e-6, 50e-6)
 MATCH_AVG = (50e-6, 60e-6)
 # the startup bench (benches/startup.sp): see its header for the sequence
 SU = dict(ramp_settled=(50e-6, 60e-6), en_off=60e-6, off_avg=(90e-6, 100e-6), en_on=100e-6,
-          en_settled=(150e-6, 160e-6), end_settled=(2250e-6, 2300e-6))
+          en_settled=(150e-6, 160e-6), fall_rise=(160e-6, 2200e-6),
+          end_settled=(2250e-6, 2300e-6))
 
 
 def outputs(data) -> list:
     return [m.column(data, f"i(vm{k})") for k in range(1, N_OUT + 1)]
 
 
+def roles(folder):
+    return m.read_roles(folder / ROLES_FILE)
+
+
 def invalid(currents_ua, margins) -> bool:
-    why = m.check_operating_point(currents_ua, margins, SAT_DEVICES)
+    """Prints the bench rule's reasons; True if the outputs are not a valid operating point."""
+    why = m.check_operating_point(currents_ua, margins)
     for w in why:
         print(f"no figure: {w}")
     return bool(why)
+
+
+def margin_notes(margins, what):
+    for cell, by_role in margins.items():
+        for role, (mg, dev, n) in by_role.items():
+            print(f"note: {what}, {cell} {role} ({n} device{'s' if n > 1 else ''}, least {dev}): "
+                  f"{mg:.3f} V")
 
 
 def figure(name, value):
@@ -53,7 +68,7 @@ def function(folder):
     t = m.column(d, "time")
     iout = [1e6 * m.window_mean(t, i, *FUNCTION_AVG) for i in outputs(d)]
     idd = -1e6 * m.window_mean(t, m.column(d, "i(vsup)"), *FUNCTION_AVG)
-    if invalid(iout, m.saturation_margins(d)):
+    if invalid(iout, m.role_margins(d, roles(folder))):
         return
     for i in iout:
         figure("iout_ua", i)
@@ -67,11 +82,10 @@ def rout(folder):
     # the bench rule over the whole sweep: the least and the largest current, the least margin
     low = [1e6 * float(np.min(i)) for i in outs]
     high = [1e6 * float(np.max(i)) for i in outs]
-    margins = m.saturation_margins(d, whole=True)
+    margins = m.role_margins(d, roles(folder), whole=True)
     if invalid(low, margins) or invalid(high, margins):
         return
-    for dev, mg in sorted(margins.items()):
-        print(f"note: least Vds - Vdsat over the sweep, {dev}: {mg:.3f} V")
+    margin_notes(margins, "least Vds - Vdsat over the sweep")
     for i in outs:
         figure("rout_gohm", m.least_resistance(v, i) / 1e9)
 
@@ -81,7 +95,7 @@ def psrr(folder):
     t = m.column(d, "time")
     outs = outputs(d)
     iout = [1e6 * m.window_mean(t, i, *PSRR_WINDOW) for i in outs]
-    if invalid(iout, m.saturation_margins(d)):
+    if invalid(iout, m.role_margins(d, roles(folder))):
         return
     for i in outs:
         figure("ripple_uapp", 1e6 * m.window_pkpk(t, i, *PSRR_WINDOW))
@@ -91,7 +105,7 @@ def match(folder):
     d = m.read_wrdata(folder / "match.dat")
     t = m.column(d, "time")
     iout = [1e6 * m.window_mean(t, i, *MATCH_AVG) for i in outputs(d)]
-    if invalid(iout, m.saturation_margins(d)):
+    if invalid(iout, m.role_margins(d, roles(folder))):
         return
     figure("mismatch_pct", 100.0 * (iout[0] - iout[1]) / (0.5 * (iout[0] + iout[1])))
 
@@ -112,7 +126,7 @@ def startup(folder):
     outs = outputs(d)
     kick = kick_current(d)
     final = [m.window_mean(t, i, *SU["ramp_settled"]) for i in outs]
-    if invalid([1e6 * f for f in final], m.saturation_margins(d)):
+    if invalid([1e6 * f for f in final], m.role_margins(d, roles(folder))):
         return
     ramp = t <= SU["en_off"]
     figure("t_settle_us", 1e6 * max(m.settle_time(t[ramp], i[ramp], f, 0.1)
@@ -127,12 +141,16 @@ def startup(folder):
                                 for i, f in zip(outs, final_en)))
     figure("kick_ua", 1e6 * max(abs(m.window_mean(t, kick, *w))
                                 for w in (SU["ramp_settled"], SU["en_settled"], SU["end_settled"])))
+    # PGOOD's drop-out figure (design review L3): while PGOOD is high over the slow fall and rise,
+    # every output within 2 % of its value settled before the fall
+    figure("pg_dev_pct", m.deviation_while_high(t, outs, final_en, vdd, pg, *SU["fall_rise"]))
 
 
 # which way is worse for each figure of the benches run at two codes (the row's limit side)
 WORSE = {"rout_gohm": min, "ripple_uapp": max, "t_settle_us": max, "t_pgood_us": max,
-         "vdd_pg_v": min, "t_en_us": max, "idd_off_ua": max, "iout_off_na": max, "kick_ua": max}
-_FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+         "vdd_pg_v": min, "t_en_us": max, "idd_off_ua": max, "iout_off_na": max, "kick_ua": max,
+         "pg_dev_pct": max}
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
 def parse_figures(text: str) -> dict:
@@ -140,7 +158,7 @@ def parse_figures(text: str) -> dict:
     a figure line whose number does not read is an error."""
     out: dict = {}
     for line in text.splitlines():
-        mt = _FIGURE.match(line.strip())
+        mt = FIGURE_LINE.match(line.strip())
         if mt:
             try:
                 value = float(mt.group(2))

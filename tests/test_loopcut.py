@@ -1,4 +1,6 @@
-"""Tests of the loop cut for Tian's probe (cgmbias/loopcut.py) on known netlists."""
+"""Tests of the loop cut for Tian's probe (cgmbias/loopcut.py) on known netlists: the
+hierarchical schematic's form, a flat one, and the flat extracted-style case in which all four
+loops sit in one subcircuit and M4 and M5 may be several devices."""
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,9 @@ from cgmbias.loopcut import CutError
 CASES = Path(__file__).parent / "cases"
 HIER = (CASES / "loopcut_hier.spice").read_text()
 FLAT = (CASES / "loopcut_flat.spice").read_text()
+TOP = "\n.subckt cgm_bias VDD VSS IREF IOUT1 IOUT2 IOUT3 IOUT4\n" \
+      "XOUT VDD VSS 0 IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 out_core\n.ends cgm_bias\n"
+EXTRACTED = (CASES / "out_core_extracted.spice").read_text() + TOP
 
 
 def body(text, name):
@@ -16,57 +21,109 @@ def body(text, name):
     return subs[name].body
 
 
+def line_of(lines, name):
+    return next(ln for ln in lines if ln.split()[0] == name)
+
+
 def test_hierarchical_known_cut():
-    out, path = loopcut.cut(HIER, "cgm_bias", 1, expect=4)
-    assert path == ["xout", "xc2"]
-    top = body(out, "cgm_bias")
-    assert any(l.split()[-1] == "out_core_tiancut" for l in top)
-    oc = body(out, "out_core_tiancut")
-    targets = {l.split()[0].lower(): l.split()[-1] for l in oc if l.lower().startswith("xc")}
+    c = loopcut.cut(HIER, "cgm_bias", 1, expect=4)
+    assert c.path == ["xout", "xc2"] and c.out == "iout2" and c.probe == "tian2"
+    assert c.names("xdut") == ("xdut.xout.xc2.tian2_fwd", "v.xdut.xout.xc2.vtian2")
+    top = body(c.text, "cgm_bias")
+    assert any(ln.split()[-1] == "out_core_tiancut" for ln in top)
+    oc = body(c.text, "out_core_tiancut")
+    targets = {ln.split()[0].lower(): ln.split()[-1] for ln in oc if ln.lower().startswith("xc")}
     assert targets == {"xc1": "rc_cell", "xc2": "rc_cell_tiancut", "xc3": "rc_cell",
                        "xc4": "rc_cell"}
-    cell = body(out, "rc_cell_tiancut")
-    m4 = next(l for l in cell if l.lower().startswith("xm4 "))
-    assert m4.split()[1:5] == ["G", "tian_fwd", "VSS", "VSS"]
+    cell = body(c.text, "rc_cell_tiancut")
+    m4 = next(ln for ln in cell if ln.lower().startswith("xm4 "))
+    assert m4.split()[1:5] == ["G", "tian2_fwd", "VSS", "VSS"]
     assert "ad=2.9" in m4                                   # the continuation line kept
-    assert "Vtian tian_fwd x DC 0 AC {tian_v}" in cell
-    assert "Itian 0 tian_fwd DC 0 AC {tian_i}" in cell
+    assert "Vtian2 tian2_fwd x DC 0 AC {tian_v}" in cell
+    assert "Itian2 0 tian2_fwd DC 0 AC {tian_i}" in cell
     # the original cell is untouched: its M4 gate is still X
-    orig = body(out, "rc_cell")
-    assert next(l for l in orig if l.lower().startswith("xm4 ")).split()[2] == "X"
+    orig = body(c.text, "rc_cell")
+    assert next(ln for ln in orig if ln.lower().startswith("xm4 ")).split()[2] == "X"
     # only M4 is cut: M5, M3, M7 keep their nets
-    assert next(l for l in cell if l.lower().startswith("xm5 ")).split()[1:4] == ["OUT", "G", "X"]
+    assert next(ln for ln in cell if ln.lower().startswith("xm5 ")).split()[1:4] == ["OUT", "G", "X"]
 
 
 def test_flat_known_cut():
-    out, path = loopcut.cut(FLAT, "cgm_bias", 2, expect=4)
-    assert path == ["xout"]
-    oc = body(out, "out_core_tiancut")
-    x9 = next(l for l in oc if l.split()[0] == "X9")
-    assert x9.split()[1:3] == ["gc", "tian_fwd"]
-    assert "Vtian tian_fwd xc DC 0 AC {tian_v}" in oc
-    assert sum(l.startswith("Vtian") for l in oc) == 1
+    c = loopcut.cut(FLAT, "cgm_bias", 2, expect=4)
+    assert c.path == ["xout"] and c.out == "iout3" and c.devices == ["X9"]
+    oc = body(c.text, "out_core_tiancut")
+    assert line_of(oc, "X9").split()[1:3] == ["gc", "tian3_fwd"]
+    assert "Vtian3 tian3_fwd xc DC 0 AC {tian_v}" in oc
+    assert sum(ln.startswith("Vtian") for ln in oc) == 1
     # the other loops' feedback devices keep their gates
     for name, x in (("X3", "xa"), ("X6", "xb"), ("X12", "xd")):
-        assert next(l for l in oc if l.split()[0] == name).split()[2] == x
+        assert line_of(oc, name).split()[2] == x
+
+
+def test_extracted_four_loops_in_one_subcircuit():
+    subs, _ = loopcut.parse(EXTRACTED)
+    loops = loopcut.loop_paths(subs, "cgm_bias")
+    assert [(lp.out, lp.x, lp.g) for lp in loops] == [
+        ("iout1", "x1_x", "a_n412_1034#"), ("iout2", "a_1220_n88#", "x2_g"),
+        ("iout3", "x3_x", "a_2810_1034#"), ("iout4", "x4_x", "x4_g")]
+    assert all(lp.path == ["xout"] and lp.subckt == "out_core" for lp in loops)
+    fb = [sorted(subs["out_core"].body[k].split()[0] for k in lp.fb) for lp in loops]
+    assert fb == [["X21"], ["X24", "X25"], ["X28"], ["X74", "X75"]]
+
+
+@pytest.mark.parametrize("which,devices,x", [(1, ["X24", "X25"], "a_1220_n88#"),
+                                             (3, ["X74", "X75"], "x4_X")])
+def test_extracted_cut_moves_every_device_of_one_m4(which, devices, x):
+    c = loopcut.cut(EXTRACTED, "cgm_bias", which, expect=4)
+    assert c.devices == devices and c.path == ["xout"] and c.probe == f"tian{which + 1}"
+    oc = body(c.text, "out_core_tiancut")
+    for name in devices:
+        assert line_of(oc, name).split()[2] == f"tian{which + 1}_fwd"
+    assert f"Vtian{which + 1} tian{which + 1}_fwd {x.lower()} DC 0 AC {{tian_v}}" in oc
+    assert sum(ln.startswith(("Vtian", "Itian")) for ln in oc) == 2
+    # the other loops stay closed: their M4 gates are their own X, every M5 is untouched
+    for name, gate in (("X21", "x1_X"), ("X28", "x3_X"), ("X24", "a_1220_n88#"),
+                       ("X74", "x4_X"), ("X75", "x4_X")):
+        if name not in devices:
+            assert line_of(oc, name).split()[2] == gate
+    for name in ("X20", "X22", "X23", "X26", "X27", "X29"):
+        assert line_of(oc, name) == line_of(body(EXTRACTED, "out_core"), name)
+    # the cut netlist reads, and now holds three closed loops
+    subs, _ = loopcut.parse(c.text)
+    assert len(loopcut.loop_paths(subs, "cgm_bias")) == 3
 
 
 def test_each_loop_cut_once():
-    paths = [loopcut.cut(HIER, "cgm_bias", k, expect=4)[1] for k in range(4)]
+    paths = [loopcut.cut(HIER, "cgm_bias", k, expect=4).path for k in range(4)]
     assert paths == [["xout", f"xc{k}"] for k in (1, 2, 3, 4)]
 
 
 def test_missing_feedback_device_fails():
-    text = "\n".join(l for l in HIER.splitlines() if not l.startswith(("XM4", "+ ad")))
+    text = "\n".join(ln for ln in HIER.splitlines() if not ln.startswith(("XM4", "+ ad")))
     with pytest.raises(CutError, match="found 0"):
         loopcut.cut(text, "cgm_bias", 0, expect=4)
+    text = "\n".join(ln for ln in EXTRACTED.splitlines() if not ln.startswith("X28 "))
+    with pytest.raises(CutError, match="found 3"):
+        loopcut.cut(text, "cgm_bias", 0, expect=4)
 
 
-def test_doubled_feedback_device_fails():
+def test_m4_in_two_devices_is_cut_whole():
     text = HIER.replace("XM7 G VBP", "XM4B G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2\n"
                                      "XM7 G VBP")
-    with pytest.raises(CutError, match="2 feedback devices"):
-        loopcut.cut(text, "cgm_bias", 0, expect=4)
+    c = loopcut.cut(text, "cgm_bias", 0, expect=4)
+    assert c.devices == ["XM4", "XM4B"]
+    cell = body(c.text, "rc_cell_tiancut")
+    assert [ln.split()[2] for ln in cell if ln.startswith("XM4")] == ["tian1_fwd", "tian1_fwd"]
+
+
+def test_cascode_told_from_feedback_device_by_its_bulk():
+    """M4 and M5 make a symmetric pair of nets; the cascode is the one whose far terminal is
+    not its bulk. With M5's drain and source swapped, as an extraction may write them, the same
+    loop is found, and never a second one the other way round."""
+    text = HIER.replace("XM5 OUT G X VSS", "XM5 X G OUT VSS")
+    subs, _ = loopcut.parse(text)
+    loops = loopcut.loop_paths(subs, "cgm_bias")
+    assert [(lp.x, lp.g, lp.out) for lp in loops] == [("x", "g", f"iout{k}") for k in range(1, 5)]
 
 
 def test_wrong_count_or_index_fails():
@@ -83,3 +140,9 @@ def test_wrong_count_or_index_fails():
 def test_garbled_netlist_fails(text):
     with pytest.raises(CutError):
         loopcut.cut(text, "a", 0, expect=1)
+
+
+def test_garbled_line_in_the_extracted_case_fails():
+    text = EXTRACTED.replace("X28 a_2810_1034# x3_X VSS VSS", "X28 a_2810_1034# x3_X VSS")
+    with pytest.raises(CutError, match="(?i)x28 has 3 nodes"):
+        loopcut.cut(text, "cgm_bias", 0, expect=4)

@@ -1,4 +1,5 @@
 """Tests of the bench measurements (cgmbias/measure.py): known answers, order, bad input."""
+import json
 import math
 
 import numpy as np
@@ -203,34 +204,221 @@ def test_phase_margin_refuses_dead_or_inverted_loops():
         m.phase_margin(f[:50], two_pole(f[:50], 1e4, 100.0, 1e6))   # sweep stops short
     with pytest.raises(MeasureError):
         m.phase_margin(f, np.full(200, np.nan + 0j))
+    with pytest.raises(MeasureError):
+        m.phase_margin([], [])                                     # no sweep
+    with pytest.raises(MeasureError):
+        m.phase_margin(f[::-1], two_pole(f, 1e4, 100.0, 1e6)[::-1])  # not a rising sweep
 
 
-# --- the bench rule: live outputs and saturated devices ------------------------------------------
+def piecewise_loop(points, per_segment=400):
+    """A return ratio whose log |T| and phase are straight in log f between the given points
+    (f, |T|, phase in deg), sampled with every point on the grid: its crossings of one, and the
+    phase there, are known exactly."""
+    lf = np.log10([p[0] for p in points])
+    grid = np.concatenate([np.linspace(a, b, per_segment, endpoint=False)
+                           for a, b in zip(lf[:-1], lf[1:])] + [lf[-1:]])
+    mag = np.interp(grid, lf, np.log10([p[1] for p in points]))
+    ph = np.interp(grid, lf, [p[2] for p in points])
+    return 10 ** grid, 10 ** mag * np.exp(1j * np.radians(ph))
 
-def test_saturation_margins_and_check():
-    d = {"@m.a.xm3[vds]": np.array([0.0, 0.9]), "@m.a.xm3[vdsat]": np.array([0.0, 0.4]),
-         "@m.a.xm7[vds]": np.array([0.0, 0.5]), "@m.a.xm7[vdsat]": np.array([0.0, 0.45])}
+
+def notch_loop(ph1, ph2, ph3):
+    """|T| falls through one at 1 kHz (phase ph1), rises through it again at 200 kHz (ph2, the
+    far side of a notch) and falls through it at 40 MHz (ph3); the phase is flat across each
+    crossing and moves between them."""
+    return piecewise_loop([(10.0, 100.0, 0.0), (1e2, 10.0, ph1), (1e4, 0.1, ph1),
+                           (2e4, 0.1, ph2), (2e6, 10.0, ph2), (4e6, 10.0, ph3),
+                           (4e8, 0.1, ph3), (1e9, 0.05, ph3 - 10)])
+
+
+CROSSINGS = [1e3, 2e5, 4e7]
+
+
+def test_every_crossing_is_read():
+    f, t = notch_loop(-150.0, -120.0, -100.0)
+    cr = m.unity_crossings(f, t)
+    assert [d for _, _, d in cr] == ["down", "up", "down"]
+    assert [fc for fc, _, _ in cr] == pytest.approx(CROSSINGS, rel=1e-9)
+    assert [pm for _, pm, _ in cr] == pytest.approx([30.0, 60.0, 80.0], abs=1e-9)
+
+
+def test_worst_margin_at_the_first_crossing():
+    f, t = notch_loop(-150.0, -120.0, -100.0)
+    assert m.phase_margin(f, t) == pytest.approx((30.0, 1e3), rel=1e-9)
+
+
+def test_worst_margin_at_the_last_crossing():
+    f, t = notch_loop(-60.0, -90.0, -140.0)
+    assert m.phase_margin(f, t) == pytest.approx((40.0, 4e7), rel=1e-9)
+
+
+def test_worst_margin_at_a_rising_crossing_and_past_minus_180():
+    f, t = notch_loop(-60.0, -170.0, -90.0)
+    assert m.phase_margin(f, t) == pytest.approx((10.0, 2e5), rel=1e-9)
+    # a phase that has lagged past -180 deg at a crossing reads negative, not as a lead
+    f, t = notch_loop(-60.0, -200.0, -90.0)
+    assert m.phase_margin(f, t)[0] == pytest.approx(-20.0, abs=1e-9)
+    # a lead near +180 deg is as close to the critical point as a lag near -180 deg
+    f, t = notch_loop(-60.0, 170.0, -90.0)
+    assert m.phase_margin(f, t)[0] == pytest.approx(10.0, abs=1e-9)
+
+
+def test_a_gain_that_never_crosses_fails():
+    f, t = piecewise_loop([(10.0, 100.0, 0.0), (1e6, 2.0, -90.0), (1e8, 1.5, -120.0)])
+    with pytest.raises(MeasureError, match="above one at the highest"):
+        m.unity_crossings(f, t)
+    f, t = piecewise_loop([(10.0, 0.5, 0.0), (1e8, 0.01, -90.0)])
+    with pytest.raises(MeasureError, match="below one at the lowest"):
+        m.phase_margin(f, t)
+
+
+# --- the bench rule: live outputs and saturated devices, each role by its least device ----------
+
+def sat(d, dev, vds, vdsat):
+    d[f"@{dev}[vds]"] = np.asarray(vds, dtype=float)
+    d[f"@{dev}[vdsat]"] = np.asarray(vdsat, dtype=float)
+
+
+def test_saturation_margins_per_device():
+    d = {}
+    sat(d, "m.a.xm3", [0.0, 0.9], [0.0, 0.4])
+    sat(d, "m.a.xm7", [0.0, -0.5], [0.0, -0.45])              # a pfet: both negative
     mg = m.saturation_margins(d)
     assert mg == {"m.a.xm3": pytest.approx(0.5), "m.a.xm7": pytest.approx(0.05)}
     # over the whole record the least is taken (the first row here: 0 - 0)
     assert m.saturation_margins(d, whole=True) == {"m.a.xm3": 0.0, "m.a.xm7": 0.0}
-    why = m.check_operating_point([20, 20, 20, 20], mg, 2)
-    assert len(why) == 1 and "xm7" in why[0]
-    assert m.check_operating_point([20, 20, 20, 20], {"x": 0.2, "y": 0.3}, 2) == []
 
 
-@pytest.mark.parametrize("currents", [[0.0, 20, 20, 20], [20, 20, 20, 0.0], [20, 50, 20, 20],
-                                      [20, 20, float("nan"), 20]])
-def test_dead_output_is_not_valid(currents):
-    assert m.check_operating_point(currents, {"x": 0.5}, 1)
+def cell_roles(n_cells=4, fingers=(4, 2, 11)):
+    return {f"IOUT{k}": {r: [f"m.x{k}.{r.lower()}f{j}" for j in range(n)]
+                         for r, n in zip(m.ROLES, fingers)} for k in range(1, n_cells + 1)}
 
 
-def test_saturation_margins_need_pairs():
+def record(roles, margin=0.5, low=None):
+    """Every device `margin` above its Vdsat, but those in `low` (device: margin)."""
+    d = {}
+    low = dict(low or {})
+    for by_role in roles.values():
+        for devs in by_role.values():
+            for dev in devs:
+                sat(d, dev, [0.3 + low.get(dev, margin)], [0.3])
+    return d
+
+
+@pytest.mark.parametrize("finger", [0, 3])
+def test_role_margin_is_its_least_finger(finger):
+    roles = cell_roles()
+    dev = roles["IOUT3"]["M3"][finger]
+    mg = m.role_margins(record(roles, low={dev: 0.05}), roles)
+    assert mg["IOUT3"]["M3"] == (pytest.approx(0.05), dev, 4)
+    assert mg["IOUT3"]["M7"] == (pytest.approx(0.5), roles["IOUT3"]["M7"][0], 11)
+    why = m.check_operating_point([20.0] * 4, mg)
+    assert len(why) == 1 and "IOUT3 M3" in why[0] and dev in why[0]
+    assert m.check_operating_point([20.0] * 4, m.role_margins(record(roles), roles)) == []
+
+
+def test_no_fixed_device_count():
+    for fingers in ((1, 1, 1), (4, 2, 11), (3, 1, 7)):
+        roles = cell_roles(fingers=fingers)
+        assert m.check_operating_point([20.0] * 4, m.role_margins(record(roles), roles)) == []
+
+
+def test_a_role_missing_or_unsaved_is_never_a_pass():
+    roles = cell_roles()
+    d = record(roles)
+    empty = {**roles, "IOUT2": {**roles["IOUT2"], "M7": []}}
+    with pytest.raises(MeasureError, match="IOUT2"):
+        m.role_margins(d, empty)
+    unsaved = {**roles, "IOUT4": {**roles["IOUT4"], "M5": roles["IOUT4"]["M5"] + ["m.nowhere"]}}
+    with pytest.raises(MeasureError, match="no saved"):
+        m.role_margins(d, unsaved)
+    mg = m.role_margins(d, roles)
+    del mg["IOUT4"]["M5"]
+    assert any("IOUT4: M5 not judged" in w for w in m.check_operating_point([20.0] * 4, mg))
+    del mg["IOUT4"]
+    assert m.check_operating_point([20.0] * 4, mg)
     with pytest.raises(MeasureError):
         m.saturation_margins({"time": np.zeros(2)})
     with pytest.raises(MeasureError):
         m.saturation_margins({"@m.a.xm3[vds]": np.zeros(2)})
-    assert m.check_operating_point([20] * 4, {"x": 0.5}, 12)
+
+
+@pytest.mark.parametrize("currents", [[0.0, 20, 20, 20], [20, 20, 20, 0.0], [20, 50, 20, 20],
+                                      [20, 20, float("nan"), 20], [20, 20, 7.9, 20]])
+def test_dead_output_is_not_valid(currents):
+    roles = cell_roles()
+    assert m.check_operating_point(currents, m.role_margins(record(roles), roles))
+
+
+def test_read_roles(tmp_path):
+    p = tmp_path / "roles.json"
+    roles = cell_roles(fingers=(2, 1, 11))
+    p.write_text(json.dumps(roles))
+    assert m.read_roles(p) == roles
+    with pytest.raises(MeasureError, match="missing"):
+        m.read_roles(tmp_path / "none.json")
+    for bad in ("{", "[]", "{}", json.dumps({"IOUT1": {"M3": ["a"], "M5": ["b"]}}),
+                json.dumps({"IOUT1": {"M3": ["a"], "M5": [], "M7": ["c"]}}),
+                json.dumps({"IOUT1": {"M3": ["a"], "M5": [3], "M7": ["c"]}})):
+        p.write_text(bad)
+        with pytest.raises(MeasureError):
+            m.read_roles(p)
+
+
+# --- PGOOD's drop-out figure: outputs while PGOOD is high over the fall and rise ----------------
+
+def fall_rise():
+    """VDD 3.3 V falling to 0 over 0..1 ms and rising back over 1..2 ms; PGOOD high above 2.5 V;
+    two outputs of 20 uA that sag by 1 % and 3 % for VDD below 2.8 V."""
+    t = np.linspace(0, 2e-3, 20001)
+    vdd = np.where(t < 1e-3, 3.3 * (1 - t / 1e-3), 3.3 * (t - 1e-3) / 1e-3)
+    pg = np.where(vdd > 2.5, vdd, 0.0)
+    sag = vdd < 2.8
+    return t, vdd, pg, 20e-6 * (1 - 0.01 * sag), 20e-6 * (1 - 0.03 * sag)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_deviation_while_high_known_answer_both_orders(order):
+    t, vdd, pg, i1, i2 = fall_rise()
+    outs = [i1, i2] if order == 0 else [i2, i1]
+    dev = m.deviation_while_high(t, outs, [20e-6, 20e-6], vdd, pg, 0.0, 2e-3)
+    assert dev == pytest.approx(3.0, rel=1e-9)
+    # against a settled value 1 % high, the 3 % sag reads 3.96 %, not 3 % nor twice it
+    dev = m.deviation_while_high(t, outs, [20.2e-6, 20.2e-6], vdd, pg, 0.0, 2e-3)
+    assert dev == pytest.approx(100 * (20.2 - 19.4) / 20.2, rel=1e-9)
+
+
+def test_deviation_counts_only_where_pgood_is_high():
+    t, vdd, pg, i1, _ = fall_rise()
+    # a 50 % dip while PGOOD is low (VDD below 2.5 V) is not counted
+    i3 = np.where(vdd < 2.0, 10e-6, i1)
+    assert m.deviation_while_high(t, [i3], [20e-6], vdd, pg, 0.0, 2e-3) == pytest.approx(1.0)
+    # the same dip with PGOOD high there is
+    assert m.deviation_while_high(t, [i3], [20e-6], vdd, vdd, 0.0, 2e-3) == pytest.approx(50.0)
+
+
+def test_pgood_never_high_does_not_read_zero():
+    t, vdd, pg, i1, i2 = fall_rise()
+    with pytest.raises(MeasureError, match="never high"):
+        m.deviation_while_high(t, [i1, i2], [20e-6] * 2, vdd, np.zeros_like(t), 0.0, 2e-3)
+    with pytest.raises(MeasureError, match="never high"):           # high only outside the window
+        m.deviation_while_high(t, [i1], [20e-6], vdd, pg, 0.9e-3, 1.1e-3)
+
+
+def test_deviation_garbled_or_missing_input_fails():
+    t, vdd, pg, i1, i2 = fall_rise()
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [i1[:-1]], [20e-6], vdd, pg, 0.0, 2e-3)      # short array
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [np.where(t > 1e-3, np.nan, i1)], [20e-6], vdd, pg, 0.0, 2e-3)
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [i1, i2], [20e-6], vdd, pg, 0.0, 2e-3)       # a final missing
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [], [], vdd, pg, 0.0, 2e-3)
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [i1], [0.0], vdd, pg, 0.0, 2e-3)
+    with pytest.raises(MeasureError):
+        m.deviation_while_high(t, [i1], [20e-6], vdd, pg, 0.0, 3e-3)           # beyond the record
 
 
 # --- two codes: parse the figures and keep the worse (cgmbias/post.py) ------------------------
@@ -266,3 +454,10 @@ def test_combine_worse_drops_a_figure_missing_from_one_run():
         post.combine_worse([])
     with pytest.raises(MeasureError, match="no rule"):
         post.combine_worse([{"mystery": [1.0]}])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pgood_deviation_worse_is_the_larger(order):
+    runs = [{"pg_dev_pct": [1.47]}, {"pg_dev_pct": [1.35]}]
+    worse, dropped = post.combine_worse(runs if order == 0 else runs[::-1])
+    assert worse == {"pg_dev_pct": [1.47]} and dropped == []

@@ -11,10 +11,14 @@
 *  (b) core in regulation: a copy of M1's own current (two M1/8 strips on VBN, mirrored onto OK)
 *      against an M1/8 strip on VBN with a res_high_po resistor in its source. The degenerated
 *      strip grows more slowly with VBN, so OK is high while the core current is near its
-*      constant-gm value and falls below 0.50 (ff 125 C) to 0.75 (ss -40 C) of it. (A VBP copy
+*      constant-gm value and falls below 0.51 (ff 125 C) to 0.73 (ss -40 C) of it. (A VBP copy
 *      cannot do this: VBP carries M2's current, which follows VBN through M2 and R at any level.)
 *  (c) hold-low needing no core: NDIV on a stack NMOS; with (a) and (b) forced true, PGOOD is
-*      released from 1.5 V (ff 125 C) to 2.5 V (ss -40 C).
+*      released from 1.44 V (ff 125 C) to 2.38 V (ss -40 C), VDD rising.
+*  The trip points of (b) and (c): trial runs on the schematic, (b) with VBN swept down from its
+*  running value (the trip read as the copy current against its running value: 0.61 at tt, 0.55 to
+*  0.69 at the crossings), (c) on a copy with the gates of (a), (b) and the running checks tied to
+*  VDD.
 *  VREF and VBN also gate the stack, so a core at zero current (VBP = VDD or VBN = 0, where CO
 *  and OK float) reads not-good.
 * NG: pulled up by two long pfets with their gates at VSS (0.8 uA at tt when NG is low), tied to
@@ -39,7 +43,7 @@ XRFP VREF VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=4 mult=4 ad=0.29 
 XRFN VREF VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 0.4 at I_C/11: flattest over corners and temperature (W/L 0.3 and 0.6 spread 2x more)
 * --- (a) comparator: PMOS pair, tail = 4 core units (0.9 uA at tt) ---
 XT   TS   VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail: copy of the core current, I_C/11
-XPA  NA   NDIV TS  TS  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um^2: 2 mV offset sigma (5 mV at VDD); body on source: input range down to VDD - 1.3 V
+XPA  NA   NDIV TS  TS  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um^2: 1.9 mV Vth sigma each, 2.7 mV for the pair (6.7 mV at VDD, through k = 0.4); body on source: input range down to VDD - 1.3 V
 XPB  CO   VREF TS  TS  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference side
 XNA  NA   NA   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load diode
 XNB  CO   NA   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load: CO high when NDIV > VREF
@@ -50,7 +54,7 @@ XOM2 NM2  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=
 XPM  NM   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 160 um^2: 1 mV Vth sigma (W=4 L=10 put one ss -40 C sample's trip at 1.0 of nominal)
 XPO  OK   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 onto OK: sources I_1/16
 XON  OK   VBN  NRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1/8 strip with R in its source: sinks less than I_1/16 while VBN is at its constant-gm value
-XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=800 $ about 185 kOhm at the core R's width (the ratio holds over corners): OK falls when I_1 < 0.50 (ff 125 C) to 0.75 (ss -40 C) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
+XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=800 $ about 185 kOhm at the core R's width (the ratio holds over corners): OK falls when I_1 < 0.51 (ff 125 C) to 0.73 (ss -40 C) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
 XCB  OK   PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD clamp
 * --- NAND stack and its core-free pull-up ---
 XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ core-free pull-up, two long pfets in series: about 1 uA at 3.6 V

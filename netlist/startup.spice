@@ -6,7 +6,7 @@
 * so the mirror turns on; design-review DR4) only while ENI is high AND KG is high. KG is the output
 * of a starved inverter on VBN: a long weak PMOS stack pulls KG up, an NMOS on VBN pulls it down.
 * VBN at 0 V (core dead) -> KG at VDD -> kick on; VBN up (core running, 1.09 to 1.21 V over the
-* corners) -> KG about 0 V -> kick off (sub-pA). It re-arms when VBN falls with EN high. With EN
+* corners, 1.06 to 1.26 V at the crossings) -> KG about 0 V -> kick off (sub-pA). It re-arms when VBN falls with EN high. With EN
 * low, ENI is low: the kick cannot fight PD (DR5), and KG has no static path (VBN is held at 0).
 * Currents: running about 0.16 uA at tt (the KG pull-up stack; 0.21 uA at ff 125 C), inverters
 * leakage only; EN pin pull-down 1.6 uA with EN at 3.3 V (drawn from the EN driver, not VDD).

@@ -2,7 +2,7 @@
 *
 * IREF = I_u (F + code), I_u = I_C/44 (one pfet unit W=1 L=10 on VBP, the core mirror's unit),
 * code = TRIM5..TRIM0 as a binary number (pin high = bit on), F = 60 fixed units (the subcircuit
-* parameter below, the one place F is written). With the real bm_core: 13.57 / 20.81 / 27.82 uA
+* parameter below, the one place F is written). With the real bm_core: 13.36 / 20.48 / 27.39 uA
 * at code 0 / 32 / 63 (tt, 27 C, 3.3 V), within 0.01 % of I_C/44 (60 + code) at tt, ss -40 C and
 * ff 125 C and at the crossings; unit sources 0.13 V (ss -40 C) to 0.36 V (ff 125 C) above their
 * knee. Each group (fixed part, bit 0..5) is one cascoded source instance of N units (m=N mult=N:
@@ -11,11 +11,12 @@
 * logic). A switched-off bit's source leaves saturation (its drain rises towards VDD) and carries
 * nothing.
 * Pins: each has a pull-down nfet mirrored from one VBP unit, so an open pin reads 0 while the
-* core runs; a pin held high draws I_u from its driver (0.23 uA tt, 0.45 uA ff 125 C).
+* core runs; a pin held high draws I_u from its driver (0.22 uA tt, 0.43 uA ff 125 C).
 * PD high (disabled): the core holds VBP and VBPC at VDD, so every source is off; MPD, a PMOS in
 * the common output gated by PD, opens IREF as well, whatever VBP does (IREF 8 pA, ff 125 C).
 * Ports: VDD VSS PD VBP VBPC TRIM0..TRIM5 IREF; IREF sources into out_core's diode (1.1 to 1.6 V).
-* Supply current: IREF plus one unit (I_u) for the pull-down bias: 28.0 uA at code 63, tt.
+* Supply current: IREF plus one unit (I_u) for the pull-down bias, 124 I_u = 27.6 uA at code 63, tt
+* (the crossings configuration's trim_supply row).
 *
 .subckt trim_dac VDD VSS PD VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF F=60
 * --- fixed part: F units, always on ---

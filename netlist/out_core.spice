@@ -1,7 +1,7 @@
 .include rc_cell.spice
 * out_core -- input mirror, gate-line RC low-pass and four regulated-cascode sinks (cgm_bias)
 *
-* IREF from trim_dac (20.8 uA at code 32; about 15 to 32 uA over trim) flows into the diode MIN,
+* IREF from trim_dac (20.5 uA at code 32, tt; about 15 to 32 uA over trim) flows into the diode MIN,
 * the same device as each cell's M3. The gate line is filtered by RF and the MOS capacitor MCF
 * (together with the four M3 gates) before it reaches the four rc_cell instances, so each output
 * sinks I(IREF) x 1. PD high clamps the gate line to VSS (and each cell clamps its G and lifts
@@ -12,7 +12,7 @@
 *        IREF      reference current in (sink, from trim_dac), diode node at about 1.2 V
 *        VBP       core PMOS mirror gate, for each cell's M7 bias (2.5 uA a cell)
 *        IOUT1..4  sink outputs, each = I(IREF); regulate from about 1.3 V (slow)
-* Currents  IREF (20.8 uA) + 4 x 2.5 uA feedback branches from VDD; outputs excluded.
+* Currents  IREF (20.5 uA at tt) + 4 x 2.5 uA feedback branches from VDD; outputs excluded.
 * Internal net  GL (filtered gate line).
 * Drawn: layout/out_core.tcl (Magic, the kit's generators): MIN and the four M3 as one
 * common-centroid array, each as four fingers of W 7; M5 as four fingers of W 5; RF as a

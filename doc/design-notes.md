@@ -92,3 +92,40 @@ on slow triangles and 10 us ramps of VDD with the real core.
 21. **Simulator artefact in the trial decks:** trapezoidal integration at a 1 us maximum step rang,
     giving a false PGOOD spike (0.47 V at VDD 0.93 V, ss, -40 C) and IREF moving by 0.25 % from
     point to point. Gear integration removes it; the project's benches use Gear (note 6).
+
+## Drawn output core (layout/out_core.tcl) and the benches on it
+
+Runs: `make layout`, then `signoff run signoff/out_core.toml` (DRC, LVS, extraction, its row) and
+`signoff extract signoff/out_core.toml out_core` while drawing; the benches on the extracted core by
+`signoff sim signoff/cgm_bias.toml BENCH --corner tt`.
+
+22. **Every device drawn at the origin.** Cause: the kit's `..._draw` procedures reset the box to
+    the origin of the edit cell, so a second device drawn in the same cell lands on the first.
+    Fix: each device is its own cell, made once, and placed as an instance at its own place.
+23. **`getcell` refused in batch Magic ("box is in cell ...").** Cause: with no selection the
+    command takes the cell under the box, which after a generator call is the device's cell.
+    Fix: `select top cell` before each `getcell`.
+24. **RF's serpentine came out short.** Cause: an `nf` key in the resistor's parameters overrode the
+    generator's serpentine legs. Fix: `nf` left out; 8 legs of 25.41 um, l = 200.03 um as
+    extracted against 200 um in the schematic (LVS within 1 %).
+25. **DRC m3.2 and m3.6 at the first metal-4 jog rows.** Cause: the jogs' metal-3 landing pads sat
+    at the rows of the array's own metal-3 straps. Fix: the jog rows moved to -10.2 and -11.2 um.
+26. **Unequal X wiring between the four cells: 124, 78, 98 and 200 um of track, 35 to 56 fF, and
+    18 fF from X4 to GL** (first extraction). Cause: each cell's X ran around the array to its
+    own side. Fix: risers over the middle of the array, 78 um each; X wiring now 35.0 to 43.7 fF
+    (`signoff run signoff/out_core.toml` on fd6626d), and gm5/C(X) 0.63 to 0.70 GHz, at least 48
+    times the loop's crossover.
+27. **Every bench would have printed no figure on the extracted core** (design review W1). Cause:
+    the bench rule saved named device quantities of the schematic (`@m.xdut.xout.x1.xm3...`),
+    while the extracted core is flat, renumbered, with M3 and M5 as four fingers and M7 as eleven
+    devices. Fix: cgmbias/bench.py finds each cell's M3 (drain X, source VSS, gate the mirror
+    line), M5 (drain the output) and M7 (pfet on VBP driving G) by their nets, saves every finger,
+    and judges each role by its least margin; the loop cut (cgmbias/loopcut.py) likewise moves
+    every device of one loop's M4 to the probe in the flat netlist (tests/test_cells.py,
+    tests/test_loopcut.py on tests/cases/out_core_extracted.spice).
+28. **The loop bench's 1 H DC hold resonated with the 2 pF load at 112 kHz** (design review L8;
+    see note 5), inside the loop's band. Fix: each output held through 100 kOhm from a source set to
+    Vout + I x 100 kOhm, restored by a few operating points until the output is within 1 mV of
+    Vout: one real pole at 0.8 MHz and no resonance; the phase margin is the worst over every
+    crossing of unit gain (`signoff sim signoff/cgm_bias.toml loop --corner tt`, extracted core:
+    87.5 deg, one crossing in each of 24 loops).

@@ -4,13 +4,19 @@
 #   make layout-png  doc/out_core_layout.png from that GDS (KLayout's Python module; not in CI)
 #   make test    what CI runs: the layout, pytest, then signoff run whole on each configuration,
 #                then the pending list
+#   make crossings  outside CI: signoff run whole on signoff/crossings/crossings.toml (each block's
+#                shortest bench at the crossings; a few minutes on 4 cores), then doc/crossings.md
+#                from what it left (benches/crossings_record.py); the record is written whatever
+#                the verdict, and the target fails as the run did
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY ?= $(PYTHON_EXE)
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSINGS_JOBS ?= 4
 
-.PHONY: sim test pytest signoff pending layout layout-png
+.PHONY: sim test pytest signoff pending layout layout-png crossings
 
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
@@ -39,3 +45,9 @@ signoff:
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
+
+# the stamp (commit, changed files, command, time) is taken before the run, the record after it
+crossings:
+	$(PY) benches/crossings_record.py stamp --command "signoff run -j $(CROSSINGS_JOBS) $(CROSSINGS)"
+	signoff run -j $(CROSSINGS_JOBS) $(CROSSINGS); status=$$?; \
+	$(PY) benches/crossings_record.py write || exit 1; exit $$status

@@ -30,9 +30,11 @@
 * I_C: 5.5 uA (ss -40 C 3.0 V) to 19.1 uA (ff 125 C 3.6 V), 5.35 to 19.8 uA at the crossings;
 * +0.46 %/K at 27 C; drop-out (I_C 90 % of its value, VDD falling in 1 ms) 1.64 V (ss -40 C) to
 * 2.04 V (ff 125 C), 2.19 V at ss with res low, 125 C.
-* Untrimmed current sigma (mismatch): 2 sigma(dVth(M1,M2))/V_R = 0.54 % and 3 x the PMOS mirror's
-* ratio error, 0.84 % for each of MP1 and MP2, about 1.3 % in all by these terms; measured 1.50 %
-* (60 samples at tt, the crossings configuration's core_sigma row).
+* Untrimmed current sigma (mismatch): 2 sigma(dVth(M1,M2))/V_R = 0.54 %, 3 x the PMOS mirror's
+* ratio error, 0.84 % for each of MP1 and MP2, and R's own 2 sigma(R)/R = 0.25 %: about 1.3 % in all
+* by these terms. Measured at tt over 60 samples (the crossings configuration's core_sigma row,
+* M1's current): 1.51 % with R at W = 1.41; 1.42 % at W = 2.85 (trial runs of that bench with
+* one group's mismatch removed at a time: mirror 1.35 %, R 0.51 % then, M1/M2 0.58 %).
 * Ports: VDD VSS PD VBP VBPC VBN VBNC
 .subckt bm_core VDD VSS PD VBP VBPC VBN VBNC
 * --- core, branch 1: unit mirror, unit cascode, NMOS cascode, M1 diode (gate VBN at the cascode drain)
@@ -44,7 +46,7 @@ XM1   N1  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=20 ad=11.6 as=11.6 pd
 XMP2  VBP VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=44 mult=44 $ mirror diode, 1:1 with MP1; Vsd = Vsg (+1.7 % CLM, fixed, absorbed by R)
 XMNC2 VBP VBNC N2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as MNC1: N2 = N1, shields M2 from VBP's swing
 XM2   N2  VBN  S2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4 mult=4 $ K = 4 copies of M1 (one centroid): 3200 um^2
-XR1   S2  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=51.76 $ about 12.2 kOhm: I_C = 9.80 uA at tt 27 C, 20.48 uA an output at code 32 (tuned; 0.1 um = 0.36 %), V_R = 0.12 V. Centred so that the trim's crossings keep 3 codes to each end over 20 samples (ss res low: codes 3 to 6; ff res high: 52 to 60); 20.80 uA left 2
+XR1   S2  VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=105.84 $ about 12.2 kOhm: I_C = 9.80 uA at tt 27 C, 20.48 uA an output at code 32 (tuned; 0.1 um = 0.18 %), V_R = 0.12 V. Centred so that the trim's crossings keep 3 codes to each end over 20 samples (ss res low: codes 4 to 7; ff res high: 52 to 59; 20.80 uA left 2). W = 2.85 (a standard width), not 1.41: its own mismatch moves I_C by 2 sigma(R)/R = 0.25 %, against 0.51 %, which took the core's sigma over the plan's 1.5 %
 * --- VBNC bias: 11 units from VBP (I_C/4) into a long NMOS diode
 XMPB  VBNC VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11 $ I_C/4 = 2.5 uA; on as soon as the kick pulls VBP
 XMDN  VBNC VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/9.5: VBNC 1.58 V at tt; splits the margin of M1/M2 (0.15 V ss -40 C) and MNC1 (0.17 V ff 125 C)

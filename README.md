@@ -66,6 +66,7 @@ PATH):
 
     python3 -m pip install -r requirements.txt && make sim     # the macro at typical: four output currents and the supply current
     bash .ci/run                                               # installs what it uses, then passes the tests: make test
+    make crossings                                             # outside CI: every block's shortest bench at the crossings, recorded in doc/crossings.md
 
 `make test` is the test command: pytest (the trim procedure, the measurements, the loop cut, the
 ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
@@ -83,8 +84,8 @@ that everything that failed stands in `signoff/pending`.
 | path | what |
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
-| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim and loop (commands), at_codes.py (a deck at code 32 and at the part's trimmed code) |
+| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim and loop (commands), at_codes.py (a deck at code 32 and at the part's trimmed code); core_margins and trim_supply (decks of the crossings record), crossings_record.py (writes that record) |
 | `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches) |
-| `signoff/` | cgm_bias.toml (the configuration), cgm_bias.limits.toml (lock copy), pending |
+| `signoff/` | cgm_bias.toml (the configuration), cgm_bias.limits.toml (lock copy), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `doc/` | design notes, review table, the second reading of the plan |
+| `doc/` | design notes, review table, the second reading of the plan, the crossings record (crossings.md, generated) |

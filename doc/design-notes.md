@@ -92,3 +92,39 @@ on slow triangles and 10 us ramps of VDD with the real core.
 21. **Simulator artefact in the trial decks:** trapezoidal integration at a 1 us maximum step rang,
     giving a false PGOOD spike (0.47 V at VDD 0.93 V, ss, -40 C) and IREF moving by 0.25 % from
     point to point. Gear integration removes it; the project's benches use Gear (note 6).
+
+## At the crossings (bm_core, rc_cell)
+
+Runs: `signoff run signoff/crossings/crossings.toml` whole (each block's shortest bench once at the
+crossings; `make crossings` writes the crossings record, doc/crossings.md, which names its commit),
+and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and cap low, 125 C,
+3.0 V; ff_hot_3v0 is ff with res and cap low, 125 C, 3.0 V.
+
+22. **bm_core's VBPC sink MNB sat 0.07 V above its knee at ff_hot_3v0, and in triode (-0.07 V) at
+    ss_rlow_hot** (trial runs), while it was a quarter-M1 copy on VBN. Cause: gated by VBN it had
+    M1's own overdrive, up to 0.47 V hot with low resistors, while VBPC sits only 0.3 to 0.5 V
+    above VSS at 3.0 V there. Fix: MNB mirrors a wide NMOS diode (MNBD, W/L 8) fed by 11 VBP
+    units, so its Vdsat is 0.14 V at most: 0.38 V above its knee at ff_hot_3v0 and 0.21 V at
+    ss_rlow_hot (the crossings record); held in CI by signoff/crossing_cases.toml.
+23. **A mismatch sample at ss, res low, 27 C, 3.3 V trimmed to 2 codes from code 0** with the core
+    centred at 20.80 uA an output (trim bench, 20 samples). Cause: low resistors raise the
+    untrimmed current the most (I ~ 1/R^2), and the core's own mismatch adds to it. Fix: R
+    re-centred to 20.48 uA an output at tt: codes 4 to 7 there and 52 to 59 at ff with res high,
+    at least 4 from either end (the crossings record); held in CI by crossing_cases.toml.
+24. **Untrimmed core current sigma 1.51 % over 60 samples at tt** against the plan's revised
+    1.5 % (the crossings configuration's core_sigma row on the circuits of ac64c42). Cause: R's
+    own mismatch. Trial runs of that bench with one group's mismatch removed at a time (its
+    `mult` set huge) split the 1.51 % into the PMOS mirror MP1/MP2 1.35 %, M1/M2 0.58 % and R
+    0.51 % (res_high_po's 2.06 %/sqrt(W L) at W = 1.41, L = 51.76, doubled by I ~ 1/R^2). Fix: R
+    at W = 2.85, L = 105.84, the same 12.2 kOhm at a standard width with four times the area:
+    0.25 % from R, 1.42 % in all (the crossings record); held in CI by crossing_cases.toml.
+25. **Open: rc_cell's M7 leaves saturation at ss_rlow_hot.** Vds - Vdsat is -0.031 V at code 32
+    and -0.005 V at the trimmed code 5 (-0.052 V at 1.6 V in the loop bench), so every bench
+    that applies the bench rule prints no figure there and ten rows of the crossings record have
+    no value at that crossing. Cause: low resistors hot give the largest core current (I_C
+    19.8 uA, M7 4.8 uA at Vdsat 0.57 V), while slow NMOS raise G = Vgs(M4) + Vgs(M5) to 2.47 V,
+    leaving 0.53 V across M7 at 3.0 V (trial run, schematic). Not mended here: the output cell is
+    part of the drawn core. Trial runs at ss_rlow_hot, code 32 (R at W = 1.41, where the margin
+    read -0.037 V): M4 W = 4 (L = 5) gives +0.22 V of margin, M7 of 6 units +0.17 V, M5 W = 40
+    +0.01 V; the first two lower X, which costs output resistance at 3.0 V (note 3) and must be
+    weighed with the phase margin. Listed in signoff/pending (crossings).

@@ -45,6 +45,9 @@ KEY_FIGURES = [
     ("margin_mnb", ["ff_hot_3v0", "ss_rlow_hot"],
      "bm_core's VBPC sink MNB, Vds - Vdsat, fast and slow with low resistors, hot, 3.0 V "
      "(the benches' 0.1 V)", 1, "V"),
+    ("margin_m7", ["ss_rlow_hot"],
+     "rc_cell's M7 (M4's load), least of the four cells at 1.6 V out, slow MOS with low "
+     "resistors, hot, 3.0 V (the benches' 0.1 V)", 1, "V"),
     ("settle", ["ss_hot_3v0", "ss_rlow_hot"],
      "settling after the 10 us ramp, slow and hot at 3.0 V (specification: 20 us)", 1, "us"),
     ("core_sigma", ["tt"], "untrimmed core current sigma over mean, 60 samples "

@@ -88,7 +88,7 @@ set mos nfet_g5v0d10v5
 mkdev d_mir   $mos {w 7 l 12 nf 1 guard 0 botc 0}
 # M5: W 20 as four fingers of 5, L 0.5
 mkdev d_m5    $mos {w 5 l 0.5 nf 4 guard 0 botc 0}
-mkdev d_m4    $mos {w 2 l 5 nf 1 guard 0 botc 0}
+mkdev d_m4    $mos {w 3.5 l 5 nf 1 guard 0 botc 0}
 mkdev d_mcc   $mos {w 7 l 7 nf 1 guard 0 botc 0}
 # MPD and MPX (W/L 1)
 mkdev d_sw    $mos {w 1 l 1 nf 1 guard 0 botc 0}
@@ -221,7 +221,7 @@ foreach k {1 2 3 4} {
   # device origins: x, and y from the common diffusion bottom
   set x5 [expr {$x0+3.0}];  set y5 [expr {$yb+2.5+0.155}]
   set xpx [expr {$x0+6.5}]; set ypx [expr {$yb+0.5+0.155}]
-  set x4 [expr {$x0+11.0}]; set y4 [expr {$yb+1.0+0.155}]
+  set x4 [expr {$x0+11.0}]; set y4 [expr {$yb+1.75+0.155}]
   set xpd [expr {$x0+15.5}]; set ypd $ypx
   set xcc [expr {$x0+21.0}]; set ycc [expr {$yb+3.5+0.155}]
   place d_m5 $x5 $y5
@@ -252,7 +252,7 @@ foreach k {1 2 3 4} {
   rect metal1 [expr {[dcol $x4 5]-0.115}] $yGl [expr {[dcol $x4 5]+0.115}] [expr {$yb+0.1}]
   via1 [dcol $x4 5] $yGl
   rect locali [expr {[scol $x4 5]-0.085}] [expr {$ystrip}] [expr {[scol $x4 5]+0.085}] [expr {$yb+0.1}]
-  m1v $x4 [padc $y4 2] $yXu; via1 $x4 $yXu
+  m1v $x4 [padc $y4 3.5] $yXu; via1 $x4 $yXu
   # MPD: drain to G, source into the strip, gate to PD
   rect metal1 [expr {[dcol $xpd 1]-0.115}] $yGl [expr {[dcol $xpd 1]+0.115}] [expr {$yb+0.1}]
   via1 [dcol $xpd 1] $yGl

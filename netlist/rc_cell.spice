@@ -28,13 +28,16 @@ XM3 X GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=28 L=12 ad=8.12 as=8.12 pd=56.
 *     W = 20 keeps it near weak inversion at 20 uA: Vdsat about 0.1 V, so the cell regulates
 *     down to X + 0.2 V.
 XM5 OUT G X VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* M4: feedback device. At 2.5 uA, W/L = 0.4 sets X = Vgs(M4), about 1.16 V at tt: M3 then sits
-*     0.55 V or more above its knee at fast (0.66 V at 20.8 uA), and X stays close to the input
-*     diode's Vgs (1.18 to 1.25 V), which keeps the systematic mirror error below 0.2 %.
+* M4: feedback device. At 2.5 uA, W/L = 0.7 sets X = Vgs(M4), about 1.06 V at tt (1.11 V at
+*     fast, 1.17 V at ss, res low, 125 C). X balances two limits: G = X + Vgs(M5) must leave M7
+*     0.1 V above its knee at ss, res low, 125 C, 3.0 V, where M7's Vdsat is 0.57 V (0.16 V left
+*     at 1.6 V out); X must stay near the input diode's Vgs (1.18 to 1.25 V) so that M3's
+*     systematic error stays within the plan's 0.2 % (0.17 % at fast). W = 2 left M7 in triode
+*     there, W = 4 put the error at 0.20 % (design notes, "At the crossings").
 *     L = 5, not 10: a 10 um device's own transit delay (fT about 24 MHz) cost 10 to 25 deg at
-*     the loop's crossover and its 86 fF gate loaded X; L = 5 keeps ro4 (52 MOhm) above ro7
-*     (23 MOhm), so the loop gain gm4 (ro4 || ro7) stays near 170.
-XM4 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*     the loop's crossover and its gate loaded X; L = 5 keeps ro4 above ro7 (23 MOhm), so the
+*     loop gain gm4 (ro4 || ro7) stays above 150.
+XM4 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * M7: M4's bias source, 11 core units (2.49 uA at tt) from VBP; copies of the unit so its
 *     mismatch is one draw scaled as 1/sqrt(11).
 XM7 G VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58

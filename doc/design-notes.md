@@ -155,13 +155,23 @@ and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and c
     0.51 % (res_high_po's 2.06 %/sqrt(W L) at W = 1.41, L = 51.76, doubled by I ~ 1/R^2). Fix: R
     at W = 2.85, L = 105.84, the same 12.2 kOhm at a standard width with four times the area:
     0.25 % from R, 1.42 % in all (the crossings record); held in CI by crossing_cases.toml.
-32. **Open: rc_cell's M7 leaves saturation at ss_rlow_hot.** Vds - Vdsat is -0.031 V at code 32
-    and -0.005 V at the trimmed code 5 (-0.052 V at 1.6 V in the loop bench), so every bench
-    that applies the bench rule prints no figure there and ten rows of the crossings record have
-    no value at that crossing. Cause: low resistors hot give the largest core current (I_C
+32. **rc_cell's M7 left saturation at ss_rlow_hot.** Vds - Vdsat read -0.031 V at code 32 and
+    -0.005 V at the trimmed code 5 (-0.052 V at 1.6 V in the loop bench), so every bench that
+    applies the bench rule printed no figure there and ten rows of the crossings record had no
+    value at that crossing. Cause: low resistors hot give the largest core current (I_C
     19.8 uA, M7 4.8 uA at Vdsat 0.57 V), while slow NMOS raise G = Vgs(M4) + Vgs(M5) to 2.47 V,
-    leaving 0.53 V across M7 at 3.0 V (trial run, schematic). Not mended here: the output cell is
-    part of the drawn core. Trial runs at ss_rlow_hot, code 32 (R at W = 1.41, where the margin
-    read -0.037 V): M4 W = 4 (L = 5) gives +0.22 V of margin, M7 of 6 units +0.17 V, M5 W = 40
-    +0.01 V; the first two lower X, which costs output resistance at 3.0 V (note 3) and must be
-    weighed with the phase margin. Listed in signoff/pending (crossings).
+    leaving 0.53 V across M7 at 3.0 V. M7's Vdsat is VBP's overdrive, so only G can move, and G
+    moves with X = Vgs(M4); a lower X moves M3's Vds away from the input diode's and raises the
+    systematic error that out_core's out_error row holds to 0.2 %. Attempts (trial runs of
+    `signoff sim ... --schematic`: the loop bench at ss_rlow_hot for M7's least margin at 1.6 V,
+    out_core's row at fast):
+    - M4 W = 2, M7 of 8 units: margin 0.061 V (below the rule's 0.1 V), error 0.117 %;
+    - M4 W = 3, 11 units: 0.103 V, 0.136 %; M4 W = 3, 8 units: 0.204 V, 0.198 %;
+    - M4 W = 4, 11 units: 0.207 V, 0.197 %; M4 W = 4, 8 units: 0.295 V, 0.263 % (error missed);
+    - M5 W = 40 (a lower Vgs(M5)): +0.01 V only, M5 being near weak inversion already.
+    Fix: M4 W = 3.5, L = 5 with M7 kept at 11 units: 0.161 V at 1.6 V out, 0.183 V at code 32
+    and 2.0 V; error 0.169 % at fast (0.168 % extracted, `signoff run signoff/out_core.toml`);
+    X about 1.06 V at tt. The least output resistance at fast rose from 7.06 to 8.39 GOhm
+    (schematic), since at 1.6 V M5 gains Vds (the reverse of note 3's trade at 3.0 V). A wider
+    margin at both ends needs M7 biased at a lower overdrive from its own diode, which this
+    drawing does not have.

@@ -7,7 +7,9 @@ temperature; only its 27 C value is trimmed), a 6-bit binary-weighted trim mirro
 pins scales it by (60 + code)/92, and four regulated-cascode cells sink 20 uA each: in every cell a
 feedback device senses the mirror drain and drives the cascode gate, so the output resistance is
 tens of gigaohms. An enable pin powers the macro down, and a power-good flag says that the supply
-and the core are in regulation. Every block is a hand-written ngspice subcircuit in `netlist/`.
+and the core are in regulation. Every block is a hand-written ngspice subcircuit in `netlist/`;
+the output core (the input mirror and the four cells, one common-centroid array) is also drawn, by
+a Magic script from the kit's device generators (`layout/`, `doc/out_core_layout.md`).
 
 ```
           VDD ─────┬─────────────────┬───────────────────┬──────────────────┐
@@ -19,45 +21,74 @@ and the core are in regulation. Every block is a hand-written ngspice subcircuit
    PD (EN low) powers down bm_core, trim_dac, out_core and pgood; the kick acts only with EN high.
 ```
 
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground, the only net that taps the substrate |
+| EN | input | high = on; a weak pull-down reads an open pin as off; low powers every block down (outputs below 10 nA, supply below 1 uA) |
+| TRIM0..TRIM5 | inputs, static | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on); 32 is untrimmed; each output is (60 + code)/92 of the untrimmed current |
+| IOUT1..IOUT4 | analog outputs (sinks) | 20 uA each at the trimmed code, regulated from 1.6 to 3.0 V; each is a regulated-cascode sink |
+| PGOOD | output | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low |
+
 ## Results
 
-From the whole sign-off run of CI (`.ci/run`, which runs `make test`) on commit `153d655`,
-2026-12-25; every figure is from the schematic (no block is drawn yet, so none is extracted, and
-the behavioural model is not built). The worst over the corners is given, with its corner: tt is
-27 C, 3.3 V; slow is ss, res and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C,
-3.6 V. Rows that the specification marks extracted are met on the schematic only, and stay open
-in `signoff/pending` until the output core is drawn.
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `a168c20`,
+2026-12-25. The five rows that the specification marks extracted, and the project's startup rows,
+ran with the drawn output core extracted (capacitance only, `signoff/cgm_bias.toml`'s layout key
+for out_core) and the other four blocks schematic, as the specification asks; the other rows ran
+on the schematic. The sign-off's own table prints "met on the schematic" for every row, since four
+of the five blocks in each bench are schematic; its note names them (bm_core, startup, trim_dac,
+pgood), and its run folders hold out_core's extracted netlist. The worst over the corners is
+given, with its corner: tt is 27 C, 3.3 V; slow is ss, res and cap high, -40 C, 3.0 V; fast is ff,
+res and cap low, 125 C, 3.6 V.
 
 | row | limit | worst | where | least .. greatest | view | status |
 |---|---|---|---|---|---|---|
-| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.80 uA | tt | 20.80 | schematic | met |
-| function: each output, code 32, at the corner | 8 to 48 uA | 11.66 uA | slow | 11.66 .. 40.60 | schematic | met |
-| idd: supply current, outputs excluded | at most 200 uA | 62.8 uA | tt | 62.8 | schematic | met |
-| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.50 % | tt | 0.02 .. 0.50 (codes 51 slow, 28 tt, 6 fast) | schematic | met |
-| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.96 % | tt, sample 7 | 0.13 .. 0.96 | schematic | met |
-| rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 7.06 GOhm | fast | 7.06 .. 47.3 | schematic (extracted pending) | met on the schematic |
-| rout_stretch (stretch, gates nothing) | at least 5 GOhm | 7.06 GOhm | fast | 7.06 .. 47.3 | schematic (extracted pending) | met on the schematic |
-| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.020 uA | slow | 0.016 .. 0.020 | schematic (extracted pending) | met on the schematic |
-| match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.33 % | tt | 0.33 | schematic (extracted pending) | met on the schematic |
-| phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 87.5 deg | slow | 87.5 .. 87.9 | schematic (extracted pending) | met on the schematic |
-| settle: 10 us ramp to every output within 10 % | at most 20 us | 12.4 us | fast | 11.8 .. 12.4 | schematic | met |
-| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 13.3 us | slow | 11.0 .. 13.3 | schematic | met |
-| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.58 | schematic | met |
+| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.47 uA | tt | 20.47 | schematic | met |
+| function: each output, code 32, at the corner | 8 to 48 uA | 11.42 uA | slow | 11.42 .. 40.13 | schematic | met |
+| idd: supply current, outputs excluded | at most 200 uA | 64.5 uA | tt | 64.5 | schematic | met |
+| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.60 % | fast | 0.11 .. 0.60 (codes 54 slow, 30 tt, 7 fast) | schematic | met |
+| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.93 % | tt, sample 14 | 0.20 .. 0.93 (codes 27 to 32) | schematic | met |
+| rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
+| rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
+| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.024 uA | slow | 0.019 .. 0.024 | out_core extracted | met |
+| match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.24 % | tt | 0.24 | out_core extracted | met |
+| phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 85.1 deg | slow | 85.1 .. 85.7 | out_core extracted | met |
+| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.94 us | slow | 8.85 .. 9.94 | schematic | met |
+| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.62 us | slow | 7.50 .. 9.62 | schematic | met |
+| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.57 | schematic | met |
 | model: model against transistors | at most 0.5 % | none | | | model | pending: not built yet |
-| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.73 us | slow | 2.16 .. 2.73 | schematic | met |
-| idd_off (project): supply current with EN low | at most 1 uA | 0.006 uA | fast | 0.004 .. 0.006 | schematic | met |
-| iout_off (project): output current with EN low | at most 10 nA | 0.11 nA | fast | 0.002 .. 0.11 | schematic | met |
-| kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | schematic | met |
+| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.66 us | slow | 1.90 .. 2.66 | out_core extracted | met |
+| idd_off (project): supply current with EN low | at most 1 uA | 0.0061 uA | fast | 0.0044 .. 0.0061 | out_core extracted | met |
+| iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | out_core extracted | met |
+| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.80 % | fast | 0.12 .. 0.80 | out_core extracted | met |
+| kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | out_core extracted | met |
 
 rout, psrr, phase_margin and the startup rows are the worse of code 32 and the part's trimmed code
-at each corner. The verdict of that run: `SIGNOFF OPEN` (16 of 17 rows met; the model row open,
-as listed in `signoff/pending`).
+at each corner. The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF OPEN` (17 of 18 rows
+met; the model row open, as listed in `signoff/pending`); `signoff/out_core.toml` `SIGNOFF PASS`
+(the drawn core alone: DRC clean, LVS match, area 13,868 um^2, each output's error against IREF
+over 1.6 to 3.0 V 0.168 % at most, at fast, limit 0.2 %, and its layout fault refused by LVS);
+`signoff/crossing_cases.toml` `SIGNOFF PASS` (the crossing cases that were mended, below).
+
+**Crossings.** `make crossings` runs each block's shortest bench once at the crossings that the
+specification's ranges allow beyond the three corners (fast and slow hot at 3.0 V, fast cold at
+3.0 and 3.6 V, the passives against the transistors at -40 and 125 C, and the trim's crossings at
+27 C and 3.3 V with 20 samples each), and writes `doc/crossings.md`. Its record on commit 17ec5cf
+(schematic): SIGNOFF PASS, every row met at every crossing; least output 11.26 uA, settling 10.2 us
+at most, phase margin 85.05 deg at least, trim codes 4 to 59 with at least 4 codes to the end,
+worst trimmed error 1.085 %. The cases that were mended there (bm_core's MNB headroom, rc_cell's
+M7 headroom, the trim's coverage and the core's own mismatch) stay in CI as rows of
+`signoff/crossing_cases.toml`.
 
 The production trim procedure is `cgmbias/trim.py` (`python3 -m cgmbias.trim choose --temp 27
 I1 I2` gives the code from two readings of the summed current at code 32; `verify` judges the four
 outputs read twice after trim). What is not met or not built yet is listed in `signoff/pending`,
-which CI prints; design failures met on the way are in `doc/design-notes.md`, the design review's
-findings with their tests in `doc/review.md`.
+which CI prints: the behavioural model with its row, the two planted circuit faults and the
+datasheet. Design failures met on the way are in `doc/design-notes.md`, the design review's
+findings with their tests in `doc/review.md`, the drawn core in `doc/out_core_layout.md`.
 
 ## Set up and run
 
@@ -70,8 +101,9 @@ PATH):
 
 `make test` is the test command: pytest (the trim procedure, the measurements, the loop cut, the
 ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
-configuration in `signoff/`, then the pending list. One whole run of `.ci/run` on a clean clone (commit 153d655) took under two minutes on 8
-cores, 93 s of it in `make test`; the specification aims at 30 minutes.
+configuration in `signoff/`, then the pending list; it first builds the drawn core's GDS (`make
+layout`), since CI builds everything from source. In the whole run of `.ci/run` on a clean clone of
+commit a168c20, `make test` took 193 s on 8 cores; the specification aims at 30 minutes.
 
 ## Sign-off
 
@@ -84,8 +116,9 @@ that everything that failed stands in `signoff/pending`.
 | path | what |
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
-| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim and loop (commands), at_codes.py (a deck at code 32 and at the part's trimmed code); core_margins and trim_supply (decks of the crossings record), crossings_record.py (writes that record) |
-| `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches) |
-| `signoff/` | cgm_bias.toml (the configuration), cgm_bias.limits.toml (lock copy), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
+| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim and loop (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code), out_core.sp (the drawn core alone); core_margins, cell_margins and trim_supply (decks of the crossing cases and the crossings record), crossings_record.py (writes that record) |
+| `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets) |
+| `layout/` | out_core.tcl (the drawn core: Magic, the kit's generators, `make layout`), plot_layout.py (the layout picture, `make layout-png`) |
+| `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml (the drawn core alone: DRC, LVS, extraction, one row, the layout fault), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `doc/` | design notes, review table, the second reading of the plan, the crossings record (crossings.md, generated) |
+| `doc/` | design notes, review table, the second reading of the plan, the drawn core (out_core_layout.md and its generated picture), the crossings record (crossings.md, generated) |

@@ -72,11 +72,13 @@ bottom side, to its cell.
 
 ## Figures
 
-From `signoff run signoff/out_core.toml` (whole, verdict SIGNOFF PASS) and `signoff extract
-signoff/out_core.toml out_core`, both on commit fd6626d (the drawing with the two dummy rows):
+From the whole CI run (`.ci/run`, a clean clone) on commit a168c20, the drawing with the two dummy
+rows and M4 at W 3.5 (commit 17ec5cf): `signoff run signoff/out_core.toml`, verdict SIGNOFF PASS;
+the wire capacitances are read from the extracted netlist that run wrote
+(build/signoff/out_core/netlists/out_core.spice).
 
-- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 32 devices and 9 ports match
-  (the 22 dummies are dropped as shorted). Area 13,868 um^2.
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 41 devices and 18 nets match
+  uniquely (the 22 dummies are dropped as shorted). Area 13,868 um^2.
 - RF is extracted as sky130_fd_pr__res_high_po_0p35 with l = 200.03 um (schematic: res_high_po,
   W 0.35, L 200; the match accepts it, and in the sign-off's model set the 0.35 um device is the
   same res_high_po at W 0.35).
@@ -86,26 +88,26 @@ signoff/out_core.toml out_core`, both on commit fd6626d (the drawing with the tw
 
   | net | cell 1 | cell 2 | cell 3 | cell 4 |
   |---|---|---|---|---|
-  | X (M3 drain, M5 source, M4 gate) | 38.3 fF | 35.0 fF | 38.0 fF | 43.7 fF |
-  | G (M5 gate, M4 and M7 drains) | 17.1 fF | 17.1 fF | 17.1 fF | 17.0 fF |
+  | X (M3 drain, M5 source, M4 gate) | 38.5 fF | 35.2 fF | 38.1 fF | 43.9 fF |
+  | G (M5 gate, M4 and M7 drains) | 17.4 fF | 17.4 fF | 17.4 fF | 17.3 fF |
 
-  Gate line GL 137 fF, IREF 78 fF (the schematic held 100 fF on each); all wiring 619 fF. The
-  dummy rows add 1.0 to 1.5 fF to each X (its m3 riser crosses the lower dummy row) and leave G,
-  GL and IREF within 0.6 fF: without them (commit 294ca2a, `signoff extract` on that drawing) X
-  was 37.1, 34.0, 36.9 and 42.2 fF, GL 137 fF, IREF 79 fF, all wiring 613 fF. The devices put
-  about 46 fF on X at tt (the kit models' capacitances at the operating point of the schematic
-  bench: M3 drain 9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring
-  adds 76 to 95 % where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.63
-  to 0.70 GHz (gm5 0.355 mS), still 48 times or more the loop's 8 to 13 MHz crossover (the plan
-  asks for the crossover at most 0.45 gm5/C(X)). On G the devices put about 160 fF (MCC 138 fF),
-  so its wiring adds 11 %.
+  Gate line GL 137 fF, IREF 78 fF (the schematic held 100 fF on each); all wiring 620 fF. The
+  drawing before M4's widening (commit fd6626d, `signoff extract`) read X 38.3, 35.0, 38.0 and
+  43.7 fF, G 17.0 to 17.1 fF; the dummy rows add 1.0 to 1.5 fF to each X (its m3 riser crosses
+  the lower dummy row), and without them (commit 294ca2a) X was 37.1, 34.0, 36.9 and 42.2 fF.
+  The devices put about 46 fF on X at tt (the kit models' capacitances at the operating point of
+  the schematic bench on commit fd6626d, before M4's widening, which adds to M4's gate: M3 drain
+  9.0, M5 source 15.0, M4 gate 21.5, MPX source 0.3 fF), so the drawn X wiring adds 76 to 95 %
+  where the plan allowed 10 to 25 %: gm5/C(X) falls from about 1.1 GHz to 0.63 to 0.70 GHz (gm5
+  0.355 mS), still 48 times or more the loop's 8 to 13 MHz crossover (the plan asks for the
+  crossover at most 0.45 gm5/C(X)). On G the devices put about 160 fF (MCC 138 fF), so its wiring
+  adds 11 %. The loop's phase margin on the extracted core is 85.1 to 85.7 deg (the CI run above).
 - The row out_error, each output's error against IREF over 1.6 to 3.0 V (bench
   `benches/out_core.sp`: IREF 20 uA from a bench source, VBP from one M7 unit at 0.227 uA, PD
-  low), limit 0.2 % (the plan's error budget for systematic Vds and leakage): extracted 0.028 % at
-  tt, 0.018 % at slow, 0.057 % at fast (the whole run above); on the schematic (`signoff sim
-  signoff/out_core.toml out_core --corner C --schematic`, commit fd6626d) 0.028 %, 0.017 %,
-  0.057 %. The bench is a DC sweep without mismatch, so the dummies, which change only wiring
-  capacitance here, leave it where it was.
+  low), limit 0.2 % (the plan's error budget for systematic Vds and leakage): extracted 0.090 % at
+  tt, 0.062 % at slow, 0.168 % at fast (the CI run above). The drawing before M4's widening
+  (commit fd6626d) read 0.028, 0.018 and 0.057 %: M4 at W 3.5 lowers X, so M3's drain sits
+  further below MIN's (design note on M7's headroom). The bench is a DC sweep without mismatch.
 
 ## The planted layout fault
 
@@ -113,4 +115,4 @@ signoff/out_core.toml out_core`, both on commit fd6626d (the drawing with the tw
 the IREF track instead of GL. RF carries no DC current, so at DC GL equals IREF and a DC bench
 cannot see the slip; the configuration's [[fault]] rebuilds the layout (`make layout`) and LVS
 refuses it (28 nfet groups in the layout against 27 in the schematic, IREF with one gate too
-many; the whole run on commit fd6626d).
+many; the whole run on commit fd6626d; the CI run on commit a168c20 passes the same [[fault]]).

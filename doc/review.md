@@ -1,21 +1,39 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR12), with the test or run that
-covers it in this project and its status. Figures are schematic, from the whole sign-off run
-named in the README's results table unless another run is named. The cases of the second review
-of the plan are in the document "Design review: second reading" (doc/), each with its status.
+Each finding of the design review, with the test or run that covers it in this project and its
+status: the review of the architecture (DR1 to DR12), the review of the first landing (L1 to L8)
+and the review of the next two steps (W1 to W5). Unless another run is named, figures are from the
+whole CI run (`.ci/run`, a clean clone) on commit a168c20, the run of the README's results table:
+rout, psrr, match, phase_margin and the startup bench's project rows ran with out_core drawn and
+extracted (capacitance only) and the other blocks schematic; the rest is schematic. "The crossings
+record" is doc/crossings.md (`make crossings` on commit 17ec5cf, schematic, SIGNOFF PASS). The
+cases of the second reading of the plan are in the document "Design review: second reading"
+(doc/design_review.rst), each with its status.
 
 | id | finding (short) | test or run here | status |
 |---|---|---|---|
-| DR1 | trim coverage left out the core's own mismatch | `trim` at tt, slow, fast prints `code` and `codes_to_end`; `trim_mismatch` (20 samples); a refused sample prints its untrimmed error (benches/trim.py) | met: codes 28 (tt), 51 (slow), 6 (fast); over 20 samples at slow codes 47 to 55 and at fast 4 to 8 (`signoff sim` of the trim bench at each), none refused. The core's own sigma is 1.43 % against the plan's 1.3 % (pending row core-mismatch) |
-| DR2 | quantisation is 0.5/(F + code) | `trim` at fast, with the code printed | met: code 6 at fast, 0.02 % after trim; worst of 20 samples at fast 1.09 % |
-| DR3 | Rout capped by M5's impact ionisation | `rout` at 1.6 to 3.0 V at every corner, pin current including the substrate current; design note 4 gives g_ii of M5 | met on the schematic: least 7.06 GOhm (fast); M5 at L = 0.5 um, g_ii 7 pA/V (tt), 16 pA/V (-40 C). Extracted: pending (layout-out_core) |
-| DR4 | start-up kick of the wrong sign | `startup` from every node at 0 V (VBP = VDD = 0, VBN = 0) at every corner | met: settled 11.8 to 12.4 us; the core without its kick stays at zero current (trial runs, core and start-up) |
-| DR5 | enable fought start-up; no PD in out_core | `startup`: t_en_us, idd_off_ua, iout_off_na, kick_ua at every corner (project rows) | met: t_en 2.2 to 2.7 us, EN-low supply current 0.006 uA at most, outputs off 0.11 nA at most, kick after settling 0.0001 uA at most |
-| DR6 | PGOOD high in the core's drop-out band | `startup` counts PGOOD high above VDD/2 from VDD = 0, over a 1 ms fall and rise, at every corner | met: PGOOD never high below 2.51 V (tt), 2.54 V (fast), 2.58 V (slow). The plan's 0.2 V margin above the core's drop-out depends on its definition: open (pending row pgood-dropout-margin); crossings not yet run as benches (pending row crossings) |
-| DR7 | settling at slow | `startup` at slow; `psrr` at every corner | met: settle 11.8 us (slow), 12.4 us (fast); ripple 0.020 uA pk-pk at most (slow). Trial run at the ss 125 C crossing: 16.1 us (pending row crossings) |
+| DR1 | trim coverage left out the core's own mismatch | `trim` at tt, slow, fast prints `code` and `codes_to_end`; `trim_mismatch` (20 samples); a refused sample prints its untrimmed error (benches/trim.py); in the crossings record also at ss with res low and ff with res high (27 C, 3.3 V), each with 20 samples; `core_sigma` row in signoff/crossing_cases.toml | met: codes 30 (tt), 54 (slow), 7 (fast); tt samples 27 to 32. Crossings record: codes 4 to 7 (ss, res low) and 52 to 59 (ff, res high), at least 4 codes to the end, none refused. Core sigma 1.425 % over 60 samples at tt against the plan's revised 1.5 % (crossings record; also in CI through crossing_cases.toml) |
+| DR2 | quantisation is 0.5/(F + code) | `trim` at fast, with the code printed | met: code 7 at fast, 0.60 % after trim (the outputs' own spread, not the step); worst of 20 samples at fast 1.01 % (crossings record) |
+| DR3 | Rout capped by M5's impact ionisation | `rout` at 1.6 to 3.0 V at every corner, pin current including the substrate current; design note 4 gives g_ii of M5 | met, extracted: least 8.15 GOhm (fast), 20.6 (tt), 29.5 (slow). M5 at L = 0.5 um, g_ii 7 pA/V (tt), 16 pA/V (-40 C) |
+| DR4 | start-up kick of the wrong sign | `startup` from every node at 0 V (VBP = VDD = 0, VBN = 0) at every corner and crossing | met: settled 8.8 to 9.9 us; crossings record 8.0 to 10.2 us; the core without its kick stays at zero current (trial runs, core and start-up) |
+| DR5 | enable fought start-up; no PD in out_core | `startup`: t_en_us, idd_off_ua, iout_off_na, kick_ua at every corner (project rows) | met: t_en 1.9 to 2.7 us, EN-low supply current 0.0061 uA at most, outputs off 0.083 nA at most, kick after settling 0.0001 uA at most |
+| DR6 | PGOOD high in the core's drop-out band | `startup` counts PGOOD high above VDD/2 from VDD = 0, over a 1 ms fall and rise; the project row pgood_dropout (largest deviation of any output from its settled value while PGOOD is high) at every corner and crossing | met: PGOOD never high below 2.51 V (tt), 2.54 V (fast), 2.57 V (slow); crossings record 2.28 V at least (ff, res high, 125 C). pgood_dropout 0.80 % at most (fast), crossings record 0.76 % at most (ss, res low, 125 C), limit 2 % |
+| DR7 | settling at slow | `startup` at slow and at the crossings; `psrr` at every corner | met: settle 9.9 us (slow), 8.8 us (fast); crossings record 10.2 us at ss 125 C 3.0 V, where a trial run had read 16.1 us; ripple 0.024 uA pk-pk at most (slow), extracted |
 | DR8 | benches read a dead output as a pass | tests/test_bench_rule.py: tests/cases/dead_output2.patch (IOUT2 dead) on a copy; rout, psrr, match and loop print no figure; the unpatched copy prints them | met (pytest) |
 | DR9 | production procedure passed wrong readings | tests/test_trim.py: known codes at mid-range and both ends (with the half-step clamps), the inverted-step patch on a copy, missing, garbled, unsettled and off-temperature readings refused; also a [[fault]] entry | met (pytest; faults check of the sign-off) |
 | DR10 | the model's 0.5 % is below one trim step | the model bench picks the code once by the production procedure at 27 C | not built yet (pending rows model, cgm_bias:spec:model) |
-| DR11 | headroom budgeted at slow only | `rout` from 1.6 V at every corner, with the bench rule's margins printed (least Vds - Vdsat of M3, M5, M7 over the sweep) | met: every output's M3, M5 and M7 saturated by more than 0.1 V over 1.6 to 3.0 V at every corner, or the bench would print no figure |
-| DR12 | phase margin rule too thin at fast and extracted | `loop` at every corner, each cell at 1.6, 2.0 and 3.0 V, at code 32 and at the trimmed code | met on the schematic: 87.5 to 87.9 deg. Extracted: pending (layout-out_core) |
+| DR11 | headroom budgeted at slow only | `rout` from 1.6 V at every corner, with the bench rule's margins (least Vds - Vdsat of each cell's M3, M5 and M7 over the sweep, every finger of the extracted core); `cell_margins` in crossing_cases.toml | met, extracted: every output's M3, M5 and M7 saturated by more than 0.1 V over 1.6 to 3.0 V at every corner, or the bench would print no figure. Crossings record (schematic): M7 0.164 V, M5 0.294 V, M3 0.509 V at least |
+| DR12 | phase margin rule too thin at fast and extracted | `loop` at every corner, each cell at 1.6, 2.0 and 3.0 V, at code 32 and at the trimmed code, the worst margin over every 0 dB crossing | met, extracted: 85.1 to 85.7 deg; crossings record 85.05 deg at least (ff, -40 C, 3.6 V, schematic) |
+| L1 | Rout agrees with the regulated-cascode formula; its least is set by M5's own gain | nothing asked | nothing to do: rout 8.15 GOhm at fast, extracted |
+| L2 | bm_core's MNB 0.07 V above its knee at ff 125 C 3.0 V | `core_margins` rows (margin_mnb and the core's other devices) in signoff/crossing_cases.toml, in CI; the crossings record | met: MNB 0.379 V (ff 125 C 3.0 V), 0.207 V least (ss, res low, 125 C, 3.0 V), against the benches' 0.1 V |
+| L3 | PGOOD falls where the outputs are already 1.35 % low; no bench figure for the drop-out margin | project row pgood_dropout in signoff/cgm_bias.toml from `startup`; its measurement's tests in tests/test_measure.py (known answer in both orders, only where PGOOD is high, PGOOD never high, garbled or missing input) | met: 0.80 % at most (fast), crossings record 0.76 % at most, limit 2 % |
+| L4 | four pending rows were plan estimates, not limits | the plan's "Revision after the first landing": trim_supply in the crossings record (benches/trim_supply.sp); core_sigma in crossing_cases.toml (CI) and the record; rout at fast; pgood_floor and pgood_dropout for the trip points as built | met, the four rows dropped from signoff/pending: trim_dac supply 27.62 uA at code 63, tt (revision: 28.5); core sigma 1.425 % (1.5 %, with at least 4 codes to the end over the trim crossings' samples); Rout at fast 8.15 GOhm extracted (7 GOhm); PGOOD as built, pgood_dropout 0.80 % (2 %) |
+| L5 | supply current peaks at power-up and at EN edges unreported | the datasheet | not built yet (pending row datasheet) |
+| L6 | two documentation folders | one folder, doc/ | met |
+| L7 | bm_core's header law four times too high | netlist/bm_core.spice header: I_C = 2 (1 - 1/sqrt K)^2 / (mu Cox (W/L) R^2) = 1/(2 mu Cox (W/L) R^2), mu Cox about 170 uA/V^2 from the built sizes | met: the law read against the header's own figures; the other headers' formulas (rc_cell's match sigma, trim_dac's unit law and supply, pgood's divider current, cgm_bias's capacitor) read against their own figures agree |
+| L8 | the loop bench's 1 H DC hold resonates in the loop's band | benches/loop.py holds each output through a resistor whose DC drop the hold source restores (no inductor); cgmbias/measure.py takes the worst margin over every 0 dB crossing, tests in tests/test_measure.py (every crossing read; worst at the first, at the last, at a rising crossing; a gain that never crosses fails) | met: 85.1 to 85.7 deg, extracted |
+| W1 | the bench rule's named devices vanish in the flat extracted core | cgmbias/bench.py finds each cell's M3, M5, M7 by their nets, saves every finger, judges each role by its least margin; tests/test_cells.py on tests/cases/out_core_extracted.spice; the loop cut by nets, tests/test_loopcut.py | met: every bench printed its figures with out_core extracted (the run above) |
+| W2 | a circuit fault in a drawn block is never simulated; a layout fault that does not rebuild is never planted | the layout fault rebuilds (`build = "make layout"`, signoff/out_core.toml); circuit faults go into blocks that stay schematic | layout fault met (LVS refuses it); circuit faults not built yet (pending rows fault-circuit-model, fault-circuit) |
+| W3 | one gate line for MIN and the four M3 would short the filter or undo the diode | layout/out_core.tcl: two gate buses through the array (IREF and GL), joined only through RF; dummies wholly on VSS; doc/out_core_layout.md | met: LVS match (signoff/out_core.toml, SIGNOFF PASS); the fault tests/faults/layout_gate_on_iref.patch (one M3 finger on IREF) is refused by LVS |
+| W4 | a model that measures trim_dac's unit absorbs any trim_dac fault | the model keeps the trim law as designed; the fault is the fixed group at 59 units | not built yet (pending rows model, fault-circuit-model) |
+| W5 | trim crossings at -40 or 125 C are refused by the procedure; the deciding ones were not scheduled | trim crossings ss with res low and ff with res high at 27 C and 3.3 V, 20 samples each, codes_to_end at least 3, in crossing_cases.toml (CI) and the crossings record | met: codes 4 to 7 and 52 to 59, at least 4 codes to the end, worst error after trim 1.085 % (ss, res low, sample 1) |

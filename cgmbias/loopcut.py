@@ -159,15 +159,14 @@ def _check_element(line: str, where: str):
         raise CutError(f"{where}: element line with too few fields: {line!r}")
 
 
-def flatten(subckts: dict, top: str) -> list:
-    """Every kit MOS inside subcircuit `top`, through any depth of instances of subcircuits that
-    the netlist defines, with nets named at `top`'s level. An instance of an undefined subcircuit
-    (other than the kit's devices), a kit MOS without four nodes, a MOS given as an M line, or an
-    instance whose node count does not match its subcircuit is an error."""
+def walk_hierarchy(subckts: dict, top: str, visit) -> None:
+    """Calls visit(sub, path, net, line) for every line of subcircuit `top` and, depth first in
+    line order, of every instance of a subcircuit that the netlist defines below it; `net` names a
+    net of `sub` at `top`'s level. A kit MOS is never descended into. An instance whose node count
+    does not match its subcircuit, or a hierarchy deeper than 20, is an error."""
     top = top.lower()
     if top not in subckts:
         raise CutError(f"no subcircuit {top}")
-    fets = []
 
     def walk(name, path, nets, depth):
         if depth > 20:
@@ -178,34 +177,53 @@ def flatten(subckts: dict, top: str) -> list:
             n = n.lower()
             return nets.get(n, ".".join([*path, n]) if path else n)
 
+        visit(sub, path, net, None)
         for line in sub.body:
-            if line[0].lower() == "m":
-                raise CutError(f"{sub.name}: a MOS as an M line is not read (kit devices are X "
-                               f"instances): {line!r}")
-            _check_element(line, sub.name)
+            visit(sub, path, net, line)
             inst = instance(line)
-            if inst is None:
+            if inst is None or FET.match(inst[2]) or inst[2] not in subckts:
                 continue
             iname, nodes, target = inst
-            fm = FET.match(target)
-            if fm:
-                if len(nodes) != 4:
-                    raise CutError(f"{sub.name}: {iname} has {len(nodes)} nodes, a MOS has 4: "
-                                   f"{line!r}")
-                d, g, s, b = (net(n) for n in nodes)
-                fets.append(Fet(tuple(path), iname, target, fm["kind"].lower(), d, g, s, b))
-            elif target in subckts:
-                child = subckts[target]
-                if len(nodes) != len(child.ports):
-                    raise CutError(f"{sub.name}: {iname} gives {len(nodes)} nodes to {target}, "
-                                   f"which has {len(child.ports)} ports")
-                walk(target, path + [iname],
-                     {p.lower(): net(n) for p, n in zip(child.ports, nodes)}, depth + 1)
-            elif not KIT.match(target):
-                raise CutError(f"{sub.name}: {iname} is an instance of {target}, which is neither "
-                               "defined here nor a kit device")
+            child = subckts[target]
+            if len(nodes) != len(child.ports):
+                raise CutError(f"{sub.name}: {iname} gives {len(nodes)} nodes to {target}, "
+                               f"which has {len(child.ports)} ports")
+            walk(target, path + [iname],
+                 {p.lower(): net(n) for p, n in zip(child.ports, nodes)}, depth + 1)
 
     walk(top, [], {p.lower(): p.lower() for p in subckts[top].ports}, 0)
+
+
+def flatten(subckts: dict, top: str) -> list:
+    """Every kit MOS inside subcircuit `top`, through any depth of instances of subcircuits that
+    the netlist defines, with nets named at `top`'s level. An instance of an undefined subcircuit
+    (other than the kit's devices), a kit MOS without four nodes, a MOS given as an M line, or an
+    instance whose node count does not match its subcircuit is an error."""
+    fets = []
+
+    def visit(sub, path, net, line):
+        if line is None:
+            return
+        if line[0].lower() == "m":
+            raise CutError(f"{sub.name}: a MOS as an M line is not read (kit devices are X "
+                           f"instances): {line!r}")
+        _check_element(line, sub.name)
+        inst = instance(line)
+        if inst is None:
+            return
+        iname, nodes, target = inst
+        fm = FET.match(target)
+        if fm:
+            if len(nodes) != 4:
+                raise CutError(f"{sub.name}: {iname} has {len(nodes)} nodes, a MOS has 4: "
+                               f"{line!r}")
+            d, g, s, b = (net(n) for n in nodes)
+            fets.append(Fet(tuple(path), iname, target, fm["kind"].lower(), d, g, s, b))
+        elif target not in subckts and not KIT.match(target):
+            raise CutError(f"{sub.name}: {iname} is an instance of {target}, which is neither "
+                           "defined here nor a kit device")
+
+    walk_hierarchy(subckts, top, visit)
     return fets
 
 
@@ -338,33 +356,14 @@ def feedback_loops(sub: Subckt) -> list:
 def loop_paths(subckts: dict, top: str) -> list:
     """Every regulated-cascode loop under `top`, in the order of the nets their cascodes drive
     (named at the top)."""
-    top = top.lower()
-    if top not in subckts:
-        raise CutError(f"no subcircuit {top}")
     found = []
 
-    def walk(name, path, nets, depth):
-        if depth > 20:
-            raise CutError("hierarchy deeper than 20 (a loop in the netlist?)")
-        sub = subckts[name]
+    def visit(sub, path, net, line):
+        if line is None:
+            for x, g, fb, far in feedback_loops(sub):
+                found.append(Loop(list(path), sub.name.lower(), x, g, net(far), fb))
 
-        def net(n):
-            n = n.lower()
-            return nets.get(n, ".".join([*path, n]) if path else n)
-
-        for x, g, fb, far in feedback_loops(sub):
-            found.append(Loop(list(path), name, x, g, net(far), fb))
-        for line in sub.body:
-            inst = instance(line)
-            if inst and inst[2] in subckts:
-                child = subckts[inst[2]]
-                if len(inst[1]) != len(child.ports):
-                    raise CutError(f"{name}: {inst[0]} gives {len(inst[1])} nodes to {inst[2]}, "
-                                   f"which has {len(child.ports)} ports")
-                walk(inst[2], path + [inst[0]],
-                     {p.lower(): net(n) for p, n in zip(child.ports, inst[1])}, depth + 1)
-
-    walk(top, [], {p.lower(): p.lower() for p in subckts[top].ports}, 0)
+    walk_hierarchy(subckts, top, visit)
     outs = [lp.out for lp in found]
     if len(set(outs)) != len(outs):
         raise CutError(f"two loops drive one net: {sorted(outs)}")

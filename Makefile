@@ -4,6 +4,9 @@
 #   make layout-png  doc/out_core_layout.png from that GDS (KLayout's Python module; not in CI)
 #   make test    what CI runs: the layout, pytest, then signoff run whole on each configuration,
 #                then the pending list
+#   make model-records  outside CI: the model bench at tt, slow and fast, then the model's records
+#                (current against temperature at every code, checked against the transistors at a
+#                few points) into doc/model_records.md and doc/plots/iout_vs_temp.png
 #   make crossings  outside CI: signoff run whole on signoff/crossings/crossings.toml (each block's
 #                shortest bench at the crossings; a few minutes on 4 cores), then doc/crossings.md
 #                from what it left (benches/crossings_record.py); the record is written whatever
@@ -16,7 +19,7 @@ KLAYOUT_PY ?= $(PYTHON_EXE)
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSINGS_JOBS ?= 4
 
-.PHONY: sim test pytest signoff pending layout layout-png crossings
+.PHONY: sim test pytest signoff pending layout layout-png crossings model-records
 
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
@@ -51,3 +54,8 @@ crossings:
 	$(PY) benches/crossings_record.py stamp --command "signoff run -j $(CROSSINGS_JOBS) $(CROSSINGS)"
 	signoff run -j $(CROSSINGS_JOBS) $(CROSSINGS); status=$$?; \
 	$(PY) benches/crossings_record.py write || exit 1; exit $$status
+
+MODEL_SIM := build/model-records/sim
+model-records: layout
+	signoff sim -j 3 --out $(MODEL_SIM) --corner tt,slow,fast signoff/cgm_bias.toml model
+	$(PY) benches/model_records.py $(MODEL_SIM)/spec/model/tt $(MODEL_SIM)/spec/model/slow $(MODEL_SIM)/spec/model/fast

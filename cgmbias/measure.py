@@ -106,6 +106,36 @@ def window_pkpk(t, y, t0, t1) -> float:
     return float(np.ptp(y[sel]))
 
 
+def window_peak(t, y, t0, t1) -> tuple:
+    """The largest value of y over [t0, t1] and the time at which it occurs."""
+    t, y = _xy(t, y)
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0}..{t1} not inside the record {t[0]}..{t[-1]}")
+    sel = np.nonzero((t >= t0) & (t <= t1))[0]
+    if len(sel) < 2:
+        raise MeasureError("fewer than 2 samples in the window")
+    k = sel[int(np.argmax(y[sel]))]
+    return float(y[k]), float(t[k])
+
+
+def time_above(t, y, level, t0, t1) -> float:
+    """How long y stays above level within [t0, t1], in all (crossings interpolated)."""
+    t, y = _xy(t, y)
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0}..{t1} not inside the record {t[0]}..{t[-1]}")
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level!r} unusable")
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    e = np.interp(grid, t, y) - level
+    total = 0.0
+    for a, b, ea, eb in zip(grid[:-1], grid[1:], e[:-1], e[1:]):
+        if ea > 0 and eb > 0:
+            total += b - a
+        elif ea > 0 or eb > 0:                        # one crossing in this interval
+            total += (b - a) * max(ea, eb) / abs(ea - eb)
+    return float(total)
+
+
 def settle_time(t, y, final, tol, t_from=0.0) -> float:
     """Time from t_from until y stays within tol*|final| of final to the end of the record."""
     t, y = _xy(t, y)

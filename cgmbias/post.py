@@ -141,6 +141,15 @@ def startup(folder):
                                 for i, f in zip(outs, final_en)))
     figure("kick_ua", 1e6 * max(abs(m.window_mean(t, kick, *w))
                                 for w in (SU["ramp_settled"], SU["en_settled"], SU["end_settled"])))
+    # supply current peaks (design review L5; no row bounds them, the datasheet states them): the
+    # largest supply current over the power-up (0..60 us) and over the EN edges (60..160 us), and
+    # how long it stays above twice its settled value there
+    idd = -m.column(d, "i(vsup)")
+    idd_run = m.window_mean(t, idd, *SU["ramp_settled"])
+    for what, win in (("ramp", (float(t[0]), SU["en_off"])),
+                      ("en", (SU["en_off"], SU["en_settled"][1]))):
+        figure(f"idd_peak_{what}_ua", 1e6 * m.window_peak(t, idd, *win)[0])
+        figure(f"idd_2x_{what}_us", 1e6 * m.time_above(t, idd, 2 * idd_run, *win))
     # PGOOD's drop-out figure (design review L3): while PGOOD is high over the slow fall and rise,
     # every output within 2 % of its value settled before the fall
     figure("pg_dev_pct", m.deviation_while_high(t, outs, final_en, vdd, pg, *SU["fall_rise"]))
@@ -149,7 +158,8 @@ def startup(folder):
 # which way is worse for each figure of the benches run at two codes (the row's limit side)
 WORSE = {"rout_gohm": min, "ripple_uapp": max, "t_settle_us": max, "t_pgood_us": max,
          "vdd_pg_v": min, "t_en_us": max, "idd_off_ua": max, "iout_off_na": max, "kick_ua": max,
-         "pg_dev_pct": max}
+         "pg_dev_pct": max, "idd_peak_ramp_ua": max, "idd_peak_en_ua": max,
+         "idd_2x_ramp_us": max, "idd_2x_en_us": max}
 FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 

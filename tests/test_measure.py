@@ -65,6 +65,40 @@ def test_window_outside_record_fails():
         m.window_mean(t, t, 5, 5)
 
 
+def triangle(t, t_mid, half_base, height):
+    return height * np.clip(1 - np.abs(t - t_mid) / half_base, 0, None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_peak_and_time_above_of_two_unequal_pulses_in_both_orders(order):
+    t = np.linspace(0, 100e-6, 10001)
+    mids = (20e-6, 70e-6) if order == 0 else (70e-6, 20e-6)
+    y = 64e-6 + triangle(t, mids[0], 4e-6, 300e-6) + triangle(t, mids[1], 2e-6, 100e-6)
+    peak, at = m.window_peak(t, y, 0, 100e-6)
+    assert peak == pytest.approx(364e-6, rel=1e-6)
+    assert at == pytest.approx(mids[0], abs=0.02e-6)
+    # above 128 uA (twice the settled 64): the big pulse for 2 x 4 us x (1 - 64/300), the small
+    # one for 2 x 2 us x (1 - 64/100)
+    want = 8e-6 * (1 - 64 / 300) + 4e-6 * (1 - 64 / 100)
+    assert m.time_above(t, y, 128e-6, 0, 100e-6) == pytest.approx(want, rel=1e-3)
+    # a window that holds only the small pulse reads it alone
+    w = (mids[1] - 10e-6, mids[1] + 10e-6)
+    assert m.window_peak(t, y, *w)[0] == pytest.approx(164e-6, rel=1e-6)
+
+
+def test_peak_and_time_above_refuse_bad_windows_and_data():
+    t = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError):
+        m.window_peak(t, t, 5, 11)
+    with pytest.raises(MeasureError):
+        m.time_above(t, t, 3.0, 6, 5)
+    with pytest.raises(MeasureError):
+        m.time_above(t, np.where(t > 5, np.nan, t), 3.0, 0, 10)
+    with pytest.raises(MeasureError):
+        m.time_above(t, t, float("nan"), 0, 10)
+    assert m.time_above(t, t, 20.0, 0, 10) == 0.0
+
+
 def test_pkpk_of_a_sine():
     t = np.linspace(0, 10e-6, 10001)
     y = 20e-6 + 0.05e-6 * np.sin(2 * np.pi * 1e6 * t)

@@ -1,0 +1,240 @@
+"""cgm_bias model bench (a command): the behavioural model (cgmbias/model.py) against the
+transistors on the trimmed output current, at the corner's supply and temperature.
+
+    python3 benches/model.py          (run by the sign-off: $SIGNOFF_* set)
+
+1. The production procedure on the transistors at 27 C and 3.3 V picks this part's code (one
+   ngspice session, as the trim bench; cgmbias/bench.py production_trim).
+2. Block simulations at the corner fit the model, each in a folder of its own, on the sign-off's
+   header and blocks: the core with its start-up alone (benches/model_core.sp) at -40, -10, 27,
+   70 and 125 C at 3.3 V and at 3.0 and 3.6 V at 27 C; the output core alone
+   (benches/model_out.sp, the extracted core when the sign-off gives it) at the corner's supply
+   and temperature. The trim law stays as designed, (I_C/44)(F + code): nothing is taken from
+   the trim DAC's own output.
+3. The whole circuit at that same integer code, at the corner's supply and temperature (the
+   function deck, benches/function.sp, with the bench rule), against the model there.
+
+Prints err_pct, the model's error on the trimmed output current (the worst of the four outputs,
+in percent of the circuit's), the code, the model's parameters and its mismatch estimate, and
+the output noise (cgmbias/noise.py) where that is built. A part the procedure refuses, a dead
+block or a fit that cannot be made prints no err_pct, so the row fails.
+"""
+import dataclasses
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cgmbias import bench, measure, model, post, trim     # noqa: E402
+from cgmbias.spice import (ERROR_LINE, SPICEINIT, Session, SpiceError,  # noqa: E402
+                           env_paths)
+
+CORE_TEMPS_C = (-40.0, -10.0, 27.0, 70.0, 125.0)   # at 3.3 V
+CORE_VDDS = (3.0, 3.6)                               # at 27 C
+DRIFT_MAX = 1e-4         # the core's current must have settled within 0.01 % over the last 5 us
+TRIM_DAC = ROOT / "netlist" / "trim_dac.spice"
+
+# the kit's mismatch coefficients (models_global.spice: sw_mm_vth0_... of the 5 V MOS, in V um)
+# and res_high_po's body (sw_mm_sky130_fd_pr__res_high_po, sigma(R)/R x sqrt(W L)), read from the
+# kit's files where the header points; the device areas are the netlists'
+AREA_M1 = 40.0 * 20.0
+AREA_M2 = 4 * 40.0 * 20.0
+AREA_P_UNIT = 1.0 * 10.0
+N_P = 44
+AREA_R = 2.85 * 105.84
+AREA_M3 = 28.0 * 12.0
+
+
+def dac_f() -> int:
+    """F as netlist/trim_dac.spice writes it (the subcircuit parameter)."""
+    text = TRIM_DAC.read_text()
+    mt = re.search(r"(?im)^\.subckt\s+trim_dac\b.*\bF\s*=\s*(\d+)\s*$", text)
+    if not mt:
+        raise SpiceError(f"{TRIM_DAC}: no F= on the .subckt trim_dac line")
+    return int(mt.group(1))
+
+
+def block_deck(deck: Path, header: Path, netlist: Path, params: dict) -> str:
+    """A plain block deck of benches/ on the sign-off's header and blocks: its own includes of
+    netlist/ dropped, its parameters set."""
+    text = deck.read_text()
+    title, rest = text.split("\n", 1)
+    rest, n = re.subn(r"(?m)^\.include \.\./netlist/\S+\.spice\n", "", rest)
+    if n == 0:
+        raise SpiceError(f"{deck}: no '.include ../netlist/...' line")
+    for name, value in params.items():
+        rest, k = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
+        if k != 1:
+            raise SpiceError(f"{deck}: expected one .param line with {name}=")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def run_block(deck: Path, header: Path, netlist: Path, folder: Path, params=None) -> str:
+    """ngspice in batch on a block deck, in a folder of its own; returns its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    run = folder / deck.name
+    run.write_text(block_deck(deck, header, netlist, params or {}))
+    sim = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
+                         timeout=900)
+    out = sim.stdout + sim.stderr
+    (folder / "run.log").write_text(out)
+    bad = [ln for ln in out.splitlines() if ERROR_LINE.search(ln)]
+    if sim.returncode != 0 or bad:
+        raise SpiceError(f"{run}: ngspice exit {sim.returncode}; {bad[:1]}")
+    return out
+
+
+def one_each(out: str, names, where: str) -> dict:
+    figs = post.parse_figures(out)
+    got = {}
+    for name in names:
+        if len(figs.get(name, [])) != 1:
+            raise SpiceError(f"{where}: expected one {name} line, got {figs.get(name)}")
+        got[name] = figs[name][0]
+    return got
+
+
+CORE_FIGS = ("ic_a", "i2_a", "r_ohm", "gm1_s", "gm2_s", "gmb2_s", "gmp_s", "idp_a", "drift")
+
+
+def core_point(header: Path, netlist: Path, folder: Path, temp: float, vdd: float) -> dict:
+    sub = folder / f"core_{temp:g}C_{vdd:g}V"
+    sub.mkdir(parents=True, exist_ok=True)
+    h = bench.header_at(header, sub, temp, vdd)
+    got = one_each(run_block(ROOT / "benches" / "model_core.sp", h, netlist, sub), CORE_FIGS,
+                   str(sub))
+    if got["ic_a"] <= 0 or got["r_ohm"] <= 0:
+        raise SpiceError(f"{sub}: the core is dead (I_C {got['ic_a']} A)")
+    if got["drift"] > DRIFT_MAX:
+        raise SpiceError(f"{sub}: the core has not settled (I_C moved {100 * got['drift']:.3f} %"
+                         " over the last 5 us)")
+    return got
+
+
+def kit_coefficients(header: Path) -> dict:
+    """The kit's mismatch coefficients, from the models_global.spice that the header includes."""
+    for line in header.read_text().splitlines():
+        mt = re.match(r"(?i)^\.include\s+(\S*models_global\.spice)\s*$", line.strip())
+        if mt:
+            text = Path(mt.group(1)).read_text()
+            break
+    else:
+        raise SpiceError(f"{header}: includes no models_global.spice (the kit's coefficients)")
+    out = {}
+    for key, name in (("avt_n", "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"),
+                      ("avt_p", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"),
+                      ("a_r", "sw_mm_sky130_fd_pr__res_high_po")):
+        mt = re.search(rf"(?m)\b{name}\s*=\s*([-+0-9.eE]+)", text)
+        if not mt:
+            raise SpiceError(f"the kit's models_global.spice has no {name}")
+        out[key] = float(mt.group(1))
+    return out
+
+
+def mirror_from(folder: Path) -> tuple:
+    """The output core's sweeps: (IREF, mean IOUT) at 2.0 V, (VOUT, mean IOUT) at 20 uA, and
+    the input diode's voltage over the IREF sweep."""
+    out = []
+    for name, scale in (("model_iref.dat", "i(vmr)"), ("model_vout.dat", "v-sweep")):
+        data = measure.read_wrdata(folder / name)
+        outs = [measure.column(data, f"i(vm{k})") for k in range(1, 5)]
+        out.append((measure.column(data, scale), sum(outs) / 4.0))
+        if name == "model_iref.dat":
+            v_iref = measure.column(data, "v(iref)")
+    return out[0], out[1], v_iref
+
+
+def main() -> int:
+    header, netlist, folder = env_paths()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if dac_f() != trim.F:
+        print(f"no figure: F is {dac_f()} in netlist/trim_dac.spice and {trim.F} in the step table")
+        return 0
+
+    # 1. the production procedure at 27 C, 3.3 V picks the code
+    h27 = bench.header_at(header, folder, 27.0, 3.3)
+    probes = bench.rule_probes(netlist)
+    with Session(bench.deck(h27, netlist, bench.HELD_OUTPUTS, "cgm_bias model bench: trim",
+                            probes), folder / "trim27", "trim") as s:
+        r = bench.production_trim(s, 27.0, probes)
+    if r.code is None:
+        print(f"no figure: the production procedure refused this part ({r.refused})")
+        return 0
+    code = r.code
+    print(f"code = {code}")
+
+    # 2. block simulations at the corner fit the model
+    temps = sorted(set(CORE_TEMPS_C) | {temp})
+    pts = {t: core_point(header, netlist, folder, t, 3.3) for t in temps}
+    vpts = {v: core_point(header, netlist, folder, 27.0, v) for v in CORE_VDDS}
+    core = model.fit_core(temps, [pts[t]["ic_a"] for t in temps], [pts[t]["r_ohm"] for t in temps],
+                          list(CORE_VDDS), [vpts[v]["ic_a"] for v in CORE_VDDS])
+    here = pts[temp] if vdd == 3.3 else core_point(header, netlist, folder, temp, vdd)
+    fit_err = 100.0 * (float(core.i_c(temp, vdd)) / here["ic_a"] - 1.0)
+    print(f"core: mu Cox0 {1e6 * core.mucox0:.2f} uA/V^2, m {core.m:.4f}, m2 {core.m2:.4f}, "
+          f"R0 {core.r0:.1f} ohm, tc1 {core.tc1:.4g}/K, tc2 {core.tc2:.4g}/K^2, "
+          f"s_vdd {100 * core.s_vdd:.4f} %/V; I_C here {1e6 * here['ic_a']:.4f} uA (law "
+          f"{fit_err:+.4f} %)")
+    out_dir = folder / "out_core"
+    run_block(ROOT / "benches" / "model_out.sp", header, netlist, out_dir,
+              {"iref": "20u", "ivbp": f"{here['i2_a'] / N_P:.6e}"})
+    (ir, io), (vo, iv), v_iref = mirror_from(out_dir)
+    gmid_m3 = model.gmid_from_sweep(ir, v_iref, model.IREF0)
+    mirror = model.fit_mirror(ir, io, vo, iv)
+    print(f"output mirror: a0 {mirror.a0:.6f}, a1 {mirror.a1:.4g}/A, lambda_out "
+          f"{1e6 * mirror.lambda_out:.4f} ppm/V")
+    mdl = model.Model(core, mirror)
+    print(f"model's own code at 27 C, 3.3 V: {mdl.code()} (the procedure's on the transistors: "
+          f"{code})")
+
+    # 3. the whole circuit at that code, at the corner's supply and temperature
+    run = bench.run_deck(ROOT / "benches" / "function.sp", header, netlist, folder / "circuit",
+                         code)
+    figs, notes = bench.post_figures("function", run)
+    for line in notes:
+        print(line)
+    circuit = figs.get("iout_ua", [])
+    if len(circuit) != 4:
+        print("no figure: the whole circuit gave no valid output currents at the code")
+        return 0
+    i_model = float(mdl.i_out(temp, vdd, code))
+    err = model.error_pct(i_model, [1e-6 * i for i in circuit])
+    print("circuit: " + ", ".join(f"IOUT{k} {i:.4f} uA" for k, i in enumerate(circuit, 1))
+          + f"; model {1e6 * i_model:.4f} uA ({err:+.4f} %)")
+
+    # mismatch, from the kit's coefficients and the core's operating point at the corner
+    kit = kit_coefficients(header)
+    cm = model.CoreMismatch(here["ic_a"], here["r_ohm"], here["gm1_s"], here["gm2_s"],
+                            here["gmb2_s"],
+                            here["gmp_s"] / here["idp_a"], kit["avt_n"], kit["avt_p"], kit["a_r"],
+                            AREA_M1, AREA_M2, AREA_P_UNIT, N_P, AREA_R)
+    terms = ", ".join(f"{k} {100 * v:.3f} %" for k, v in cm.terms().items())
+    print(f"mismatch: core current sigma {100 * cm.sigma():.3f} % ({terms})")
+    ut = cm.untrimmed_terms(gmid_m3, AREA_M3)
+    terms = ", ".join(f"{k} {100 * v:.3f} %" for k, v in ut.items())
+    print(f"mismatch: untrimmed output sigma at code 32 {100 * cm.untrimmed_sigma(gmid_m3, AREA_M3):.3f}"
+          f" % ({terms}); output against output "
+          f"{100 * model.output_match_sigma(gmid_m3, kit['avt_n'], AREA_M3):.3f} % "
+          f"(M3's gm/Id {gmid_m3:.2f}/V)")
+    # the fitted model, for the records made from it outside CI (benches/model_records.py)
+    (folder / "model.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": temp, "vdd": vdd, "code": code,
+         "core": dataclasses.asdict(core), "mirror": dataclasses.asdict(mirror),
+         "circuit_ua": circuit, "model_ua": 1e6 * i_model, "err_pct": err}, indent=1) + "\n")
+    print(f"err_pct = {abs(err):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, model.ModelError, measure.MeasureError, trim.TrimError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -46,7 +46,7 @@ class Session:
     """ngspice in pipe mode on one deck, in a run folder of its own."""
 
     def __init__(self, deck_text: str, folder, name: str = "bench"):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()     # ngspice runs in it: the deck's path is absolute
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.deck = self.folder / f"{name}.sp"

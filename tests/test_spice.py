@@ -36,6 +36,13 @@ def test_session_known_answer_and_alterparam(tmp_path):
     assert (tmp_path / "div.log").is_file()
 
 
+def test_session_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with Session(DIVIDER, "runs/div", "div") as s:
+        s.cmd("op")
+        assert "1.000000" in " ".join(s.cmd("print v(b)"))
+
+
 def test_session_error_raises(tmp_path):
     with Session(DIVIDER, tmp_path, "div") as s:
         s.cmd("op")

@@ -117,7 +117,7 @@ that everything that failed stands in `signoff/pending`.
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
 | `benches/` | function, rout, psrr, match, startup (ngspice decks), trim and loop (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code), out_core.sp (the drawn core alone); core_margins, cell_margins and trim_supply (decks of the crossing cases and the crossings record), crossings_record.py (writes that record) |
-| `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets) |
+| `cgmbias/` | trim.py (production procedure), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model) |
 | `layout/` | out_core.tcl (the drawn core: Magic, the kit's generators, `make layout`), plot_layout.py (the layout picture, `make layout-png`) |
 | `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml (the drawn core alone: DRC, LVS, extraction, one row, the layout fault), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |

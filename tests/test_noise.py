@@ -298,3 +298,17 @@ def test_dead_output_has_no_noise_figure(tmp_path):
     with pytest.raises(NoiseError, match="even with .nodeset"):
         noise.output_noise(tmp / "header.spice", cells, tmp / "run", 32)
     assert (tmp / "run" / "powerup" / "powerup.dat").is_file()
+
+
+def test_nodeset_from_a_power_up_gives_the_live_operating_point(tmp_path):
+    """The path taken when the bare operating point is dead: the node voltages at the end of a
+    power-up, given as .nodeset, lead .noise to the live operating point (tt: the same IOUT1 as
+    the bare one, 20.47 uA) and its tables."""
+    tmp = make_copy(tmp_path, dead=False)
+    header, cells = tmp / "header.spice", tmp / "cells.spice"
+    nodesets = noise._power_up_nodesets(header, cells, 32, tmp / "powerup")
+    assert ".nodeset v(xdut.vbp)=" in nodesets and ".nodeset v(vdd)=" in nodesets
+    m5 = noise._m5_names(cells)
+    iout, tables = noise._run(noise.deck(header, cells, 32, nodesets), tmp / "ns", m5, 32)
+    assert iout == pytest.approx(20.47, abs=0.05)
+    assert tables is not None and tables[0].is_file()

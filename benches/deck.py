@@ -8,17 +8,37 @@ devices (M3, M5 and M7 of each output cell), found by their nets in the netlist 
 gives, schematic or extracted (cgmbias/bench.py run_deck), and its figures come from
 cgmbias/post.py, whose bench rule may print none, so that the row fails. The sign-off runs it
 once for each corner and mismatch sample, as it would the deck; the header carries the seed.
+
+`signoff sim ... --at code=N` runs the deck at trim code N in place of its own: the sign-off sets
+SIGNOFF_CODE, and this command writes it into the deck's `.param code=` line (the header's own
+`.param code` would lose to the deck's). A code that is not a whole number from 0 to 63 is an
+error. The sign-off's rows set no code, so they run the deck at its own.
 """
+import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cgmbias import bench                           # noqa: E402
+from cgmbias import bench, trim                     # noqa: E402
 from cgmbias.spice import SpiceError, env_paths     # noqa: E402
 
 DECKS = ("function", "match")
+
+
+def code_from_env(environ=os.environ):
+    """The trim code that `--at code=N` sets (SIGNOFF_CODE), or None for the deck's own."""
+    raw = environ.get("SIGNOFF_CODE")
+    if raw is None:
+        return None
+    try:
+        value = float(raw)
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_CODE={raw!r} is not a number") from None
+    if not value.is_integer() or not 0 <= value <= trim.CODE_MAX:
+        raise SpiceError(f"SIGNOFF_CODE={raw!r} is not a trim code 0 .. {trim.CODE_MAX}")
+    return int(value)
 
 
 def main(argv) -> int:
@@ -28,7 +48,11 @@ def main(argv) -> int:
     name = argv[0]
     try:
         header, netlist, folder = env_paths()
-        run = bench.run_deck(ROOT / "benches" / f"{name}.sp", header, netlist, folder / "run")
+        code = code_from_env()
+        if code is not None:
+            print(f"note: run at code {code} (SIGNOFF_CODE), not the deck's own")
+        run = bench.run_deck(ROOT / "benches" / f"{name}.sp", header, netlist, folder / "run",
+                             code)
         figs, notes = bench.post_figures(name, run)
     except SpiceError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -4,6 +4,9 @@
 #   make layout-png  doc/out_core_layout.png from that GDS (KLayout's Python module; not in CI)
 #   make test    what CI runs: the layout, pytest, then signoff run whole on each configuration,
 #                then the pending list
+#   make plots   outside CI: the datasheet's main curves as small PNGs in doc/plots/ and their index
+#                doc/plots/README.md (benches/plots.py), from benches it runs through signoff sim
+#                on the drawn core (about a minute and a half, 3 simulations at a time)
 #   make crossings  outside CI: signoff run whole on signoff/crossings/crossings.toml (each block's
 #                shortest bench at the crossings; a few minutes on 4 cores), then doc/crossings.md
 #                from what it left (benches/crossings_record.py); the record is written whatever
@@ -16,7 +19,7 @@ KLAYOUT_PY ?= $(PYTHON_EXE)
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSINGS_JOBS ?= 4
 
-.PHONY: sim test pytest signoff pending layout layout-png crossings
+.PHONY: sim test pytest signoff pending layout layout-png plots crossings
 
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
@@ -35,6 +38,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/plot_layout.py build/layout/out_core.gds doc/out_core_layout.png
+
+# the benches run on the drawn core extracted, as the sign-off runs them, so the GDS comes first
+plots: layout
+	$(PY) benches/plots.py
 
 pytest:
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -6,7 +6,7 @@
 #                then the pending list
 #   make plots   outside CI: the datasheet's main curves as small PNGs in doc/plots/ and their index
 #                doc/plots/README.md (benches/plots.py), from benches it runs through signoff sim
-#                on the drawn core (about a minute and a half, 3 simulations at a time)
+#                on the drawn core (about a minute, 3 simulations at a time)
 #   make crossings  outside CI: signoff run whole on signoff/crossings/crossings.toml (each block's
 #                shortest bench at the crossings; a few minutes on 4 cores), then doc/crossings.md
 #                from what it left (benches/crossings_record.py); the record is written whatever

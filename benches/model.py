@@ -15,8 +15,8 @@ transistors on the trimmed output current, at the corner's supply and temperatur
    function deck, benches/function.sp, with the bench rule), against the model there.
 
 Prints err_pct, the model's error on the trimmed output current (the worst of the four outputs,
-in percent of the circuit's), the code, the model's parameters and its mismatch estimate, and
-the output noise (cgmbias/noise.py) where that is built. A part the procedure refuses, a dead
+in percent of the circuit's), the code, the model's parameters, its mismatch estimate and the
+output noise at the code (cgmbias/noise.py: .noise on the whole macro at the corner). A part the procedure refuses, a dead
 block or a fit that cannot be made prints no err_pct, so the row fails.
 """
 import dataclasses
@@ -30,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cgmbias import bench, measure, model, post, trim     # noqa: E402
+from cgmbias import bench, measure, model, noise, post, trim     # noqa: E402
 from cgmbias.spice import (ERROR_LINE, SPICEINIT, Session, SpiceError,  # noqa: E402
                            env_paths)
 
@@ -223,11 +223,23 @@ def main() -> int:
           f" % ({terms}); output against output "
           f"{100 * model.output_match_sigma(gmid_m3, kit['avt_n'], AREA_M3):.3f} % "
           f"(M3's gm/Id {gmid_m3:.2f}/V)")
+    # output noise: .noise on the transistors at the corner, at the part's code (cgmbias/noise.py)
+    nz = noise.output_noise(header, netlist, folder / "noise", code)
+    (folder / "noise_spectrum.csv").write_text(nz.csv())
+    nf = nz.figures()
+    print(f"noise: IOUT1 {nf['in_1k_pa']:.2f} pA/rtHz at 1 kHz, {nf['in_100k_pa']:.2f} pA/rtHz at "
+          f"100 kHz, {nf['irms_na']:.3f} nA rms over {nz.band_hz[0]:g} Hz to {nz.band_hz[1]:g} Hz"
+          f" (resistors {100 * nz.resistor_share:.0f} % of the power; largest: "
+          + ", ".join(f"{k} {100 * v:.0f} %" for k, v in nz.top(3)) + ")")
+    for line in nz.notes:
+        print(f"note: {line}")
+
     # the fitted model, for the records made from it outside CI (benches/model_records.py)
     (folder / "model.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": temp, "vdd": vdd, "code": code,
          "core": dataclasses.asdict(core), "mirror": dataclasses.asdict(mirror),
-         "circuit_ua": circuit, "model_ua": 1e6 * i_model, "err_pct": err}, indent=1) + "\n")
+         "circuit_ua": circuit, "model_ua": 1e6 * i_model, "err_pct": err,
+         "noise": {**nf, "band_hz": list(nz.band_hz)}}, indent=1) + "\n")
     print(f"err_pct = {abs(err):.4f}")
     return 0
 
@@ -235,6 +247,7 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, model.ModelError, measure.MeasureError, trim.TrimError) as e:
+    except (SpiceError, model.ModelError, measure.MeasureError, trim.TrimError,
+            noise.NoiseError) as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@
 -40 to 125 C, at every trim code, at the process and supply of each corner, from the model that
 the model bench fitted there; each corner checked against the transistors at a few points (codes
 16, 32, 48 and the corner's trimmed code, at -40, 27 and 125 C, the function deck on the sign-off's header and blocks).
-Writes doc/model_records.md and doc/plots/iout_vs_temp.png (generated; do not edit).
+Writes doc/model_records.md and doc/plots/iout_temp.png (generated; do not edit).
 
     make model-records
     python3 benches/model_records.py RUN_FOLDER ...
@@ -26,7 +26,7 @@ from cgmbias.spice import SpiceError                   # noqa: E402
 import crossings_record as rec                         # noqa: E402
 
 OUT = ROOT / "doc" / "model_records.md"
-PLOT = ROOT / "doc" / "plots" / "iout_vs_temp.png"
+PLOT = ROOT / "doc" / "plots" / "iout_temp.png"
 TEMPS = (-40, -20, 0, 27, 50, 85, 105, 125)
 CHECK_CODES = (16, 32, 48)    # and each corner's trimmed code; codes 0 and 63 fall outside the
                               # bench rule's 8 to 48 uA at the slow and fast ends
@@ -147,7 +147,7 @@ def main(argv) -> int:
              "corner's supply over -40 to 125 C. The transistor points are the whole macro "
              "(function deck: out_core extracted, other blocks schematic) at that supply. "
              f"Worst model error at the check points: {worst:.3f} %. The plot is "
-             "plots/iout_vs_temp.png.", ""]
+             "plots/iout_temp.png.", ""]
     for (mdl, d), ch in zip(fitted, checks):
         lines += corner_section(mdl, d, ch)
     OUT.write_text("\n".join(lines))

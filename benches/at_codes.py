@@ -9,8 +9,10 @@ The code is found first, on the transistors, by cgmbias/bench.py's production_tr
 3.3 V; a part the procedure refuses is run at code 32 alone, and says so. Each run adds to the
 deck the saves of the bench rule's devices, found by their nets in the netlist simulated
 (cgmbias/bench.py run_deck). Each run's figures come from cgmbias/post.py, whose bench rule may
-print none: a figure missing from either run is not printed, so its row fails.
+print none: a figure missing from either run is not printed, so its row fails. It picks its own
+codes, so `signoff sim ... --at code=N` (SIGNOFF_CODE) is refused rather than ignored.
 """
+import os
 import sys
 from pathlib import Path
 
@@ -28,6 +30,10 @@ def main(argv) -> int:
         print(f"usage: python3 benches/at_codes.py {{{'|'.join(DECKS)}}}", file=sys.stderr)
         return 2
     name = argv[0]
+    if "SIGNOFF_CODE" in os.environ:
+        print(f"error: the {name} bench runs code 32 and the part's trimmed code; it takes no "
+              f"--at code (SIGNOFF_CODE={os.environ['SIGNOFF_CODE']})", file=sys.stderr)
+        return 1
     header, netlist, folder = env_paths()
     codes = bench.codes_to_run(header, netlist, folder, f"cgm_bias {name} bench")
     runs = []

@@ -174,4 +174,19 @@ and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and c
     X about 1.06 V at tt. The least output resistance at fast rose from 7.06 to 8.39 GOhm
     (schematic), since at 1.6 V M5 gains Vds (the reverse of note 3's trade at 3.0 V). A wider
     margin at both ends needs M7 biased at a lower overdrive from its own diode, which this
-    drawing does not have.
+    drawing does not have.33. **The model's core law missed by up to 0.47 % at the ends of the temperature range.** With
+    mu Cox(T) as one power law (T/T0)^-m fitted over -40 to 125 C, the residual of the core's
+    block simulations was -0.41 %, +0.15 %, +0.42 %, +0.28 %, -0.43 % at -40, -10, 27, 70 and
+    125 C at tt (-0.45 % at 125 C, fast): a curvature that one exponent cannot follow, and the
+    ends are where the slow and fast corners are judged (trial fits on the core alone, commit
+    82304a2). Cause: the built core is not the ideal square-law beta multiplier (gm(M1) R is
+    0.70, not 1, with M2's body effect), so its temperature law is not one power of T. Fix: the
+    exponent runs with temperature, m + m2 ln(T/T0), fitted over five temperatures: residual
+    within 0.03 % at every corner, and the model bench's error 0.0006 % at tt, 0.04 % at slow and
+    0.03 % at fast (`signoff sim signoff/cgm_bias.toml model`, commit cdefeef).
+34. **The model's mismatch estimate read 2.38 % for the core's sigma, against 1.43 % measured.**
+    Cause: the estimate took M2's source-to-R loop without M2's body effect; M2's source sits on
+    V_R, so gmbs adds to R's feedback (the loop's denominator (1 + eta) R + 1/gm2 - 1/gm1 grows
+    from 4.0 to 8.9 kOhm at tt, gmbs/gm of M2 0.40) and every term falls. Fix: gmbs of M2 from
+    the core's block simulation in the formula: 1.28 % at tt (the model bench), against 1.425 %
+    over 60 samples (the crossings record), whose own sampling spread is about 9 %.

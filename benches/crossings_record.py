@@ -238,9 +238,9 @@ def git(*args) -> str:
     return p.stdout
 
 
-def stamp(command: str) -> dict:
-    """The commit, and the files that differ from it (the record itself aside)."""
-    changed = [ln for ln in git("status", "--porcelain").splitlines() if ln[3:] != OUT]
+def stamp(command: str, outputs=(OUT,)) -> dict:
+    """The commit, and the files that differ from it (the record's own outputs aside)."""
+    changed = [ln for ln in git("status", "--porcelain").splitlines() if ln[3:] not in outputs]
     return {"commit": git("rev-parse", "--short", "HEAD").strip(), "dirty": bool(changed),
             "changed": [ln[3:] for ln in changed], "command": command,
             "started": dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}

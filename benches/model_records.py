@@ -129,7 +129,7 @@ def main(argv) -> int:
     if not argv:
         print(__doc__, file=sys.stderr)
         return 2
-    st = rec.stamp("make model-records")
+    st = rec.stamp("make model-records", tuple(str(p.relative_to(ROOT)) for p in (OUT, PLOT)))
     argv = [Path(a).resolve() for a in argv]
     fitted = [load(a) for a in argv]
     work = ROOT / "build" / "model_records"

@@ -32,34 +32,52 @@ a Magic script from the kit's device generators (`layout/`, `doc/out_core_layout
 | IOUT1..IOUT4 | analog outputs (sinks) | 20 uA each at the trimmed code, regulated from 1.6 to 3.0 V; each is a regulated-cascode sink |
 | PGOOD | output | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low |
 
+## Key parameters
+
+Over tt, slow and fast (the corners below); from the whole CI run on commit 7bfec71, out_core
+extracted and the other blocks schematic, unless named. Full table: `doc/datasheet.md`.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.11 | 0.93 | % |
+| each output after trim, -40 / 27 / 125 C (tt, model, `make model-records` on df4fbee) | 14.02 | 20.02 | 28.76 | uA |
+| output resistance, 1.6 to 3.0 V | 8.15 | 20.6 | 29.5 | GOhm |
+| output-to-output mismatch (sigma, 40 samples, tt) | | 0.24 | | % |
+| phase margin, 2 pF | 85.1 | 85.3 | 85.7 | deg |
+| supply current, outputs excluded | 37.0 | 64.5 | 123.3 | uA |
+| output noise, 10 Hz to 1 MHz, rms | 4.54 | 4.79 | 5.03 | nA |
+| area (out_core drawn; other blocks estimated from device area) | | 74,000 | | um^2 |
+
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `a168c20`,
-2026-12-25. The five rows that the specification marks extracted, and the project's startup rows,
-ran with the drawn output core extracted (capacitance only, `signoff/cgm_bias.toml`'s layout key
-for out_core) and the other four blocks schematic, as the specification asks; the other rows ran
-on the schematic. The sign-off's own table prints "met on the schematic" for every row, since four
-of the five blocks in each bench are schematic; its note names them (bm_core, startup, trim_dac,
-pgood), and its run folders hold out_core's extracted netlist. The worst over the corners is
-given, with its corner: tt is 27 C, 3.3 V; slow is ss, res and cap high, -40 C, 3.0 V; fast is ff,
-res and cap low, 125 C, 3.6 V.
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `7bfec71`,
+2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
+on the sign-off's netlist, which holds the drawn output core extracted (capacitance only,
+`signoff/cgm_bias.toml`'s layout key for out_core) and the other four blocks schematic, as the
+specification asks of its extracted rows; its rows marked schematic ran on that netlist too. The
+sign-off's own table prints "met on the schematic" for every row, since four of the five blocks
+in each bench are schematic; its note names them (bm_core, startup, trim_dac, pgood), and its run
+folders hold out_core's extracted netlist. The model row compares the behavioural model with that
+netlist. The worst over the corners is given, with its corner: tt is 27 C, 3.3 V; slow is ss, res
+and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V. The datasheet,
+`doc/datasheet.md`, gives min / typ / max for each, and the figures that no row bounds.
 
 | row | limit | worst | where | least .. greatest | view | status |
 |---|---|---|---|---|---|---|
-| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.47 uA | tt | 20.47 | schematic | met |
-| function: each output, code 32, at the corner | 8 to 48 uA | 11.42 uA | slow | 11.42 .. 40.13 | schematic | met |
-| idd: supply current, outputs excluded | at most 200 uA | 64.5 uA | tt | 64.5 | schematic | met |
-| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.60 % | fast | 0.11 .. 0.60 (codes 54 slow, 30 tt, 7 fast) | schematic | met |
-| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.93 % | tt, sample 14 | 0.20 .. 0.93 (codes 27 to 32) | schematic | met |
+| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.47 uA | tt | 20.47 | out_core extracted | met |
+| function: each output, code 32, at the corner | 8 to 48 uA | 11.42 uA | slow | 11.42 .. 40.13 | out_core extracted | met |
+| idd: supply current, outputs excluded | at most 200 uA | 64.5 uA | tt | 64.5 | out_core extracted | met |
+| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.60 % | fast | 0.11 .. 0.60 (codes 54 slow, 30 tt, 7 fast) | out_core extracted | met |
+| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.93 % | tt, sample 14 | 0.20 .. 0.93 (codes 27 to 32) | out_core extracted | met |
 | rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
 | rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
 | psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.024 uA | slow | 0.019 .. 0.024 | out_core extracted | met |
 | match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.24 % | tt | 0.24 | out_core extracted | met |
 | phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 85.1 deg | slow | 85.1 .. 85.7 | out_core extracted | met |
-| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.94 us | slow | 8.85 .. 9.94 | schematic | met |
-| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.62 us | slow | 7.50 .. 9.62 | schematic | met |
-| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.57 | schematic | met |
-| model: model against transistors | at most 0.5 % | none | | | model | pending: not built yet |
+| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.94 us | slow | 8.85 .. 9.94 | out_core extracted | met |
+| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.62 us | slow | 7.50 .. 9.62 | out_core extracted | met |
+| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.57 | out_core extracted | met |
+| model: model against transistors, trimmed current | at most 0.5 % | 0.040 % | slow | 0.0006 .. 0.040 | model against out_core extracted | met |
 | t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.66 us | slow | 1.90 .. 2.66 | out_core extracted | met |
 | idd_off (project): supply current with EN low | at most 1 uA | 0.0061 uA | fast | 0.0044 .. 0.0061 | out_core extracted | met |
 | iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | out_core extracted | met |
@@ -67,11 +85,21 @@ res and cap low, 125 C, 3.6 V.
 | kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | out_core extracted | met |
 
 rout, psrr, phase_margin and the startup rows are the worse of code 32 and the part's trimmed code
-at each corner. The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF OPEN` (17 of 18 rows
-met; the model row open, as listed in `signoff/pending`); `signoff/out_core.toml` `SIGNOFF PASS`
-(the drawn core alone: DRC clean, LVS match, area 13,868 um^2, each output's error against IREF
-over 1.6 to 3.0 V 0.168 % at most, at fast, limit 0.2 %, and its layout fault refused by LVS);
-`signoff/crossing_cases.toml` `SIGNOFF PASS` (the crossing cases that were mended, below).
+at each corner. The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF PASS` (18 of 18 rows;
+three planted faults caught: the trim procedure's inverted step, the trim DAC's fixed group built
+from 59 units, caught by the model row, and the start-up's sense device gated by VBP, caught by
+the settle row); `signoff/out_core.toml` `SIGNOFF PASS` (the drawn core alone: DRC clean, LVS
+match, area 13,868 um^2, each output's error against IREF over 1.6 to 3.0 V 0.168 % at most, at
+fast, limit 0.2 %, and its layout fault refused by LVS); `signoff/crossing_cases.toml` `SIGNOFF
+PASS` (the crossing cases that were mended, below).
+
+**Model.** `cgmbias/model.py` is the behavioural model: the core's law I_C = 2 (1 - 1/sqrt K)^2 /
+(mu Cox (W/L) R^2) with its temperature and supply terms, the trim law (I_C/44)(60 + code) as
+designed, the drawn core's ratio and output conductance, the mismatch from the kit's coefficients,
+and the output noise from .noise (cgmbias/noise.py). Its bench (`benches/model.py`) fits it from
+block simulations at each corner and compares it with the whole circuit at the production code:
+0.040 % at most. `make model-records` writes its records over -40 to 125 C at every code
+(doc/model_records.md), checked against the transistors at a few points (0.075 % at most).
 
 **Crossings.** `make crossings` runs each block's shortest bench once at the crossings that the
 specification's ranges allow beyond the three corners (fast and slow hot at 3.0 V, fast cold at
@@ -83,12 +111,15 @@ worst trimmed error 1.085 %. The cases that were mended there (bm_core's MNB hea
 M7 headroom, the trim's coverage and the core's own mismatch) stay in CI as rows of
 `signoff/crossing_cases.toml`.
 
+**No logic.** The trim code is six static pins and nothing in the macro is clocked, so the
+specification's logic parts (a self-checking bench, an Icarus reset test, the OpenROAD flow, a
+logic fault) have nothing to act on, and none is built.
+
 The production trim procedure is `cgmbias/trim.py` (`python3 -m cgmbias.trim choose --temp 27
 I1 I2` gives the code from two readings of the summed current at code 32; `verify` judges the four
-outputs read twice after trim). What is not met or not built yet is listed in `signoff/pending`,
-which CI prints: the behavioural model with its row, the two planted circuit faults and the
-datasheet. Design failures met on the way are in `doc/design-notes.md`, the design review's
-findings with their tests in `doc/review.md`, the drawn core in `doc/out_core_layout.md`.
+outputs read twice after trim). Design failures met on the way are in `doc/design-notes.md`, the
+design review's findings with their tests in `doc/review.md`, the drawn core in
+`doc/out_core_layout.md`.
 
 ## Set up and run
 
@@ -98,13 +129,14 @@ PATH):
     python3 -m pip install -r requirements.txt && make sim     # the macro at typical: four output currents and the supply current
     bash .ci/run                                               # installs what it uses, then passes the tests: make test
     make crossings                                             # outside CI: every block's shortest bench at the crossings, recorded in doc/crossings.md
+    make model-records                                         # outside CI: the model's records over temperature and code (doc/model_records.md)
     make plots                                                 # outside CI: the datasheet's main curves, doc/plots/*.png and their index
 
 `make test` is the test command: pytest (the trim procedure, the measurements, the loop cut, the
 ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
 configuration in `signoff/`, then the pending list; it first builds the drawn core's GDS (`make
 layout`), since CI builds everything from source. In the whole run of `.ci/run` on a clean clone of
-commit a168c20, `make test` took 193 s on 8 cores; the specification aims at 30 minutes.
+commit 7bfec71, `make test` took 163 s on 8 cores; the specification aims at 30 minutes.
 
 ## Sign-off
 
@@ -122,4 +154,4 @@ that everything that failed stands in `signoff/pending`.
 | `layout/` | out_core.tcl (the drawn core: Magic, the kit's generators, `make layout`), plot_layout.py (the layout picture, `make layout-png`) |
 | `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml (the drawn core alone: DRC, LVS, extraction, one row, the layout fault), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `doc/` | design notes, review table, the second reading of the plan, the drawn core (out_core_layout.md and its generated picture), the crossings record (crossings.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots`) |
+| `doc/` | the datasheet (datasheet.md), design notes, review table, the second reading of the plan, the drawn core (out_core_layout.md and its generated picture), the crossings record (crossings.md, generated), the model's records (model_records.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots` and `make model-records`) |

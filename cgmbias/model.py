@@ -41,6 +41,10 @@ Output against output: M3 against M3, sqrt(2) (gm/Id)_M3 A_VT / sqrt(W L).
 Noise: each output's noise current from .noise on the transistors at the corner
 (cgmbias/noise.py), carried as its density and its integral over a stated band.
 
+The core's law is fitted to its block simulations in two steps: ln mu Cox against ln(T/T0) by
+linear least squares, then every parameter of the law jointly on the relative error of I_C over
+all points (scipy.optimize.least_squares); R's law is its own quadratic fit.
+
 The parameters come from block simulations at the corner that the model bench runs
 (benches/model.py): the core with its start-up alone at several temperatures and supplies, the
 drawn core alone at three IREF levels and over its output voltage. Nothing is taken from the
@@ -52,6 +56,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import trim
 
@@ -135,14 +140,27 @@ def fit_core(temps_c, i_c, r, vdds=(), i_c_vdd=()) -> Core:
         mucox0, m, m2 = math.exp(p[0]), -p[1], 0.0
     core = Core(mucox0, m, m2, r0, q[1] / r0, q[0] / r0, 0.0)
     v = _finite(vdds, "supplies") if len(vdds) else np.array([])
-    if len(v):
-        iv = _finite(i_c_vdd, "I_C at the supplies")
-        if len(iv) != len(v):
-            raise ModelError("one I_C for each supply")
-        i27 = float(core.i_c(T0_C))
-        vv = np.concatenate([v, [VDD0]])
-        rel = np.concatenate([iv / i27 - 1.0, [0.0]])
-        core.s_vdd = float(np.sum(rel * (vv - VDD0)) / np.sum((vv - VDD0) ** 2))
+    iv = _finite(i_c_vdd, "I_C at the supplies") if len(v) else np.array([])
+    if len(iv) != len(v):
+        raise ModelError("one I_C for each supply")
+    # the linear fit above, in ln mu Cox, starts a joint fit of the law to every point in the
+    # measured quantity itself: least squares of the relative error of I_C (scipy)
+    temps = np.concatenate([t, np.full(len(v), T0_C)])
+    supplies = np.concatenate([np.full(len(t), VDD0), v])
+    meas = np.concatenate([ic, iv])
+    free = ["mucox0", "m"] + (["m2"] if len(t) >= 4 else []) + (["s_vdd"] if len(v) else [])
+
+    def residual(p):
+        trial = Core(**{**core.__dict__, **dict(zip(free, p))})
+        return trial.i_c(temps, supplies) / meas - 1.0
+
+    start = [getattr(core, k) for k in free]
+    scale = [{"mucox0": core.mucox0, "s_vdd": 1e-3}.get(k, 1.0) for k in free]
+    fit = least_squares(residual, start, x_scale=scale, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not fit.success:
+        raise ModelError(f"the core fit did not converge: {fit.message}")
+    for k, val in zip(free, fit.x):
+        setattr(core, k, float(val))
     return core
 
 

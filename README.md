@@ -34,13 +34,13 @@ a Magic script from the kit's device generators (`layout/`, `doc/out_core_layout
 
 ## Key parameters
 
-Over tt, slow and fast (the corners below); from the whole CI run on commit 7bfec71, out_core
+Over tt, slow and fast (the corners below); from the whole CI run on commit ce1039b, out_core
 extracted and the other blocks schematic, unless named. Full table: `doc/datasheet.md`.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.11 | 0.93 | % |
-| each output after trim, -40 / 27 / 125 C (tt, model, `make model-records` on df4fbee) | 14.02 | 20.02 | 28.76 | uA |
+| each output after trim, -40 / 27 / 125 C (tt, model, `make model-records` on ce1039b) | 14.02 | 20.02 | 28.76 | uA |
 | output resistance, 1.6 to 3.0 V | 8.15 | 20.6 | 29.5 | GOhm |
 | output-to-output mismatch (sigma, 40 samples, tt) | | 0.24 | | % |
 | phase margin, 2 pF | 85.1 | 85.3 | 85.7 | deg |
@@ -50,7 +50,7 @@ extracted and the other blocks schematic, unless named. Full table: `doc/datashe
 
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `7bfec71`,
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `ce1039b`,
 2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
 on the sign-off's netlist, which holds the drawn output core extracted (capacitance only,
 `signoff/cgm_bias.toml`'s layout key for out_core) and the other four blocks schematic, as the
@@ -77,7 +77,7 @@ and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V. The datas
 | settle: 10 us ramp to every output within 10 % | at most 20 us | 9.94 us | slow | 8.85 .. 9.94 | out_core extracted | met |
 | pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.62 us | slow | 7.50 .. 9.62 | out_core extracted | met |
 | pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.57 | out_core extracted | met |
-| model: model against transistors, trimmed current | at most 0.5 % | 0.040 % | slow | 0.0006 .. 0.040 | model against out_core extracted | met |
+| model: model against transistors, trimmed current | at most 0.5 % | 0.039 % | slow | 0.0018 .. 0.039 | model against out_core extracted | met |
 | t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.66 us | slow | 1.90 .. 2.66 | out_core extracted | met |
 | idd_off (project): supply current with EN low | at most 1 uA | 0.0061 uA | fast | 0.0044 .. 0.0061 | out_core extracted | met |
 | iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | out_core extracted | met |
@@ -98,8 +98,8 @@ PASS` (the crossing cases that were mended, below).
 designed, the drawn core's ratio and output conductance, the mismatch from the kit's coefficients,
 and the output noise from .noise (cgmbias/noise.py). Its bench (`benches/model.py`) fits it from
 block simulations at each corner and compares it with the whole circuit at the production code:
-0.040 % at most. `make model-records` writes its records over -40 to 125 C at every code
-(doc/model_records.md), checked against the transistors at a few points (0.075 % at most).
+0.039 % at most. `make model-records` writes its records over -40 to 125 C at every code
+(doc/model_records.md), checked against the transistors at a few points (0.074 % at most).
 
 **Crossings.** `make crossings` runs each block's shortest bench once at the crossings that the
 specification's ranges allow beyond the three corners (fast and slow hot at 3.0 V, fast cold at
@@ -136,7 +136,7 @@ PATH):
 ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
 configuration in `signoff/`, then the pending list; it first builds the drawn core's GDS (`make
 layout`), since CI builds everything from source. In the whole run of `.ci/run` on a clean clone of
-commit 7bfec71, `make test` took 163 s on 8 cores; the specification aims at 30 minutes.
+commit ce1039b, `make test` took 162 s on 8 cores; the specification aims at 30 minutes.
 
 ## Sign-off
 

@@ -51,7 +51,7 @@ current is in regulation. EN low powers every block down.
 
 Corners: tt is typical MOS, res and cap, 27 C, 3.3 V; slow is ss with res and cap high, -40 C,
 3.0 V; fast is ff with res and cap low, 125 C, 3.6 V. Unless named otherwise, every figure is from
-the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 7bfec71, in which every bench
+the whole CI run (`.ci/run` on a clean clone, `make test`) on commit ce1039b, in which every bench
 simulated the drawn output core extracted (capacitance only) with the other four blocks schematic:
 the view "extracted" below. "typ" is tt; "min" and "max" are over tt, slow and fast, with the
 corner named. Outputs held at 2.0 V unless stated.
@@ -62,7 +62,7 @@ corner named. Outputs held at 2.0 V unless stated.
 | output current, untrimmed | code 32, each corner's T and VDD | 11.42 (slow) | 20.47 | 40.13 (fast) | uA | extracted, CI (row function: 8 to 48) |
 | output error after trim | 27 C, 3.3 V, each process corner | 0.11 (tt) | 0.11 | 0.60 (fast) | % | extracted, CI (row trim: at most 2); codes 30 (tt), 54 (slow), 7 (fast) |
 | output error after trim | 20 mismatch samples, tt | 0.20 | | 0.93 | % | extracted, CI (row trim_mismatch: at most 2); codes 27 to 32 |
-| output current after trim | tt, code 30, -40 / 27 / 125 C | 14.02 | 20.02 | 28.76 | uA | model, `make model-records` on df4fbee (doc/model_records.md), within 0.03 % of the transistors there |
+| output current after trim | tt, code 30, -40 / 27 / 125 C | 14.02 | 20.02 | 28.76 | uA | model, `make model-records` on ce1039b (doc/model_records.md), within 0.03 % of the transistors there |
 | output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.5 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
 | output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.019 (tt) | 0.019 | 0.024 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
 | output-to-output mismatch | sigma of (I1 - I2)/mean, 40 samples | | 0.24 | | % | extracted, CI (row match: at most 1) |
@@ -77,7 +77,7 @@ corner named. Outputs held at 2.0 V unless stated.
 | output deviation while PGOOD is high | over the 1 ms fall and rise | 0.12 (slow) | 0.13 | 0.80 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
 | EN rising to outputs within 10 % | at full VDD | 1.90 (tt) | 1.90 | 2.66 (slow) | us | extracted, CI (project row t_en: at most 20) |
 | start-up kick current once running | | | 3e-7 | 9e-5 (fast) | uA | extracted, CI (project row kick: at most 0.1) |
-| model against transistors | trimmed current, each corner's T and VDD | 0.0006 (tt) | 0.0006 | 0.040 (slow) | % | model against extracted, CI (row model: at most 0.5) |
+| model against transistors | trimmed current, each corner's T and VDD | 0.0018 (tt) | 0.0018 | 0.039 (slow) | % | model against extracted, CI (row model: at most 0.5) |
 
 The crossings beyond the three corners (fast and slow hot at 3.0 V, fast cold at 3.0 and 3.6 V,
 the passives against the transistors at -40 and 125 C, and the trim's crossings at 27 C) are in
@@ -90,7 +90,7 @@ untrimmed output ranges from 11.26 uA (ff with res high, -40 C) to 40.99 uA (ss 
 
 No row bounds these; they are printed by the startup bench (project figures idd_peak_ramp_ua,
 idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us: the worse of code 32 and the trimmed code) in the
-CI run on 7bfec71, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
+CI run on ce1039b, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
 and 5 nH, outputs held at 2.0 V.
 
 | event | tt | slow | fast |
@@ -106,7 +106,7 @@ supply current is 37 to 123 uA (above).
 ### Output noise
 
 From .noise on the whole macro at the part's trimmed code, each corner's T and VDD, IOUT1 held at
-2.0 V (cgmbias/noise.py, run by the model bench in the CI run on 7bfec71; view extracted). The
+2.0 V (cgmbias/noise.py, run by the model bench in the CI run on ce1039b; view extracted). The
 trim DAC's switches in IREF's path carried under 1e-6 of the noise power in the noise function's
 trial runs at codes 0, 32 and 63; it gives no figure when their share passes 1e-3. The band is 10 Hz to
 1 MHz: below 10 Hz the 1/f part is drift that the front ends' offset handling absorbs, and 1 MHz
@@ -148,14 +148,14 @@ Its parameters are fitted at each corner from block simulations that its bench r
 core with its start-up at five temperatures and three supplies; the drawn output core alone over
 IREF and output voltage); the trim law is the design's and is never fitted from the trim DAC's
 output. At typical: mu Cox0 171.5 uA/V^2, m 1.669, m2 0.118, R0 12.20 kOhm, tc1 5.0e-4/K,
-tc2 1.2e-6/K^2, s_vdd 0.10 %/V, a0 0.99914, lambda_out 1.0 ppm/V (CI run on 7bfec71). Agreement
-with the whole circuit at the production code, at each corner's T and VDD: 0.0006 % (tt), 0.040 %
-(slow), 0.028 % (fast); over -40 to 125 C at codes 16, 32, 48 and the trimmed code, 0.075 % at
+tc2 1.2e-6/K^2, s_vdd 0.10 %/V, a0 0.99914, lambda_out 1.0 ppm/V (CI run on ce1039b). Agreement
+with the whole circuit at the production code, at each corner's T and VDD: 0.0018 % (tt), 0.039 %
+(slow), 0.029 % (fast); over -40 to 125 C at codes 16, 32, 48 and the trimmed code, 0.074 % at
 most (doc/model_records.md, which also tabulates every code at eight temperatures, and
 doc/plots/iout_temp.png).
 
 Mismatch, from the kit's Pelgrom coefficients (A_VT 8.2 mV um NMOS, 12 mV um PMOS; res_high_po's)
-and the devices' areas and gm/Id at the corner (model bench, CI run on 7bfec71):
+and the devices' areas and gm/Id at the corner (model bench, CI run on ce1039b):
 
 | figure | tt | slow | fast | measured |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ not correct, is set by M3 alone.
 
 | block | area | how |
 |---|---|---|
-| out_core (drawn) | 13,868 um^2 (119.6 x 115.9 um) | the layout's bounding box (`signoff run signoff/out_core.toml`, CI run on 7bfec71) |
+| out_core (drawn) | 13,868 um^2 (119.6 x 115.9 um) | the layout's bounding box (`signoff run signoff/out_core.toml`, CI run on ce1039b) |
 | bm_core | about 31,800 um^2 | device area 6,480 um^2 x 4.9 |
 | trim_dac | about 12,600 um^2 | device area 2,567 um^2 x 4.9 |
 | pgood | about 12,400 um^2 | device area 2,526 um^2 x 4.9 |
@@ -186,7 +186,7 @@ estimates, not layouts.
 
 ## Rows met and not met
 
-Every row of the specification is met at tt, slow and fast in the CI run on 7bfec71, and the
+Every row of the specification is met at tt, slow and fast in the CI run on ce1039b, and the
 sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (18 of 18
 rows, and three planted faults caught: the trim procedure's inverted step, the trim DAC's fixed
 group of 59 units caught by the model row, the start-up's sense device on VBP caught by the settle

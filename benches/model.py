@@ -23,7 +23,6 @@ import dataclasses
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,8 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cgmbias import bench, measure, model, noise, post, trim     # noqa: E402
-from cgmbias.spice import (ERROR_LINE, SPICEINIT, Session, SpiceError,  # noqa: E402
-                           env_paths)
+from cgmbias.spice import Session, SpiceError, env_paths    # noqa: E402
 
 CORE_TEMPS_C = (-40.0, -10.0, 27.0, 70.0, 125.0)   # at 3.3 V
 CORE_VDDS = (3.0, 3.6)                               # at 27 C
@@ -76,18 +74,8 @@ def block_deck(deck: Path, header: Path, netlist: Path, params: dict) -> str:
 
 def run_block(deck: Path, header: Path, netlist: Path, folder: Path, params=None) -> str:
     """ngspice in batch on a block deck, in a folder of its own; returns its output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    run = folder / deck.name
-    run.write_text(block_deck(deck, header, netlist, params or {}))
-    sim = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
-                         timeout=900)
-    out = sim.stdout + sim.stderr
-    (folder / "run.log").write_text(out)
-    bad = [ln for ln in out.splitlines() if ERROR_LINE.search(ln)]
-    if sim.returncode != 0 or bad:
-        raise SpiceError(f"{run}: ngspice exit {sim.returncode}; {bad[:1]}")
-    return out
+    return bench.run_batch(folder, deck.name, block_deck(deck, header, netlist, params or {}),
+                           timeout=900)
 
 
 def one_each(out: str, names, where: str) -> dict:

@@ -32,9 +32,9 @@ let gm2 = @m.xbm.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm][n]
 let gmb2 = @m.xbm.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs][n]
 let gmp = @m.xbm.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm][n]
 let idp = @m.xbm.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id][n]
-* the settled value: M1's current 5 us before the end, against the end
-let ic5 = @m.xbm.xm1.msky130_fd_pr__nfet_g5v0d10v5[id][n - 100]
-let drift = abs(ic - ic5) / ic
+* the settled value: M1's current at 25 us, 5 us before the end, against the end
+meas tran ic25 find @m.xbm.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] at=25u
+let drift = abs(ic - ic25) / ic
 echo "ic_a = $&ic"
 echo "i2_a = $&i2"
 echo "r_ohm = $&r"

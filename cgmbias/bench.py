@@ -181,19 +181,29 @@ def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path,
     sign-off's header and netlist, with the bench rule's saves generated from that netlist (and
     the roles written to roles.json beside the data, for cgmbias/post.py); at a given trim code,
     or at the deck's own. Returns the folder (its data files)."""
+    probes = rule_probes(netlist)
+    folder.mkdir(parents=True, exist_ok=True)
+    probes.write(folder)
+    run_batch(folder, deck_file.name, plain_deck(deck_file, header, netlist, probes, code))
+    return folder
+
+
+def run_batch(folder: Path, name: str, text: str, timeout: int = 1800) -> str:
+    """ngspice in batch on a deck written as `name` in a run folder of its own (with the
+    project's .spiceinit); its output goes to run.log and is returned. A non-zero exit or an
+    error line raises SpiceError."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    probes = rule_probes(netlist)
-    probes.write(folder)
-    run = folder / deck_file.name
-    run.write_text(plain_deck(deck_file, header, netlist, probes, code))
+    run = folder / name
+    run.write_text(text)
     sim = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
-                         timeout=1800)
-    (folder / "run.log").write_text(sim.stdout + sim.stderr)
-    bad = [ln for ln in (sim.stdout + sim.stderr).splitlines() if ERROR_LINE.search(ln)]
+                         timeout=timeout)
+    out = sim.stdout + sim.stderr
+    (folder / "run.log").write_text(out)
+    bad = [ln for ln in out.splitlines() if ERROR_LINE.search(ln)]
     if sim.returncode != 0 or bad:
         raise SpiceError(f"{run}: ngspice exit {sim.returncode}; {bad[:1]}")
-    return folder
+    return out
 
 
 def codes_to_run(header: Path, netlist: Path, folder: Path, title: str) -> list:

@@ -20,7 +20,9 @@
 .subckt rc_cell VDD VSS PD GATE VBP OUT
 * M3: output mirror device, same size as out_core's input diode; W x L = 336 um^2 >= 300 so that
 *     sigma(I1-I2)/I = sqrt(2) x gm/Id x 8.2 mV/sqrt(WL) = 0.28 % at gm/Id 4.5; W/L 2.33 puts
-*     Vgst at about 0.42 V (tt, 20 uA), Vdsat 0.34 V (0.43 V at fast, 125 C).
+*     Vgst at about 0.42 V (tt, 20 uA), Vdsat 0.34 V; 0.60 V at fast, 125 C, 40 uA (code 32),
+*     0.51 V at fast's trimmed code 7 (rout bench at 2.0 V out, extracted core): X = 1.06 to 1.11 V
+*     leaves M3 0.5 V or more above its knee.
 XM3 X GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=28 L=12 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * M5: cascode. L = 0.5 um is the kit's shortest bin, whose impact-ionisation beta0 (36.96 V)
 *     is highest: simulated g_ii at Vout 3.0 V is 7 pA/V (tt), 16 pA/V (slow, -40 C), against

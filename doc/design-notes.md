@@ -190,3 +190,10 @@ and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and c
     from 4.0 to 8.9 kOhm at tt, gmbs/gm of M2 0.40) and every term falls. Fix: gmbs of M2 from
     the core's block simulation in the formula: 1.28 % at tt (the model bench), against 1.425 %
     over 60 samples (the crossings record), whose own sampling spread is about 9 %.
+35. **The startup bench gave no figure at any corner once it printed the supply peaks.** The new
+    peak window began at t = 0, while the transient's record begins at its first step (0.5 ns),
+    so the measurement refused the window and every startup row read "not measured", and the
+    start-up fault's [[fault]] could catch nothing (a whole `signoff run signoff/cgm_bias.toml`
+    on the working tree after commit cdefeef). Cause: a window written from the deck's timing
+    rather than from the record. Fix: the power-up window starts at the record's first time
+    (cgmbias/post.py); every startup row reads again, and the fault is caught.

@@ -34,7 +34,7 @@ a Magic script from the kit's device generators (`layout/`, `doc/out_core_layout
 
 ## Key parameters
 
-Over tt, slow and fast (the corners below); from the whole CI run on commit ce1039b, out_core
+Over tt, slow and fast (the corners below); from the whole CI run on commit 8423998, out_core
 extracted and the other blocks schematic, unless named. Full table: `doc/datasheet.md`.
 
 | parameter | min | typ | max | unit |
@@ -50,7 +50,7 @@ extracted and the other blocks schematic, unless named. Full table: `doc/datashe
 
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `ce1039b`,
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `8423998`,
 2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
 on the sign-off's netlist, which holds the drawn output core extracted (capacitance only,
 `signoff/cgm_bias.toml`'s layout key for out_core) and the other four blocks schematic, as the
@@ -136,7 +136,7 @@ PATH):
 ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
 configuration in `signoff/`, then the pending list; it first builds the drawn core's GDS (`make
 layout`), since CI builds everything from source. In the whole run of `.ci/run` on a clean clone of
-commit ce1039b, `make test` took 162 s on 8 cores; the specification aims at 30 minutes.
+commit 8423998, `make test` took 166 s on 8 cores; the specification aims at 30 minutes.
 
 ## Sign-off
 

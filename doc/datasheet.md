@@ -51,7 +51,7 @@ current is in regulation. EN low powers every block down.
 
 Corners: tt is typical MOS, res and cap, 27 C, 3.3 V; slow is ss with res and cap high, -40 C,
 3.0 V; fast is ff with res and cap low, 125 C, 3.6 V. Unless named otherwise, every figure is from
-the whole CI run (`.ci/run` on a clean clone, `make test`) on commit ce1039b, in which every bench
+the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 8423998, in which every bench
 simulated the drawn output core extracted (capacitance only) with the other four blocks schematic:
 the view "extracted" below. "typ" is tt; "min" and "max" are over tt, slow and fast, with the
 corner named. Outputs held at 2.0 V unless stated.
@@ -90,7 +90,7 @@ untrimmed output ranges from 11.26 uA (ff with res high, -40 C) to 40.99 uA (ss 
 
 No row bounds these; they are printed by the startup bench (project figures idd_peak_ramp_ua,
 idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us: the worse of code 32 and the trimmed code) in the
-CI run on ce1039b, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
+CI run on 8423998, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
 and 5 nH, outputs held at 2.0 V.
 
 | event | tt | slow | fast |
@@ -106,7 +106,7 @@ supply current is 37 to 123 uA (above).
 ### Output noise
 
 From .noise on the whole macro at the part's trimmed code, each corner's T and VDD, IOUT1 held at
-2.0 V (cgmbias/noise.py, run by the model bench in the CI run on ce1039b; view extracted). The
+2.0 V (cgmbias/noise.py, run by the model bench in the CI run on 8423998; view extracted). The
 trim DAC's switches in IREF's path carried under 1e-6 of the noise power in the noise function's
 trial runs at codes 0, 32 and 63; it gives no figure when their share passes 1e-3. The band is 10 Hz to
 1 MHz: below 10 Hz the 1/f part is drift that the front ends' offset handling absorbs, and 1 MHz
@@ -148,14 +148,14 @@ Its parameters are fitted at each corner from block simulations that its bench r
 core with its start-up at five temperatures and three supplies; the drawn output core alone over
 IREF and output voltage); the trim law is the design's and is never fitted from the trim DAC's
 output. At typical: mu Cox0 171.5 uA/V^2, m 1.669, m2 0.118, R0 12.20 kOhm, tc1 5.0e-4/K,
-tc2 1.2e-6/K^2, s_vdd 0.10 %/V, a0 0.99914, lambda_out 1.0 ppm/V (CI run on ce1039b). Agreement
+tc2 1.2e-6/K^2, s_vdd 0.10 %/V, a0 0.99914, lambda_out 1.0 ppm/V (CI run on 8423998). Agreement
 with the whole circuit at the production code, at each corner's T and VDD: 0.0018 % (tt), 0.039 %
 (slow), 0.029 % (fast); over -40 to 125 C at codes 16, 32, 48 and the trimmed code, 0.074 % at
 most (doc/model_records.md, which also tabulates every code at eight temperatures, and
 doc/plots/iout_temp.png).
 
 Mismatch, from the kit's Pelgrom coefficients (A_VT 8.2 mV um NMOS, 12 mV um PMOS; res_high_po's)
-and the devices' areas and gm/Id at the corner (model bench, CI run on ce1039b):
+and the devices' areas and gm/Id at the corner (model bench, CI run on 8423998):
 
 | figure | tt | slow | fast | measured |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ not correct, is set by M3 alone.
 
 | block | area | how |
 |---|---|---|
-| out_core (drawn) | 13,868 um^2 (119.6 x 115.9 um) | the layout's bounding box (`signoff run signoff/out_core.toml`, CI run on ce1039b) |
+| out_core (drawn) | 13,868 um^2 (119.6 x 115.9 um) | the layout's bounding box (`signoff run signoff/out_core.toml`, CI run on 8423998) |
 | bm_core | about 31,800 um^2 | device area 6,480 um^2 x 4.9 |
 | trim_dac | about 12,600 um^2 | device area 2,567 um^2 x 4.9 |
 | pgood | about 12,400 um^2 | device area 2,526 um^2 x 4.9 |
@@ -186,7 +186,7 @@ estimates, not layouts.
 
 ## Rows met and not met
 
-Every row of the specification is met at tt, slow and fast in the CI run on ce1039b, and the
+Every row of the specification is met at tt, slow and fast in the CI run on 8423998, and the
 sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (18 of 18
 rows, and three planted faults caught: the trim procedure's inverted step, the trim DAC's fixed
 group of 59 units caught by the model row, the start-up's sense device on VBP caught by the settle

@@ -4,7 +4,7 @@ Each finding of the design review, with the test or run that covers it in this p
 status: the review of the architecture (DR1 to DR12), the review of the first landing (L1 to L8)
 and the review of the next two steps (W1 to W5). Unless another run is named, figures are from the
 whole CI run (`.ci/run`, a clean clone) on commit a168c20 (DR10, L5, W2 and W4: on commit
-ce1039b, the run of the README's results table, whose other figures are the same): every bench
+8423998, the run of the README's results table, whose other figures are the same): every bench
 ran with out_core drawn and extracted (capacitance only) and the other blocks schematic. "The crossings
 record" is doc/crossings.md (`make crossings` on commit 17ec5cf, schematic, SIGNOFF PASS). The
 cases of the second reading of the plan are in the document "Design review: second reading"
@@ -21,19 +21,19 @@ cases of the second reading of the plan are in the document "Design review: seco
 | DR7 | settling at slow | `startup` at slow and at the crossings; `psrr` at every corner | met: settle 9.9 us (slow), 8.8 us (fast); crossings record 10.2 us at ss 125 C 3.0 V, where a trial run had read 16.1 us; ripple 0.024 uA pk-pk at most (slow), extracted |
 | DR8 | benches read a dead output as a pass | tests/test_bench_rule.py: tests/cases/dead_output2.patch (IOUT2 dead) on a copy; rout, psrr, match and loop print no figure; the unpatched copy prints them | met (pytest) |
 | DR9 | production procedure passed wrong readings | tests/test_trim.py: known codes at mid-range and both ends (with the half-step clamps), the inverted-step patch on a copy, missing, garbled, unsettled and off-temperature readings refused; also a [[fault]] entry | met (pytest; faults check of the sign-off) |
-| DR10 | the model's 0.5 % is below one trim step | benches/model.py picks the code once by the production procedure on the transistors at 27 C, 3.3 V, and evaluates model and circuit at that same integer code; tests/test_model.py checks the model's own code choice against the step table | met: model row 0.0018 % (tt, code 30), 0.039 % (slow, code 54), 0.029 % (fast, code 7), CI run on ce1039b; the model's own code equals the procedure's at each corner |
+| DR10 | the model's 0.5 % is below one trim step | benches/model.py picks the code once by the production procedure on the transistors at 27 C, 3.3 V, and evaluates model and circuit at that same integer code; tests/test_model.py checks the model's own code choice against the step table | met: model row 0.0018 % (tt, code 30), 0.039 % (slow, code 54), 0.029 % (fast, code 7), CI run on 8423998; the model's own code equals the procedure's at each corner |
 | DR11 | headroom budgeted at slow only | `rout` from 1.6 V at every corner, with the bench rule's margins (least Vds - Vdsat of each cell's M3, M5 and M7 over the sweep, every finger of the extracted core); `cell_margins` in crossing_cases.toml | met, extracted: every output's M3, M5 and M7 saturated by more than 0.1 V over 1.6 to 3.0 V at every corner, or the bench would print no figure. Crossings record (schematic): M7 0.164 V, M5 0.294 V, M3 0.509 V at least |
 | DR12 | phase margin rule too thin at fast and extracted | `loop` at every corner, each cell at 1.6, 2.0 and 3.0 V, at code 32 and at the trimmed code, the worst margin over every 0 dB crossing | met, extracted: 85.1 to 85.7 deg; crossings record 85.05 deg at least (ff, -40 C, 3.6 V, schematic) |
 | L1 | Rout agrees with the regulated-cascode formula; its least is set by M5's own gain | nothing asked | nothing to do: rout 8.15 GOhm at fast, extracted |
 | L2 | bm_core's MNB 0.07 V above its knee at ff 125 C 3.0 V | `core_margins` rows (margin_mnb and the core's other devices) in signoff/crossing_cases.toml, in CI; the crossings record | met: MNB 0.379 V (ff 125 C 3.0 V), 0.207 V least (ss, res low, 125 C, 3.0 V), against the benches' 0.1 V |
 | L3 | PGOOD falls where the outputs are already 1.35 % low; no bench figure for the drop-out margin | project row pgood_dropout in signoff/cgm_bias.toml from `startup`; its measurement's tests in tests/test_measure.py (known answer in both orders, only where PGOOD is high, PGOOD never high, garbled or missing input) | met: 0.80 % at most (fast), crossings record 0.76 % at most, limit 2 % |
 | L4 | four pending rows were plan estimates, not limits | the plan's "Revision after the first landing": trim_supply in the crossings record (benches/trim_supply.sp); core_sigma in crossing_cases.toml (CI) and the record; rout at fast; pgood_floor and pgood_dropout for the trip points as built | met, the four rows dropped from signoff/pending: trim_dac supply 27.62 uA at code 63, tt (revision: 28.5); core sigma 1.425 % (1.5 %, with at least 4 codes to the end over the trim crossings' samples); Rout at fast 8.15 GOhm extracted (7 GOhm); PGOOD as built, pgood_dropout 0.80 % (2 %) |
-| L5 | supply current peaks at power-up and at EN edges unreported | the startup bench prints idd_peak_ramp_ua, idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us (cgmbias/post.py; cgmbias/measure.py window_peak and time_above with tests in tests/test_measure.py); doc/datasheet.md states them | met: ramp peak 124 to 149 uA, EN-edge peak 546 to 646 uA, above twice the settled current for 0.76 us at most (CI run on ce1039b) |
+| L5 | supply current peaks at power-up and at EN edges unreported | the startup bench prints idd_peak_ramp_ua, idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us (cgmbias/post.py; cgmbias/measure.py window_peak and time_above with tests in tests/test_measure.py); doc/datasheet.md states them | met: ramp peak 124 to 149 uA, EN-edge peak 546 to 646 uA, above twice the settled current for 0.76 us at most (CI run on 8423998) |
 | L6 | two documentation folders | one folder, doc/ | met |
 | L7 | bm_core's header law four times too high | netlist/bm_core.spice header: I_C = 2 (1 - 1/sqrt K)^2 / (mu Cox (W/L) R^2) = 1/(2 mu Cox (W/L) R^2), mu Cox about 170 uA/V^2 from the built sizes | met: the law read against the header's own figures; the other headers' formulas (rc_cell's match sigma, trim_dac's unit law and supply, pgood's divider current, cgm_bias's capacitor) read against their own figures agree |
 | L8 | the loop bench's 1 H DC hold resonates in the loop's band | benches/loop.py holds each output through a resistor whose DC drop the hold source restores (no inductor); cgmbias/measure.py takes the worst margin over every 0 dB crossing, tests in tests/test_measure.py (every crossing read; worst at the first, at the last, at a rising crossing; a gain that never crosses fails) | met: 85.1 to 85.7 deg, extracted |
 | W1 | the bench rule's named devices vanish in the flat extracted core | cgmbias/bench.py finds each cell's M3, M5, M7 by their nets, saves every finger, judges each role by its least margin; tests/test_cells.py on tests/cases/out_core_extracted.spice; the loop cut by nets, tests/test_loopcut.py | met: every bench printed its figures with out_core extracted (the run above) |
-| W2 | a circuit fault in a drawn block is never simulated; a layout fault that does not rebuild is never planted | the layout fault rebuilds (`build = "make layout"`, signoff/out_core.toml); the circuit faults are in trim_dac and startup, which stay schematic (tests/faults/trim_dac_fixed_59.patch, tests/faults/startup_sense_on_vbp.patch, [[fault]] entries in signoff/cgm_bias.toml) | met: LVS refuses the layout fault; spec:model fails under the trim DAC's fault (1.11 % tt, 0.92 % slow, 1.48 % fast in a trial run on a patched copy) and spec:settle under the start-up's (the core stays at zero current); faults check 3 of 3 in the CI run on ce1039b |
+| W2 | a circuit fault in a drawn block is never simulated; a layout fault that does not rebuild is never planted | the layout fault rebuilds (`build = "make layout"`, signoff/out_core.toml); the circuit faults are in trim_dac and startup, which stay schematic (tests/faults/trim_dac_fixed_59.patch, tests/faults/startup_sense_on_vbp.patch, [[fault]] entries in signoff/cgm_bias.toml) | met: LVS refuses the layout fault; spec:model fails under the trim DAC's fault (1.11 % tt, 0.92 % slow, 1.48 % fast in a trial run on a patched copy) and spec:settle under the start-up's (the core stays at zero current); faults check 3 of 3 in the CI run on 8423998 |
 | W3 | one gate line for MIN and the four M3 would short the filter or undo the diode | layout/out_core.tcl: two gate buses through the array (IREF and GL), joined only through RF; dummies wholly on VSS; doc/out_core_layout.md | met: LVS match (signoff/out_core.toml, SIGNOFF PASS); the fault tests/faults/layout_gate_on_iref.patch (one M3 finger on IREF) is refused by LVS |
 | W4 | a model that measures trim_dac's unit absorbs any trim_dac fault | cgmbias/model.py keeps IREF = (I_C/44)(F + code) with I_C from the core's own block simulation and F checked against netlist/trim_dac.spice; nothing is taken from the DAC's output; the fault is the fixed group at 59 units | met: the fault moves the model row to 0.92 to 1.48 % (trial run on a patched copy), and the sign-off's faults check catches it |
 | W5 | trim crossings at -40 or 125 C are refused by the procedure; the deciding ones were not scheduled | trim crossings ss with res low and ff with res high at 27 C and 3.3 V, 20 samples each, codes_to_end at least 3, in crossing_cases.toml (CI) and the crossings record | met: codes 4 to 7 and 52 to 59, at least 4 codes to the end, worst error after trim 1.085 % (ss, res low, sample 1) |

@@ -1,7 +1,8 @@
 # cgm_bias -- make targets
 #   make sim     the macro at typical: four output currents and the supply current (function bench)
-#   make layout  the drawn output core: build/layout/out_core.gds from layout/out_core.tcl (Magic)
-#   make layout-png  doc/out_core_layout.png from that GDS (KLayout's Python module; not in CI)
+#   make layout  the drawn blocks: build/layout/NAME.gds from layout/NAME.tcl (Magic) for each block
+#                in DRAWN; make layout-NAME builds one
+#   make layout-png  doc/NAME_layout.png from each GDS (KLayout's Python module; not in CI)
 #   make test    what CI runs: the layout, pytest, then signoff run whole on each configuration,
 #                then the pending list
 #   make model-records  outside CI: the model bench at tt, slow and fast, then the model's records
@@ -22,7 +23,7 @@ KLAYOUT_PY ?= $(PYTHON_EXE)
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSINGS_JOBS ?= 4
 
-.PHONY: sim test pytest signoff pending layout layout-png plots crossings model-records
+.PHONY: sim test pytest signoff pending layout layout-png plots crossings model-records $(addprefix layout-,$(DRAWN))
 
 sim:
 	signoff sim signoff/cgm_bias.toml function --corner tt
@@ -31,16 +32,22 @@ sim:
 
 test: layout pytest signoff pending
 
-# the GDS is rebuilt every time (about a second); a Magic error leaves no GDS, so the target fails
-layout:
-	@mkdir -p build/layout
-	@rm -f build/layout/out_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/out_core.tcl </dev/null >build/layout/out_core.log 2>&1 || true
-	@tail -1 build/layout/out_core.log
-	@test -s build/layout/out_core.gds || { echo "make layout: no GDS; see build/layout/out_core.log" >&2; exit 1; }
+# the drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds; each GDS is
+# rebuilt every time (about a second each); a Magic error leaves no GDS, so the target fails
+DRAWN   := out_core
+layout: $(addprefix layout-,$(DRAWN))
 
+layout-%:
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || true
+	@tail -1 build/layout/$*.log
+	@test -s build/layout/$*.gds || { echo "make layout: no GDS; see build/layout/$*.log" >&2; exit 1; }
+
+# the layout pictures, doc/NAME_layout.png, one for each drawn block (generated from its GDS)
 layout-png: layout
-	$(KLAYOUT_PY) layout/plot_layout.py build/layout/out_core.gds doc/out_core_layout.png
+	@for b in $(DRAWN); do echo "$(KLAYOUT_PY) layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png"; \
+	  $(KLAYOUT_PY) layout/plot_layout.py build/layout/$$b.gds doc/$${b}_layout.png || exit 1; done
 
 # the benches run on the drawn core extracted, as the sign-off runs them, so the GDS comes first
 plots: layout

@@ -5,12 +5,15 @@ transistors on the trimmed output current, at the corner's supply and temperatur
 
 1. The production procedure on the transistors at 27 C and 3.3 V picks this part's code (one
    ngspice session, as the trim bench; cgmbias/bench.py production_trim).
-2. Block simulations at the corner fit the model, each in a folder of its own, on the sign-off's
-   header and blocks: the core with its start-up alone (benches/model_core.sp) at -40, -10, 27,
-   70 and 125 C at 3.3 V and at 3.0 and 3.6 V at 27 C; the output core alone
-   (benches/model_out.sp, the extracted core when the sign-off gives it) at the corner's supply
-   and temperature. The trim law stays as designed, (I_C/44)(F + code): nothing is taken from
-   the trim DAC's own output.
+2. Block simulations at the corner's process fit the model, each in a folder of its own, on the
+   sign-off's header and blocks: the core with its start-up alone (benches/model_core.sp) at -40,
+   -25, -10, 27, 70, 100 and 125 C at 3.3 V and at 3.0 and 3.6 V at 70 C, leaving out every point
+   at the corner's own temperature (at 70 C the supply points go to -10 C), so that the row
+   measures the law's prediction there; the output core alone (benches/model_out.sp, the
+   extracted core when the sign-off gives it) at the corner's supply and temperature, with VBP's
+   unit current from the law. The core's devices are found by their nets (cgmbias/loopcut.py
+   core_devices), so the drawn core's extraction serves as the schematic does. The trim law
+   stays as designed, (I_C/44)(F + code): nothing is taken from the trim DAC's own output.
 3. The whole circuit at that same integer code, at the corner's supply and temperature (the
    function deck, benches/function.sp, with the bench rule), against the model there.
 
@@ -21,6 +24,8 @@ block or a fit that cannot be made prints no err_pct, so the row fails.
 """
 import dataclasses
 import json
+import math
+from dataclasses import dataclass
 import os
 import re
 import sys
@@ -29,11 +34,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cgmbias import bench, measure, model, noise, post, trim     # noqa: E402
+import numpy as np                                            # noqa: E402
+
+from cgmbias import bench, loopcut, measure, model, noise, trim     # noqa: E402
 from cgmbias.spice import Session, SpiceError, env_paths    # noqa: E402
 
-CORE_TEMPS_C = (-40.0, -10.0, 27.0, 70.0, 125.0)   # at 3.3 V
-CORE_VDDS = (3.0, 3.6)                               # at 27 C
+# the core's block points: at 3.3 V over the temperatures, and at other supplies at one
+# temperature; none at the corner's own temperature, so the row measures the law's prediction there
+CORE_TEMPS_C = (-40.0, -25.0, -10.0, 27.0, 70.0, 100.0, 125.0)   # at 3.3 V
+CORE_VDDS = (3.0, 3.6)
+SUPPLY_TEMPS_C = (70.0, -10.0)   # the supply points' temperature: the first not the corner's
 DRIFT_MAX = 1e-4         # the core's current must have settled within 0.01 % over the last 5 us
 TRIM_DAC = ROOT / "netlist" / "trim_dac.spice"
 
@@ -57,9 +67,9 @@ def dac_f() -> int:
     return int(mt.group(1))
 
 
-def block_deck(deck: Path, header: Path, netlist: Path, params: dict) -> str:
+def block_deck(deck: Path, header: Path, netlist: Path, params: dict, saves: str = "") -> str:
     """A plain block deck of benches/ on the sign-off's header and blocks: its own includes of
-    netlist/ dropped, its parameters set."""
+    netlist/ dropped, its parameters set, and `saves` written before its .control."""
     text = deck.read_text()
     title, rest = text.split("\n", 1)
     rest, n = re.subn(r"(?m)^\.include \.\./netlist/\S+\.spice\n", "", rest)
@@ -69,34 +79,81 @@ def block_deck(deck: Path, header: Path, netlist: Path, params: dict) -> str:
         rest, k = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
         if k != 1:
             raise SpiceError(f"{deck}: expected one .param line with {name}=")
+    if saves:
+        rest, k = re.subn(r"(?m)^\.control$", lambda mt: f"{saves}.control", rest, count=1)
+        if k != 1:
+            raise SpiceError(f"{deck}: no .control line to write the saves before")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
-def run_block(deck: Path, header: Path, netlist: Path, folder: Path, params=None) -> str:
+def run_block(deck: Path, header: Path, netlist: Path, folder: Path, params=None,
+              saves: str = "") -> str:
     """ngspice in batch on a block deck, in a folder of its own; returns its output."""
-    return bench.run_batch(folder, deck.name, block_deck(deck, header, netlist, params or {}),
-                           timeout=900)
+    return bench.run_batch(folder, deck.name,
+                           block_deck(deck, header, netlist, params or {}, saves), timeout=900)
 
 
-def one_each(out: str, names, where: str) -> dict:
-    figs = post.parse_figures(out)
-    got = {}
-    for name in names:
-        if len(figs.get(name, [])) != 1:
-            raise SpiceError(f"{where}: expected one {name} line, got {figs.get(name)}")
-        got[name] = figs[name][0]
-    return got
+CORE_INSTANCE = "xbm"       # benches/model_core.sp's instance of bm_core
 
 
-CORE_FIGS = ("ic_a", "i2_a", "r_ohm", "gm1_s", "gm2_s", "gmb2_s", "gmp_s", "idp_a", "drift")
+@dataclass
+class CoreProbes:
+    """The core's devices that the model reads, by ngspice name as seen from model_core.sp
+    (cgmbias/loopcut.py core_devices), and R's top node."""
+    m1: list
+    m2: list
+    mp1: list
+    s2: str
+
+    def saves(self) -> str:
+        lines = [f".save v({self.s2})"]
+        lines += [f".save @{d}[id] @{d}[gm]" for d in self.m1 + self.mp1]
+        lines += [f".save @{d}[id] @{d}[gm] @{d}[gmbs]" for d in self.m2]
+        return "\n".join(lines) + "\n"
 
 
-def core_point(header: Path, netlist: Path, folder: Path, temp: float, vdd: float) -> dict:
+def core_probes(netlist: Path) -> CoreProbes:
+    try:
+        devs = loopcut.core_devices(loopcut.read_expanded(netlist), "bm_core")
+    except loopcut.CutError as e:
+        raise SpiceError(f"the core's devices: {e}") from None
+    name = lambda fets: [f.spice_name(CORE_INSTANCE) for f in fets]     # noqa: E731
+    return CoreProbes(name(devs["M1"]), name(devs["M2"]), name(devs["MP1"]),
+                      f"{CORE_INSTANCE}.{devs['S2']}")
+
+
+def core_figures(data: dict, p: CoreProbes, t_drift: float = 25e-6) -> dict:
+    """The core's figures from model_core.sp's record, at its last point: each role's current
+    and conductances summed over its devices (|Id| each, since an extracted finger may have its
+    drain and source exchanged), R from its voltage and M2's current, and I_C's relative move
+    from t_drift to the end."""
+    t = measure.column(data, "time")
+    if t.size < 2 or not t[0] <= t_drift < t[-1]:
+        raise measure.MeasureError(f"the core's record ends at {t[-1] if t.size else None} s, "
+                                   f"before {t_drift} s")
+    col = lambda d, q: measure.column(data, f"@{d}[{q}]")                # noqa: E731
+    total = lambda devs, q, f=(lambda a: a): sum(f(col(d, q)) for d in devs)  # noqa: E731
+    i1 = total(p.m1, "id", abs)
+    i2 = total(p.m2, "id", abs)
+    ic, ic_at = float(i1[-1]), float(np.interp(t_drift, t, i1))
+    return {"ic_a": ic,
+            "i2_a": float(i2[-1]),
+            "r_ohm": float(abs(measure.column(data, f"v({p.s2})")[-1]) / i2[-1]),
+            "gm1_s": float(total(p.m1, "gm")[-1]),
+            "gm2_s": float(total(p.m2, "gm")[-1]),
+            "gmb2_s": float(total(p.m2, "gmbs")[-1]),
+            "gmp_s": float(total(p.mp1, "gm")[-1]),
+            "idp_a": float(total(p.mp1, "id", abs)[-1]),
+            "drift": abs(ic - ic_at) / ic if ic > 0 else float("inf")}
+
+
+def core_point(header: Path, netlist: Path, folder: Path, temp: float, vdd: float,
+               probes: CoreProbes) -> dict:
     sub = folder / f"core_{temp:g}C_{vdd:g}V"
     sub.mkdir(parents=True, exist_ok=True)
     h = bench.header_at(header, sub, temp, vdd)
-    got = one_each(run_block(ROOT / "benches" / "model_core.sp", h, netlist, sub), CORE_FIGS,
-                   str(sub))
+    run_block(ROOT / "benches" / "model_core.sp", h, netlist, sub, saves=probes.saves())
+    got = core_figures(measure.read_wrdata(sub / "model_core.dat"), probes)
     if got["ic_a"] <= 0 or got["r_ohm"] <= 0:
         raise SpiceError(f"{sub}: the core is dead (I_C {got['ic_a']} A)")
     if got["drift"] > DRIFT_MAX:
@@ -158,21 +215,28 @@ def main() -> int:
     code = r.code
     print(f"code = {code}")
 
-    # 2. block simulations at the corner fit the model
-    temps = sorted(set(CORE_TEMPS_C) | {temp})
-    pts = {t: core_point(header, netlist, folder, t, 3.3) for t in temps}
-    vpts = {v: core_point(header, netlist, folder, 27.0, v) for v in CORE_VDDS}
+    # 2. block simulations at the corner's process fit the model: the core at temperatures and
+    # supplies that leave out the corner's own temperature (the law predicts there), the output
+    # core alone at the corner (the mirror's ratio has no temperature law of its own)
+    probes = core_probes(netlist)
+    temps = [t for t in CORE_TEMPS_C if not math.isclose(t, temp)]
+    t_vdd = next(t for t in SUPPLY_TEMPS_C if not math.isclose(t, temp))
+    pts = {t: core_point(header, netlist, folder, t, 3.3, probes) for t in temps}
+    vpts = {v: core_point(header, netlist, folder, t_vdd, v, probes) for v in CORE_VDDS}
     core = model.fit_core(temps, [pts[t]["ic_a"] for t in temps], [pts[t]["r_ohm"] for t in temps],
-                          list(CORE_VDDS), [vpts[v]["ic_a"] for v in CORE_VDDS])
-    here = pts[temp] if vdd == 3.3 else core_point(header, netlist, folder, temp, vdd)
+                          list(CORE_VDDS), [vpts[v]["ic_a"] for v in CORE_VDDS], t_vdd=t_vdd)
+    print(f"core fit: {len(temps)} temperatures at 3.3 V ({', '.join(f'{t:g}' for t in temps)} C)"
+          f" and {', '.join(f'{v:g}' for v in CORE_VDDS)} V at {t_vdd:g} C; none at {temp:g} C")
+    # the core at the corner itself: not fitted; its operating point serves the mismatch estimate
+    here = core_point(header, netlist, folder, temp, vdd, probes)
     fit_err = 100.0 * (float(core.i_c(temp, vdd)) / here["ic_a"] - 1.0)
     print(f"core: mu Cox0 {1e6 * core.mucox0:.2f} uA/V^2, m {core.m:.4f}, m2 {core.m2:.4f}, "
           f"R0 {core.r0:.1f} ohm, tc1 {core.tc1:.4g}/K, tc2 {core.tc2:.4g}/K^2, "
-          f"s_vdd {100 * core.s_vdd:.4f} %/V; I_C here {1e6 * here['ic_a']:.4f} uA (law "
-          f"{fit_err:+.4f} %)")
+          f"s_vdd {100 * core.s_vdd:.4f} %/V; I_C here {1e6 * here['ic_a']:.4f} uA (the law "
+          f"predicts {fit_err:+.4f} %)")
     out_dir = folder / "out_core"
     run_block(ROOT / "benches" / "model_out.sp", header, netlist, out_dir,
-              {"iref": "20u", "ivbp": f"{here['i2_a'] / N_P:.6e}"})
+              {"iref": "20u", "ivbp": f"{float(core.i_c(temp, vdd)) / N_P:.6e}"})
     (ir, io), (vo, iv), v_iref = mirror_from(out_dir)
     gmid_m3 = model.gmid_from_sweep(ir, v_iref, model.IREF0)
     mirror = model.fit_mirror(ir, io, vo, iv)

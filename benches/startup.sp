@@ -10,7 +10,8 @@
 * largest deviation of any output from its value settled at 150..160 us, while PGOOD is high
 * over the slow fall and rise, 160..2200 us), only when the outputs are a valid operating point
 * after the first power-up. benches/at_codes.py runs it, adding after drive.inc the saves of the
-* bench rule's devices (M3, M5, M7 of each cell), found by their nets.
+* bench rule's devices (M3, M5, M7 of each cell) and of the kick's drain current, all found by
+* their nets (cgmbias/bench.py run_deck).
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
@@ -21,7 +22,6 @@ VH2 OUT2 0 2.0
 VH3 OUT3 0 2.0
 VH4 OUT4 0 2.0
 .save i(vm1) i(vm2) i(vm3) i(vm4) i(vsup) v(vdd) v(pgood)
-.save @m.xdut.xsu.xmk1.msky130_fd_pr__nfet_g5v0d10v5[id]
 .control
 tran 50n 2300u 0 200n uic
 set wr_singlescale

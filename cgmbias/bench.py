@@ -26,6 +26,7 @@ TOP = ROOT / "netlist" / "cgm_bias.spice"
 DRIVE = ROOT / "benches" / "drive.inc"
 DUT = "xdut"                    # the bench's instance of cgm_bias (benches/drive.inc)
 ROLES_FILE = "roles.json"       # the bench rule's devices, beside a deck's data, for cgmbias/post.py
+KICK_FILE = "kick.json"         # the start-up kick's devices, beside the startup deck's data
 N_OUT = 4                       # output cells, IOUT1..IOUT4
 
 # tester readings: 1 us averages, 15 us apart (more than 10 gate-line time constants of 1.2 us)
@@ -71,6 +72,19 @@ def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
     prefix = f"{DUT}.{xout}"
     return RuleProbes({f"IOUT{k}": {r: [f.spice_name(prefix) for f in c[r]] for r in loopcut.ROLES}
                        for k, c in enumerate(cells, start=1)})
+
+
+def kick_probes(netlist: Path, top_text: str | None = None) -> list:
+    """The start-up kick's devices (cgmbias/loopcut.py kick_devices) in the netlist's startup
+    block, as seen from the bench's instance xdut: ngspice names, for their [id]."""
+    top = top_text if top_text is not None else TOP.read_text()
+    try:
+        text = loopcut.read_expanded(netlist) + "\n" + top
+        xsu = loopcut.instance_of(text, "cgm_bias", "startup")
+        fets = loopcut.kick_devices(text, "startup")
+    except loopcut.CutError as e:
+        raise SpiceError(f"the start-up kick's devices: {e}") from None
+    return [f.spice_name(f"{DUT}.{xsu}") for f in fets]
 
 
 def deck(header: Path, netlist: Path | None, sources: str, title: str, probes: RuleProbes,
@@ -153,10 +167,10 @@ def production_trim(s: Session, temp_c: float, probes: RuleProbes) -> TrimRun:
 
 
 def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
-               code: int | None = None) -> str:
+               code: int | None = None, extra_saves: str = "") -> str:
     """A plain bench deck of benches/ made ready to run on the sign-off's header and netlist:
-    absolute includes, the bench rule's saves written after its `.include drive.inc`, and the
-    given trim code (None: the deck's own)."""
+    absolute includes, the bench rule's saves (and extra_saves) written after its `.include
+    drive.inc`, and the given trim code (None: the deck's own)."""
     text = deck_file.read_text()
     title, rest = text.split("\n", 1)
     rest, n = re.subn(r"(?m)^\.include \.\./netlist/cgm_bias\.spice$", f".include {TOP}", rest)
@@ -165,7 +179,7 @@ def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
     if re.search(r"(?im)^\.include\s+probes\.inc", rest):
         raise SpiceError(f"{deck_file}: the bench rule's saves are generated; no probes.inc")
     rest, n = re.subn(r"(?m)^\.include drive\.inc$",
-                      lambda mt: f".include {DRIVE}\n{probes.save_lines()}", rest)
+                      lambda mt: f".include {DRIVE}\n{probes.save_lines()}{extra_saves}", rest)
     if n != 1:
         raise SpiceError(f"{deck_file}: expected one '.include drive.inc' line")
     if code is not None:
@@ -180,11 +194,17 @@ def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path,
     """A plain bench deck of benches/ run by ngspice in batch, in a folder of its own, on the
     sign-off's header and netlist, with the bench rule's saves generated from that netlist (and
     the roles written to roles.json beside the data, for cgmbias/post.py); at a given trim code,
-    or at the deck's own. Returns the folder (its data files)."""
+    or at the deck's own. The startup deck also saves the kick's drain current, its devices
+    found by their nets and written to kick.json. Returns the folder (its data files)."""
     probes = rule_probes(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     probes.write(folder)
-    run_batch(folder, deck_file.name, plain_deck(deck_file, header, netlist, probes, code))
+    extra = ""
+    if deck_file.stem == "startup":
+        kick = kick_probes(netlist)
+        (folder / KICK_FILE).write_text(json.dumps(kick, indent=1) + "\n")
+        extra = "".join(f".save @{d}[id]\n" for d in kick)
+    run_batch(folder, deck_file.name, plain_deck(deck_file, header, netlist, probes, code, extra))
     return folder
 
 

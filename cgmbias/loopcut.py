@@ -297,6 +297,53 @@ def instance_of(text: str, parent: str, child: str) -> str:
     return found[0]
 
 
+# --- devices that other benches read, by their nets ---------------------------------------------
+
+def kick_devices(text: str, top: str = "startup") -> list:
+    """The start-up kick: every nfet of subcircuit `top` whose channel touches its port VBP (the
+    kick sinks VBP's node to VSS; netlist/startup.spice MK1, in fingers once drawn). None, or a
+    pfet there, is an error."""
+    subckts, _ = parse(text)
+    if top.lower() not in subckts:
+        raise CutError(f"no subcircuit {top}")
+    vbp = _port(subckts[top.lower()], "VBP")
+    on_vbp = [f for f in flatten(subckts, top) if vbp in f.channel and f.d != f.s]
+    if not on_vbp or any(f.kind != "n" for f in on_vbp):
+        raise CutError(f"{top}: the kick is the nfets whose channel touches VBP; found "
+                       f"{', '.join(f'{f.name} ({f.kind})' for f in on_vbp) or 'none'}")
+    return on_vbp
+
+
+def core_devices(text: str, top: str = "bm_core") -> dict:
+    """The beta multiplier's devices that the model bench reads (netlist/bm_core.spice):
+      M1   nfets gated by VBN whose channel touches VSS (the diode side)
+      M2   nfets gated by VBN whose channel does not touch VSS (R in their source)
+      MP1  pfets gated by VBP from VDD into a node that a pfet gated by VBPC joins to VBN (the
+           mirror's cascoded side)
+    and S2, the one node of M2's channel that no other MOS touches (R's top). Dummies (gate on
+    VSS) and shorted devices are left out. A role with no device, or no single S2, is an error."""
+    subckts, _ = parse(text)
+    if top.lower() not in subckts:
+        raise CutError(f"no subcircuit {top}")
+    sub = subckts[top.lower()]
+    vss, vdd, vbn, vbp, vbpc = (_port(sub, p) for p in ("VSS", "VDD", "VBN", "VBP", "VBPC"))
+    fets = [f for f in flatten(subckts, top) if f.d != f.s]
+    m1 = [f for f in fets if f.kind == "n" and f.g == vbn and vss in f.channel]
+    m2 = [f for f in fets if f.kind == "n" and f.g == vbn and vss not in f.channel]
+    cascoded = {_other(f, vbn) for f in fets
+                if f.kind == "p" and f.g == vbpc and vbn in f.channel}
+    mp1 = [f for f in fets if f.kind == "p" and f.g == vbp and vdd in f.channel
+           and _other(f, vdd) in cascoded]
+    others = set().union(*(f.channel for f in fets if f not in m2)) if fets else set()
+    s2 = set().union(*(f.channel for f in m2)) - others if m2 else set()
+    for role, devs in (("M1", m1), ("M2", m2), ("MP1", mp1)):
+        if not devs:
+            raise CutError(f"{top}: no {role} found by its nets")
+    if len(s2) != 1:
+        raise CutError(f"{top}: M2's source node (R's top) is not one node: {sorted(s2)}")
+    return {"M1": m1, "M2": m2, "MP1": mp1, "S2": s2.pop()}
+
+
 # --- the loop cut ------------------------------------------------------------------------------
 
 @dataclass

@@ -46,8 +46,9 @@ linear least squares, then every parameter of the law jointly on the relative er
 all points (scipy.optimize.least_squares); R's law is its own quadratic fit.
 
 The parameters come from block simulations at the corner that the model bench runs
-(benches/model.py): the core with its start-up alone at several temperatures and supplies, the
-drawn core alone at three IREF levels and over its output voltage. Nothing is taken from the
+(benches/model.py): the core with its start-up alone at several temperatures and supplies, none
+at the temperature where the model is then compared with the circuit (so the row measures the
+law's prediction there), and the drawn output core alone over IREF and over its output voltage. Nothing is taken from the
 trim DAC's own output, so a fault of the DAC shows as a model error.
 """
 from __future__ import annotations
@@ -112,9 +113,11 @@ def mucox_from(i_c, r):
     return 2.0 * (1.0 - 1.0 / math.sqrt(K)) ** 2 / (WL_M1 * np.asarray(r) ** 2 * np.asarray(i_c))
 
 
-def fit_core(temps_c, i_c, r, vdds=(), i_c_vdd=()) -> Core:
-    """The core's parameters from its block simulation: I_C and R at VDD0 at several
-    temperatures (at least three, 27 C among them), and I_C at 27 C at other supplies."""
+def fit_core(temps_c, i_c, r, vdds=(), i_c_vdd=(), t_vdd=T0_C) -> Core:
+    """The core's parameters from its block simulation: I_C and R at VDD0 at several distinct
+    temperatures (at least three; 27 C need not be among them, the law is written about it), and
+    I_C at other supplies at the temperature t_vdd, which must be one of those temperatures (the
+    supply term is anchored on the VDD0 point there)."""
     t = _finite(temps_c, "temperatures")
     ic = _finite(i_c, "I_C")
     rr = _finite(r, "R")
@@ -123,8 +126,8 @@ def fit_core(temps_c, i_c, r, vdds=(), i_c_vdd=()) -> Core:
                          f"({len(t)} temperatures, {len(ic)} currents, {len(rr)} resistances)")
     if np.any(ic <= 0) or np.any(rr <= 0):
         raise ModelError("the core fit needs positive currents and resistances (a dead core?)")
-    if len(set(t.tolist())) != len(t) or not np.any(np.isclose(t, T0_C)):
-        raise ModelError(f"the core fit needs distinct temperatures with {T0_C} C among them")
+    if len(set(t.tolist())) != len(t):
+        raise ModelError(f"the core fit needs distinct temperatures, got {t.tolist()}")
     dt = t - T0_C
     q = np.polyfit(dt, rr, 2)                       # R0 tc2 dT^2 + R0 tc1 dT + R0
     r0 = q[2]
@@ -143,9 +146,12 @@ def fit_core(temps_c, i_c, r, vdds=(), i_c_vdd=()) -> Core:
     iv = _finite(i_c_vdd, "I_C at the supplies") if len(v) else np.array([])
     if len(iv) != len(v):
         raise ModelError("one I_C for each supply")
+    if len(v) and not np.any(np.isclose(t, t_vdd)):
+        raise ModelError(f"the supply points at {t_vdd} C need the {VDD0} V point at {t_vdd} C "
+                         f"among the temperatures {t.tolist()}")
     # the linear fit above, in ln mu Cox, starts a joint fit of the law to every point in the
     # measured quantity itself: least squares of the relative error of I_C (scipy)
-    temps = np.concatenate([t, np.full(len(v), T0_C)])
+    temps = np.concatenate([t, np.full(len(v), float(t_vdd))])
     supplies = np.concatenate([np.full(len(t), VDD0), v])
     meas = np.concatenate([ic, iv])
     free = ["mucox0", "m"] + (["m2"] if len(t) >= 4 else []) + (["s_vdd"] if len(v) else [])

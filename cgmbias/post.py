@@ -11,6 +11,7 @@ or roles file is an error (exit 1).
 """
 from __future__ import annotations
 
+import json
 import math
 import os
 import re
@@ -23,6 +24,7 @@ from . import measure as m
 
 N_OUT = 4
 ROLES_FILE = "roles.json"        # written by cgmbias/bench.py beside the deck's data
+KICK_FILE = "kick.json"          # the startup deck's kick devices, written there too
 
 # the function bench's timing (benches/function.sp): 10 us ramp, averaged over 70..80 us
 FUNCTION_AVG = (70e-6, 80e-6)
@@ -110,12 +112,20 @@ def match(folder):
     figure("mismatch_pct", 100.0 * (iout[0] - iout[1]) / (0.5 * (iout[0] + iout[1])))
 
 
-def kick_current(data):
-    """The start-up kick device's drain current: the one [id] that the deck saved in startup."""
-    cols = [k for k in data if k.startswith("@m.xdut.xsu.") and k.endswith("[id]")]
-    if len(cols) != 1:
-        raise m.MeasureError(f"need exactly one saved start-up kick current, found {cols}")
-    return data[cols[0]]
+def kick_current(data, folder):
+    """The start-up kick's drain current: the sum over its devices (kick.json beside the data,
+    written by cgmbias/bench.py) of each one's |[id]| (an extracted finger may have its drain
+    and source exchanged, so each is taken by its size; every finger conducts one way)."""
+    path = Path(folder) / KICK_FILE
+    if not path.is_file():
+        raise m.MeasureError(f"{path}: missing")
+    try:
+        devs = json.loads(path.read_text())
+    except ValueError as e:
+        raise m.MeasureError(f"{path}: does not read: {e}") from None
+    if not isinstance(devs, list) or not devs or not all(isinstance(d, str) and d for d in devs):
+        raise m.MeasureError(f"{path}: no kick devices")
+    return sum(np.abs(m.column(data, f"@{d}[id]")) for d in devs)
 
 
 def startup(folder):
@@ -124,7 +134,7 @@ def startup(folder):
     vdd = m.column(d, "v(vdd)")
     pg = m.column(d, "v(pgood)")
     outs = outputs(d)
-    kick = kick_current(d)
+    kick = kick_current(d, folder)
     final = [m.window_mean(t, i, *SU["ramp_settled"]) for i in outs]
     if invalid([1e6 * f for f in final], m.role_margins(d, roles(folder))):
         return

@@ -82,6 +82,22 @@ def test_core_fit_recovers_known_parameters():
         assert getattr(got, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6, abs=1e-12), name
 
 
+def test_core_fit_predicts_a_temperature_it_was_not_given():
+    # no point at 27 C or at 125 C, the supply points at 70 C: the law still gives both
+    temps = [-40.0, -25.0, -10.0, 70.0, 100.0]
+    vdds = [3.0, 3.6]
+    got = model.fit_core(temps, KNOWN.i_c(temps), KNOWN.r(temps), vdds,
+                         [float(KNOWN.i_c(70.0, v)) for v in vdds], t_vdd=70.0)
+    for t, v in ((27.0, 3.3), (125.0, 3.6), (-40.0, 3.0)):
+        assert float(got.i_c(t, v)) == pytest.approx(float(KNOWN.i_c(t, v)), rel=1e-6)
+
+
+def test_core_fit_refuses_supply_points_without_their_anchor():
+    with pytest.raises(model.ModelError):
+        model.fit_core(TEMPS, KNOWN.i_c(TEMPS), KNOWN.r(TEMPS), [3.0, 3.6],
+                       [float(KNOWN.i_c(100.0, v)) for v in (3.0, 3.6)], t_vdd=100.0)
+
+
 def test_core_fit_sees_a_flipped_exponent():
     bad = model.Core(**{**KNOWN.__dict__, "m": -KNOWN.m})
     got = model.fit_core(TEMPS, bad.i_c(TEMPS), bad.r(TEMPS))
@@ -152,7 +168,7 @@ def test_error_sign_and_size():
     (TEMPS[:2], [1e-5, 1e-5], [1e4, 1e4]),                     # too few temperatures
     (TEMPS, [1e-5, 1e-5, float("nan"), 1e-5, 1e-5], [1e4] * 5),  # garbled current
     (TEMPS, [1e-5, 0.0, 1e-5, 1e-5, 1e-5], [1e4] * 5),          # a dead core
-    ([-40.0, -10.0, 70.0, 125.0], [1e-5] * 4, [1e4] * 4),        # no 27 C point
+    ([-40.0, -10.0, -10.0, 125.0], [1e-5] * 4, [1e4] * 4),       # a temperature twice
     (TEMPS, [1e-5] * 4, [1e4] * 5),                              # one current missing
 ])
 def test_core_fit_refuses_bad_data(temps, ic, r):
@@ -171,18 +187,6 @@ def test_mirror_fit_and_error_refuse_bad_data():
         model.error_pct(20e-6, [])
     with pytest.raises(model.ModelError):
         model.gmid_from_sweep([1e-6, 2e-6, 3e-6], [0.7, 0.6, 0.5], 2e-6)   # falling voltage
-
-
-def test_bench_reads_its_figures_and_refuses_missing_or_garbled():
-    b = bench_module()
-    assert b.one_each("ic_a = 9.8e-06\nr_ohm = 12198.5\n", ["ic_a", "r_ohm"], "case") == \
-        {"ic_a": 9.8e-06, "r_ohm": 12198.5}
-    with pytest.raises(SpiceError):
-        b.one_each("ic_a = 9.8e-06\n", ["ic_a", "r_ohm"], "case")           # missing
-    with pytest.raises(SpiceError):
-        b.one_each("ic_a = 9.8e-06\nic_a = 9.9e-06\nr_ohm = 1\n", ["ic_a", "r_ohm"], "case")
-    with pytest.raises(measure.MeasureError):
-        b.one_each("ic_a = 9.8e-06\nr_ohm = abc\n", ["ic_a", "r_ohm"], "case")  # garbled
 
 
 def test_bench_reads_the_output_sweeps_and_refuses_missing_or_garbled(tmp_path):

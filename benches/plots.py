@@ -1,7 +1,7 @@
 """The datasheet's main curves as small PNGs in doc/plots/, with their index doc/plots/README.md
 (`make plots`; not in CI):
 
-    python3 benches/plots.py [rout|startup|loop|trim ...]        default: all four
+    python3 benches/plots.py [rout|startup|loop|trim|gm ...]     default: all five
 
 Each curve comes from a simulation run here and now: the project's benches run through the
 sign-off (`signoff sim -j 3 --out build/plots/NAME signoff/cgm_bias.toml BENCH --corner C`, at
@@ -16,6 +16,8 @@ the other blocks schematic, as each run's cells.spice says and each caption repe
                  probe spectra that benches/loop.py writes (ac_2.0_10.dat, ac_2.0_01.dat),
                  combined by cgmbias/measure.py's tian_loop_gain as the bench combines them
     trim.png     function bench at codes 0 .. 63 (`--at code=N`), tt, against the designed law
+    gm.png       gm bench at -40, 0, 27, 85 and 125 C (`--at temp=T`), tt, slow and fast: the gm
+                 of a pair whose tail is one output, and of the same pair on a fixed 20 uA tail
 
 Every figure this command reads off a curve is checked against the same figure as the bench
 printed it (its command.log), so that a file read wrongly stops it. A missing run folder, data
@@ -57,6 +59,7 @@ ROUT_CORNERS = ("tt", "slow", "fast")
 ROUT_LIMIT_GOHM, ROUT_STRETCH_GOHM = 1.0, 5.0
 LOOP_CELL, LOOP_VOUT = 1, 2.0
 TRIM_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+GM_TEMPS = (-40, 0, 27, 85, 125)
 I32_DESIGN_UA = 20.48                   # bm_core's centring: an output at code 32, tt, 27 C
 AGREE = 1e-3                            # a figure read here against the bench's, relative
 
@@ -65,8 +68,9 @@ RUNS = {
     "rout": (("rout",), ROUT_CORNERS, None),
     "tt": (("startup", "loop"), ("tt",), None),
     "trim": (("function",), ("tt",), "code=" + ",".join(str(c) for c in TRIM_CODES)),
+    "gm": (("gm",), ROUT_CORNERS, "temp=" + ",".join(str(t) for t in GM_TEMPS)),
 }
-PLOT_RUN = {"rout": "rout", "startup": "tt", "loop": "tt", "trim": "trim"}
+PLOT_RUN = {"rout": "rout", "startup": "tt", "loop": "tt", "trim": "trim", "gm": "gm"}
 
 
 class PlotError(RuntimeError):
@@ -453,7 +457,54 @@ def plot_trim(spec: Path) -> dict:
         f" within {np.max(np.abs(dev)):.2f} % of the law")}
 
 
-PLOTS = {"rout": plot_rout, "startup": plot_startup, "loop": plot_loop, "trim": plot_trim}
+def gm_spread(gm) -> float:
+    """The spread of a figure over temperature, in % of its 27 C value: 100 (max - min) / the
+    value at 27 C (GM_TEMPS' order)."""
+    gm = np.asarray(gm, dtype=float)
+    if gm.shape != (len(GM_TEMPS),) or not np.all(np.isfinite(gm)) or np.any(gm <= 0):
+        raise PlotError(f"gm {gm.tolist()}: need {len(GM_TEMPS)} positive values")
+    return float(100.0 * (gm.max() - gm.min()) / gm[GM_TEMPS.index(27)])
+
+
+def plot_gm(spec: Path) -> dict:
+    """One side's gm of a pair whose tail is IOUT1, against temperature, at tt, slow and fast,
+    with the same pair on a fixed 20 uA tail."""
+    fig, ax = figure()
+    colours = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+    folders, words = [], []
+    for corner in ROUT_CORNERS:
+        gm, fixed = [], []
+        for temp in GM_TEMPS:
+            folder = run_folder(spec, "gm", f"{corner}_temp_{float(temp)}")
+            folders.append(folder)
+            got = printed(folder)
+            if len(got.get("gm_us", [])) != 1 or len(got.get("gm_fixed_us", [])) != 1:
+                raise PlotError(f"{folder}: the bench printed no gm_us and gm_fixed_us")
+            if not corner_words(folder).startswith(f"{float(temp):g} C"):
+                raise PlotError(f"{folder}: not run at {temp} C")
+            d = m.read_wrdata(folder / "run" / "gm.dat")
+            agree(f"gm {corner} {temp} C", 1e6 * float(m.column(d, f"{post.GM_DEVICE}[gm]")[-1]),
+                  got["gm_us"][0])
+            gm.append(got["gm_us"][0])
+            fixed.append(got["gm_fixed_us"][0])
+        ax.plot(GM_TEMPS, gm, "o-", color=colours[corner], ms=3,
+                label=f"{corner}: tail = IOUT1 (code 32)")
+        ax.plot(GM_TEMPS, fixed, "s:", color=colours[corner], ms=2.5, mfc="none",
+                label=f"{corner}: fixed 20 uA tail")
+        words.append(f"{corner} {gm[0]:.1f} to {gm[-1]:.1f} uS ({gm_spread(gm):.1f} %; fixed "
+                     f"tail {gm_spread(fixed):.0f} %)")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("gm of one side of the pair (uS)")
+    ax.grid(True, lw=0.3, alpha=0.5)
+    ax.legend(loc="lower left", ncol=2)
+    view = view_of(folders)
+    out = save(fig, "gm.png", f"gm held by the bias: gm bench, code 32, tt / slow / fast; {view}")
+    return {"png": out, "view": view,
+            "least": "-40 to 125 C, spread in % of the 27 C value: " + "; ".join(words)}
+
+
+PLOTS = {"rout": plot_rout, "startup": plot_startup, "loop": plot_loop, "trim": plot_trim,
+         "gm": plot_gm}
 
 CAPTIONS = {
     "rout": ("Output resistance of each output against its voltage, 1.6 to 3.0 V: dV/dI "
@@ -468,6 +519,9 @@ CAPTIONS = {
     "trim": ("Each output's current against the trim code at tt (27 C, 3.3 V), from the "
              "function bench run at each code, with the designed law 20.48 uA x (60 + code) / 92 "
              "and the difference from it."),
+    "gm": ("The gm of one side of an NMOS pair (W 10, L 2, gates at 2.7 V) whose tail is IOUT1 "
+           "at code 32, against temperature, at tt, slow and fast (each corner's process and "
+           "supply), with the same pair on a fixed 20 uA tail: what a constant-gm bias holds."),
 }
 
 

@@ -387,3 +387,37 @@ def deviation_while_high(t, currents, finals, vdd, flag, t0, t1) -> float:
             raise MeasureError(f"settled value {final!r} unusable")
         worst = max(worst, float(np.max(np.abs(i[high] - final))) / abs(final))
     return 100.0 * worst
+
+
+def crosstalk(t, currents, finals, t_edge, t_end, tol=0.01, t_after=10e-6) -> dict:
+    """What an event at t_edge does to the outputs that it does not touch, over [t_edge, t_end)
+    (t_end is the next event's time, left out)
+    (the crosstalk bench, design review R3). currents and finals: one array and one settled value
+    per output. In % of each output's settled value, the worst over the outputs:
+      low_pct, high_pct   the lowest and the highest deviation in the window (signed)
+      shift_pct           the largest |deviation| at t_edge + t_after (the settled shift)
+    and t_back_s, the time from t_edge until every output stays within tol of its settled
+    value to the window's end. An output still outside the band at the window's end, or a
+    window outside the record, is an error (no figure)."""
+    t = np.asarray(t, dtype=float)
+    arrays = [np.asarray(a, dtype=float) for a in currents]
+    if t.ndim != 1 or len(t) < 2 or any(a.shape != t.shape for a in arrays):
+        raise MeasureError("need arrays of equal length, at least two points")
+    if not all(np.all(np.isfinite(a)) for a in (t, *arrays)):
+        raise MeasureError("non-finite values")
+    if not arrays or len(arrays) != len(finals):
+        raise MeasureError("need one settled value for each output")
+    if not t_edge + t_after < t_end or t_edge < t[0] or t_end > t[-1] + 1e-15:
+        raise MeasureError(f"window {t_edge}..{t_end} (shift at +{t_after}) not inside the "
+                           f"record {t[0]}..{t[-1]}")
+    win = (t >= t_edge) & (t < t_end)
+    low, high, shift, back = math.inf, -math.inf, 0.0, 0.0
+    for i, final in zip(arrays, finals):
+        if not (math.isfinite(final) and final != 0):
+            raise MeasureError(f"settled value {final!r} unusable")
+        dev = 100.0 * (i - final) / abs(final)
+        low = min(low, float(np.min(dev[win])))
+        high = max(high, float(np.max(dev[win])))
+        shift = max(shift, abs(float(np.interp(t_edge + t_after, t, dev))))
+        back = max(back, settle_time(t[win], i[win], final, tol, t_from=t_edge))
+    return {"low_pct": low, "high_pct": high, "shift_pct": shift, "t_back_s": back}

@@ -112,6 +112,45 @@ def match(folder):
     figure("mismatch_pct", 100.0 * (iout[0] - iout[1]) / (0.5 * (iout[0] + iout[1])))
 
 
+# the crosstalk bench (benches/short.sp): IOUT1 shorted at 50 us, released at 80 us
+SHORT = dict(settled=(40e-6, 50e-6), short=50e-6, release=80e-6, end=110e-6)
+
+
+def short(folder):
+    d = m.read_wrdata(folder / "short.dat")
+    t = m.column(d, "time")
+    outs = outputs(d)
+    final = [m.window_mean(t, i, *SHORT["settled"]) for i in outs]
+    end = [float(i[-1]) for i in outs]
+    margins = m.role_margins(d, roles(folder))
+    if invalid([1e6 * f for f in final], margins) or invalid([1e6 * e for e in end], margins):
+        return
+    others, settled = outs[1:], final[1:]
+    for what, t0, t1 in (("short", SHORT["short"], SHORT["release"]),
+                         ("release", SHORT["release"], SHORT["end"])):
+        x = m.crosstalk(t, others, settled, t0, t1)
+        figure(f"{what}_low_pct", x["low_pct"])
+        figure(f"{what}_high_pct", x["high_pct"])
+        figure(f"t_back_{what}_us", 1e6 * x["t_back_s"])
+        figure(f"shift_{what}_pct", x["shift_pct"])
+
+
+# the gm bench (benches/gm.sp): one side of a pair whose tail is IOUT1, read at the record's end
+GM_DEVICE = "@m.xpa.msky130_fd_pr__nfet_g5v0d10v5"
+GM_FIXED = "@m.xqa.msky130_fd_pr__nfet_g5v0d10v5"      # the same pair on a fixed 20 uA tail
+
+
+def gm(folder):
+    d = m.read_wrdata(folder / "gm.dat")
+    end = [1e6 * float(i[-1]) for i in outputs(d)]
+    if invalid(end, m.role_margins(d, roles(folder))):
+        return
+    print(f"note: the pair's common source at {float(m.column(d, 'v(out1)')[-1]):.3f} V")
+    figure("gm_us", 1e6 * float(m.column(d, f"{GM_DEVICE}[gm]")[-1]))
+    figure("tail_ua", end[0])
+    figure("gm_fixed_us", 1e6 * float(m.column(d, f"{GM_FIXED}[gm]")[-1]))
+
+
 def kick_current(data, folder):
     """The start-up kick's drain current: the sum over its devices (kick.json beside the data,
     written by cgmbias/bench.py) of each one's |[id]| (an extracted finger may have its drain
@@ -209,7 +248,8 @@ def combine_worse(runs: list) -> tuple:
     return worse, dropped
 
 
-BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup}
+BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup,
+           "short": short, "gm": gm}
 
 
 def main(argv=None) -> int:

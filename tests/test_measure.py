@@ -495,3 +495,48 @@ def test_pgood_deviation_worse_is_the_larger(order):
     runs = [{"pg_dev_pct": [1.47]}, {"pg_dev_pct": [1.35]}]
     worse, dropped = post.combine_worse(runs if order == 0 else runs[::-1])
     assert worse == {"pg_dev_pct": [1.47]} and dropped == []
+
+
+# --- crosstalk: what one output's short does to the others (benches/short.sp) -----------------
+
+def dip(t, t0, depth, tau, final):
+    """A step of depth (a fraction, signed) at t0 decaying with tau, on a settled value."""
+    return final * (1.0 + np.where(t >= t0, depth * np.exp(-(t - t0) / tau), 0.0))
+
+
+def test_crosstalk_known_answer():
+    t = np.linspace(0.0, 30e-6, 30001)
+    a = dip(t, 10e-6, -0.20, 1e-6, 20e-6)            # -20 %, back within 1 % at ln(20) us
+    b = dip(t, 10e-6, +0.05, 2e-6, 21e-6)            # +5 %, back within 1 % at 2 ln(5) us
+    x = m.crosstalk(t, [a, b], [20e-6, 21e-6], 10e-6, 30e-6)
+    assert x["low_pct"] == pytest.approx(-20.0, rel=1e-3)
+    assert x["high_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert x["t_back_s"] == pytest.approx(2e-6 * math.log(5), rel=1e-3)      # the slower one
+    assert x["shift_pct"] == pytest.approx(5.0 * math.exp(-5), rel=1e-3)     # b, 10 us on
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_crosstalk_takes_the_worst_output_in_either_order(order):
+    t = np.linspace(0.0, 30e-6, 30001)
+    outs = [dip(t, 10e-6, -0.10, 1e-6, 20e-6), dip(t, 10e-6, -0.30, 1e-6, 20e-6)]
+    if order:
+        outs.reverse()
+    x = m.crosstalk(t, outs, [20e-6, 20e-6], 10e-6, 30e-6)
+    assert x["low_pct"] == pytest.approx(-30.0, rel=1e-3)
+    assert x["t_back_s"] == pytest.approx(1e-6 * math.log(30), rel=1e-3)
+
+
+def test_crosstalk_refuses_unsettled_or_bad_input():
+    t = np.linspace(0.0, 30e-6, 3001)
+    never = dip(t, 10e-6, -0.20, 100e-6, 20e-6)      # still 16 % low at the window's end
+    with pytest.raises(MeasureError):
+        m.crosstalk(t, [never], [20e-6], 10e-6, 30e-6)
+    ok = dip(t, 10e-6, -0.20, 1e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        m.crosstalk(t, [ok], [20e-6], 10e-6, 40e-6)            # window past the record
+    with pytest.raises(MeasureError):
+        m.crosstalk(t, [ok], [20e-6], 25e-6, 30e-6)            # shift point past the window
+    with pytest.raises(MeasureError):
+        m.crosstalk(t, [ok], [0.0], 10e-6, 30e-6)              # no settled value
+    with pytest.raises(MeasureError):
+        m.crosstalk(t, [ok[:-1]], [20e-6], 10e-6, 30e-6)       # unequal lengths

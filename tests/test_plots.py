@@ -289,3 +289,18 @@ def test_code_from_env(raw, code):
 def test_code_from_env_refuses_what_is_no_code(raw):
     with pytest.raises(SpiceError):
         deck.code_from_env({"SIGNOFF_CODE": raw})
+
+
+# --- the gm plot's spread over temperature ---------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gm_spread_known_answer_in_both_orders(order):
+    gm = [102.0, 101.0, 100.0, 97.0, 94.0][::order]      # 27 C stays in the middle
+    assert plots.gm_spread(gm) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("gm", [[100.0] * 4, [100.0, 0.0, 100.0, 90.0, 80.0],
+                                [100.0, float("nan"), 100.0, 90.0, 80.0]])
+def test_gm_spread_refuses_what_is_no_curve(gm):
+    with pytest.raises(PlotError):
+        plots.gm_spread(gm)

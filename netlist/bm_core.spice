@@ -35,6 +35,9 @@
 * by these terms. Measured at tt over 60 samples (the crossings configuration's core_sigma row,
 * M1's current): 1.51 % with R at W = 1.41; 1.42 % at W = 2.85 (trial runs of that bench with
 * one group's mismatch removed at a time: mirror 1.35 %, R 0.51 % then, M1/M2 0.58 %).
+* Drawn by layout/bm_core.tcl (doc/bm_core_layout.md): its wiring comes from the extraction, so
+* this file holds devices only. There MNBD and MNB are two fingers of W 20 each, the PMOS groups
+* separate W 1 units (MP1 and MP2 interdigitated by columns), R a four-leg serpentine.
 * Ports: VDD VSS PD VBP VBPC VBN VBNC
 .subckt bm_core VDD VSS PD VBP VBPC VBN VBNC
 * --- core, branch 1: unit mirror, unit cascode, NMOS cascode, M1 diode (gate VBN at the cascode drain)
@@ -68,14 +71,4 @@ XMPDP VBP PDB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd
 XMNDN VBN PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBN to VSS
 XMNDC VBNC PD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascodes off
 XMPDC VBPC PD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBPC to VSS: PMOS cascodes fully on, so an EN edge restarts at once (units off by VBP)
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-CW1 P1  VSS 5f
-CW2 N1  VSS 5f
-CW3 N2  VSS 5f
-CW4 S2  VSS 5f
-CW5 PA  VSS 5f
-CW6 PDB VSS 5f
-CW7 BS1 VSS 5f
-CW8 BS2 VSS 5f
-CW9 PS  VSS 5f
 .ends bm_core

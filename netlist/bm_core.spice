@@ -49,7 +49,7 @@ XM1   N1  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=20 ad=11.6 as=11.6 pd
 XMP2  VBP VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=44 mult=44 $ mirror diode, 1:1 with MP1; Vsd = Vsg (+1.7 % CLM, fixed, absorbed by R)
 XMNC2 VBP VBNC N2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as MNC1: N2 = N1, shields M2 from VBP's swing
 XM2   N2  VBN  S2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4 mult=4 $ K = 4 copies of M1 (one centroid): 3200 um^2
-XR1   S2  VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=105.84 $ about 12.2 kOhm: I_C = 9.80 uA at tt 27 C, 20.48 uA an output at code 32 (tuned; 0.1 um = 0.18 %), V_R = 0.12 V. Centred so that the trim's crossings keep 3 codes to each end over 20 samples (ss res low: codes 4 to 7; ff res high: 52 to 59; 20.80 uA left 2). W = 2.85 (a standard width), not 1.41: its own mismatch moves I_C by 2 sigma(R)/R = 0.25 %, against 0.51 %, which took the core's sigma over the plan's 1.5 %
+XR1   S2  VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=105.84 $ about 12.2 kOhm: I_C = 9.80 uA at tt 27 C, 20.48 uA an output at code 32 when tuned (20.46 with out_core and this block extracted: function bench at tt on e0f6e3f; 0.1 um = 0.18 %), V_R = 0.12 V. Centred so that the trim's crossings keep 3 codes to each end over 20 samples (ss res low: codes 4 to 7; ff res high: 52 to 59; 20.80 uA left 2). W = 2.85 (a standard width), not 1.41: its own mismatch moves I_C by 2 sigma(R)/R = 0.25 %, against 0.51 %, which took the core's sigma over the plan's 1.5 %. Drawn: extracted as sky130_fd_pr__res_high_po_2p85, l = 105.85 (the leg's grid gives 0.02 um steps): M1's current 9.7953 uA against 9.7971 schematic at tt, -0.018 % (core_start bench at tt on e0f6e3f, extracted and schematic)
 * --- VBNC bias: 11 units from VBP (I_C/4) into a long NMOS diode
 XMPB  VBNC VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11 $ I_C/4 = 2.5 uA; on as soon as the kick pulls VBP
 XMDN  VBNC VBNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=9.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/9.5: VBNC 1.58 V at tt; splits the margin of M1/M2 (0.15 V ss -40 C) and MNC1 (0.17 V ff 125 C)

@@ -34,6 +34,8 @@ It raises NoiseError rather than give a figure that is not one:
   - device contributions that do not add up to the total (within 1e-4 at every frequency);
   - no noise from the poly resistors (res_high_po, the core's R and the gate line's RF): each of
     them must contribute at every frequency, and together at least 1 % of the noise in the band;
+    a drawn dummy strip, a resistor with both ends on one net (found by its nets), carries no
+    signal and is left out of the first check (its share is counted, about zero);
   - contributions of the wrong sign (the kit gives a fully-on nfet_g5v0d10v5 negative thermal
     noise) larger than NEG_LIMIT of the noise power at any frequency of the band, counting each
     MOS's channel thermal part apart from the rest of its noise (so that a negative part is not
@@ -305,6 +307,9 @@ def device_totals(names) -> list:
     return out
 
 
+RESISTOR = re.compile(r"^sky130_fd_pr__res_\w+$", re.IGNORECASE)
+
+
 def is_poly_resistor(name: str) -> bool:
     """The kit's res_high_po subcircuit holds two resistors, rhead and rbody."""
     return name.startswith("onoise_r.") and name.rsplit(".", 1)[-1] in ("rbody", "rhead")
@@ -352,6 +357,30 @@ def path_switches(netlist: Path) -> list:
                          f"pins and {len(pds)} PD switches in IREF's path; expected 6 and 1")
     prefix = f"{bench.DUT}.{xdac}"
     return [f.spice_name(prefix) for f in trims + pds]
+
+
+def shorted_resistors(netlist: Path) -> list:
+    """The kit resistors under the macro with both ends on one net (a drawn dummy strip), found
+    by their nets in the blocks that are simulated: their instance paths as seen from the bench
+    (xdut.xbm.x72), the prefix of their noise vectors."""
+    out = []
+
+    def visit(sub, path, net, line):
+        inst = loopcut.instance(line) if line else None
+        if inst is None or not RESISTOR.match(inst[2]):
+            return
+        if len(inst[1]) < 2:
+            raise NoiseError(f"{sub.name}: resistor {inst[0]} with fewer than two nodes")
+        if net(inst[1][0]) == net(inst[1][1]):
+            out.append(".".join([bench.DUT, *path, inst[0]]))
+
+    try:
+        text = loopcut.read_expanded(netlist) + "\n" + bench.TOP.read_text()
+        subckts, _ = loopcut.parse(text)
+        loopcut.walk_hierarchy(subckts, "cgm_bias", visit)
+    except loopcut.CutError as e:
+        raise NoiseError(f"the resistors of the macro: {e}") from None
+    return out
 
 
 def _m5_names(netlist: Path) -> list:
@@ -453,6 +482,7 @@ def output_noise(header: Path, netlist: Path, folder: Path, code: int = trim.CEN
     temp_c, vdd_v = header_corner(header)
     m5 = _m5_names(netlist)
     switches = path_switches(netlist)
+    dummies = shorted_resistors(netlist)
     notes = []
     try:
         iout, tables = _run(deck(header, netlist, code), folder / "noise", m5, code)
@@ -470,13 +500,14 @@ def output_noise(header: Path, netlist: Path, folder: Path, code: int = trim.CEN
                                  f"at code {code} (a dead circuit has no noise figure)")
     except SpiceError as e:
         raise NoiseError(f"ngspice: {e}") from None
-    return judge(tables[0], tables[1], switches, band, code=code, temp_c=temp_c, vdd_v=vdd_v,
-                 iout_ua=iout, nodeset=used_nodeset, notes=notes)
+    return judge(tables[0], tables[1], switches, band, dummies=dummies, code=code,
+                 temp_c=temp_c, vdd_v=vdd_v, iout_ua=iout, nodeset=used_nodeset, notes=notes)
 
 
 def judge(spectrum_file: Path, device_files: list, switches: list, band: tuple = BAND,
-          **info) -> NoiseResult:
-    """The figures and checks of one run, from its tables (see the module's docstring)."""
+          dummies=(), **info) -> NoiseResult:
+    """The figures and checks of one run, from its tables (see the module's docstring); dummies:
+    the instance paths of resistors with both ends on one net (shorted_resistors)."""
     f, psd = read_spectrum(spectrum_file)
     parts = {}
     for p in device_files:
@@ -506,8 +537,9 @@ def judge(spectrum_file: Path, device_files: list, switches: list, band: tuple =
     res = [n for n in parts if is_poly_resistor(n)]
     if not res:
         raise NoiseError("no poly resistor (res_high_po) among the noise contributions")
+    shorted = tuple(f"onoise_r.{d.lower()}." for d in dummies)
     for n in res:
-        if np.any(parts[n][sel] <= 0):
+        if not n.startswith(shorted) and np.any(parts[n][sel] <= 0):
             raise NoiseError(f"{n}: a poly resistor without noise in the band")
     shares = band_shares(f, psd, parts, *band)
     res_share = sum(shares[n] for n in res)

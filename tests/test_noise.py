@@ -312,3 +312,31 @@ def test_nodeset_from_a_power_up_gives_the_live_operating_point(tmp_path):
     iout, tables = noise._run(noise.deck(header, cells, 32, nodesets), tmp / "ns", m5, 32)
     assert iout == pytest.approx(20.47, abs=0.05)
     assert tables is not None and tables[0].is_file()
+
+
+# --- drawn dummy resistor strips (both ends on one net) --------------------------------------------
+
+RD = "onoise_r.xdut.xbm.x26.x0.rbody"
+
+
+def test_shorted_resistors_found_by_their_nets(tmp_path):
+    case = (CASES / "bm_core_extracted.spice").read_text()
+    net = tmp_path / "cells.spice"
+    net.write_text(case.replace(".ends", "X26 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 "
+                                         "l=28.62\nX27 n1 VSS VSS sky130_fd_pr__res_high_po_2p85 "
+                                         "l=5\n.ends"))
+    assert noise.shorted_resistors(net) == ["xdut.xbm.x26"]       # not R (X25) nor X27
+
+
+def test_judge_leaves_a_shorted_dummy_out_of_the_resistor_check(tmp_path):
+    p = _parts()
+    p[RD] = np.zeros_like(F)
+    with pytest.raises(NoiseError, match="poly resistor"):
+        noise.judge(*_tables(tmp_path, p), [SW], **INFO)
+    r = noise.judge(*_tables(tmp_path, p), [SW], dummies=["xdut.xbm.x26"], **INFO)
+    assert r.resistor_share == pytest.approx(0.4, rel=1e-6)
+    # a dummy named does not excuse the real resistor
+    q = _parts(res=0.0)
+    q[RD] = np.zeros_like(F)
+    with pytest.raises(NoiseError, match="poly resistor"):
+        noise.judge(*_tables(tmp_path, q), [SW], dummies=["xdut.xbm.x26"], **INFO)

@@ -30,12 +30,4 @@ XMSN  KG  VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.
 * --- kick: VBP to VSS while ENI and KG are both high
 XMK1  VBP KG  K1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 150 uA fully on: pulls VBP (2 pF) down in tens of ns
 XMK2  K1  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ EN gate: no kick while PD holds the core off
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-CW1 E1  VSS 5f
-CW2 E2  VSS 5f
-CW3 ENI VSS 5f
-CW4 S1  VSS 5f
-CW5 S2  VSS 5f
-CW6 KG  VSS 5f
-CW7 K1  VSS 5f
 .ends startup

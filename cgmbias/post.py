@@ -11,6 +11,7 @@ or roles file is an error (exit 1).
 """
 from __future__ import annotations
 
+import json
 import math
 import os
 import re
@@ -23,6 +24,7 @@ from . import measure as m
 
 N_OUT = 4
 ROLES_FILE = "roles.json"        # written by cgmbias/bench.py beside the deck's data
+KICK_FILE = "kick.json"          # the startup deck's kick devices, written there too
 
 # the function bench's timing (benches/function.sp): 10 us ramp, averaged over 70..80 us
 FUNCTION_AVG = (70e-6, 80e-6)
@@ -110,12 +112,59 @@ def match(folder):
     figure("mismatch_pct", 100.0 * (iout[0] - iout[1]) / (0.5 * (iout[0] + iout[1])))
 
 
-def kick_current(data):
-    """The start-up kick device's drain current: the one [id] that the deck saved in startup."""
-    cols = [k for k in data if k.startswith("@m.xdut.xsu.") and k.endswith("[id]")]
-    if len(cols) != 1:
-        raise m.MeasureError(f"need exactly one saved start-up kick current, found {cols}")
-    return data[cols[0]]
+# the crosstalk bench (benches/short.sp): IOUT1 shorted at 50 us, released at 80 us
+SHORT = dict(settled=(40e-6, 50e-6), short=50e-6, release=80e-6, end=110e-6)
+
+
+def short(folder):
+    d = m.read_wrdata(folder / "short.dat")
+    t = m.column(d, "time")
+    outs = outputs(d)
+    final = [m.window_mean(t, i, *SHORT["settled"]) for i in outs]
+    end = [float(i[-1]) for i in outs]
+    margins = m.role_margins(d, roles(folder))
+    if invalid([1e6 * f for f in final], margins) or invalid([1e6 * e for e in end], margins):
+        return
+    others, settled = outs[1:], final[1:]
+    for what, t0, t1 in (("short", SHORT["short"], SHORT["release"]),
+                         ("release", SHORT["release"], SHORT["end"])):
+        x = m.crosstalk(t, others, settled, t0, t1)
+        figure(f"{what}_low_pct", x["low_pct"])
+        figure(f"{what}_high_pct", x["high_pct"])
+        figure(f"t_back_{what}_us", 1e6 * x["t_back_s"])
+        figure(f"shift_{what}_pct", x["shift_pct"])
+
+
+# the gm bench (benches/gm.sp): one side of a pair whose tail is IOUT1, read at the record's end
+GM_DEVICE = "@m.xpa.msky130_fd_pr__nfet_g5v0d10v5"
+GM_FIXED = "@m.xqa.msky130_fd_pr__nfet_g5v0d10v5"      # the same pair on a fixed 20 uA tail
+
+
+def gm(folder):
+    d = m.read_wrdata(folder / "gm.dat")
+    end = [1e6 * float(i[-1]) for i in outputs(d)]
+    if invalid(end, m.role_margins(d, roles(folder))):
+        return
+    print(f"note: the pair's common source at {float(m.column(d, 'v(out1)')[-1]):.3f} V")
+    figure("gm_us", 1e6 * float(m.column(d, f"{GM_DEVICE}[gm]")[-1]))
+    figure("tail_ua", end[0])
+    figure("gm_fixed_us", 1e6 * float(m.column(d, f"{GM_FIXED}[gm]")[-1]))
+
+
+def kick_current(data, folder):
+    """The start-up kick's drain current: the sum over its devices (kick.json beside the data,
+    written by cgmbias/bench.py) of each one's |[id]| (an extracted finger may have its drain
+    and source exchanged, so each is taken by its size; every finger conducts one way)."""
+    path = Path(folder) / KICK_FILE
+    if not path.is_file():
+        raise m.MeasureError(f"{path}: missing")
+    try:
+        devs = json.loads(path.read_text())
+    except ValueError as e:
+        raise m.MeasureError(f"{path}: does not read: {e}") from None
+    if not isinstance(devs, list) or not devs or not all(isinstance(d, str) and d for d in devs):
+        raise m.MeasureError(f"{path}: no kick devices")
+    return sum(np.abs(m.column(data, f"@{d}[id]")) for d in devs)
 
 
 def startup(folder):
@@ -124,7 +173,7 @@ def startup(folder):
     vdd = m.column(d, "v(vdd)")
     pg = m.column(d, "v(pgood)")
     outs = outputs(d)
-    kick = kick_current(d)
+    kick = kick_current(d, folder)
     final = [m.window_mean(t, i, *SU["ramp_settled"]) for i in outs]
     if invalid([1e6 * f for f in final], m.role_margins(d, roles(folder))):
         return
@@ -199,7 +248,8 @@ def combine_worse(runs: list) -> tuple:
     return worse, dropped
 
 
-BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup}
+BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup,
+           "short": short, "gm": gm}
 
 
 def main(argv=None) -> int:

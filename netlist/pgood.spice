@@ -33,9 +33,9 @@
 * --- VDD divider (res_high_po W=0.35, about 1.3 Mohm: 2.5 uA at 3.3 V; drawn as a serpentine) ---
 * --- opened by PD, so a disabled macro draws no divider current (EN low: < 1 uA, review DR5) ---
 XPDS DTOP PD   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on (Vsg = VDD) while running: a few kOhm against the 1.3 Mohm string, under 10 mV on the thresholds
-XRA  DTOP NDIV VSS sky130_fd_pr__res_high_po W=0.35 L=789 $ top: k = (RB+RC)/(RA+RB+RC) = VREF/2.5 V when PGOOD is high
-XRB  NDIV NHY  VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ k = RB/(RA+RB) = VREF/2.6 V when RC is shorted (PGOOD low)
-XRC  NHY  VSS  VSS sky130_fd_pr__res_high_po W=0.35 L=33  $ hysteresis segment, about 2.6 % of the string: 0.1 V
+XRA  DTOP NDIV VSS sky130_fd_pr__res_high_po W=0.35 L=788.19 $ top: k = (RB+RC)/(RA+RB+RC) = VREF/2.5 V when PGOOD is high
+XRB  NDIV NHY  VSS sky130_fd_pr__res_high_po W=0.35 L=491.01 $ k = RB/(RA+RB) = VREF/2.6 V when RC is shorted (PGOOD low)
+XRC  NHY  VSS  VSS sky130_fd_pr__res_high_po W=0.35 L=32.89 $ hysteresis segment, about 2.6 % of the string: 0.1 V
 XHY  NHY  NG   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts RC while NG is high (not good); under 0.1 % of RC on
 * --- reference: Vgs of an nfet at a constant-gm current (4 units), W/L chosen for the least spread:
 * --- 0.97 V (ss, 125 C) to 1.03 V (ff, 125 C), 1.00 V at tt
@@ -54,7 +54,7 @@ XOM2 NM2  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=
 XPM  NM   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 160 um^2: 1 mV Vth sigma (W=4 L=10 put one ss -40 C sample's trip at 1.0 of nominal)
 XPO  OK   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 onto OK: sources I_1/16
 XON  OK   VBN  NRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1/8 strip with R in its source: sinks less than I_1/16 while VBN is at its constant-gm value
-XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=800 $ about 185 kOhm at the core R's width (the ratio holds over corners): OK falls when I_1 < 0.51 (ff 125 C) to 0.73 (ss -40 C) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
+XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 185 kOhm at the core R's width (the ratio holds over corners): OK falls when I_1 < 0.51 (ff 125 C) to 0.73 (ss -40 C) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
 XCB  OK   PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD clamp
 * --- NAND stack and its core-free pull-up ---
 XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ core-free pull-up, two long pfets in series: about 1 uA at 3.6 V
@@ -68,22 +68,4 @@ XCNG NG   VDD sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ about 70 fF: NG follows VDD u
 * --- output inverter ---
 XOP2 PGOOD NG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose (W/L 1/19): 50 fF in under 0.1 us, but loses to XON2 by decades below threshold
 XON2 PGOOD NG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stronger than the pfet: low wins where NG is undecided
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-C_DTOP DTOP VSS 5f
-C_NDIV NDIV VSS 5f
-C_NHY  NHY  VSS 5f
-C_TS   TS   VSS 5f
-C_NA   NA   VSS 5f
-C_CO   CO   VSS 5f
-C_OK   OK   VSS 5f
-C_NRS  NRS  VSS 5f
-C_NM   NM   VSS 5f
-C_NM2  NM2  VSS 5f
-C_VREF VREF VSS 5f
-C_NG   NG   VSS 5f
-C_NU   NU   VSS 5f
-C_S1   S1   VSS 5f
-C_S2   S2   VSS 5f
-C_S3   S3   VSS 5f
-C_S4   S4   VSS 5f
 .ends pgood

@@ -6,19 +6,34 @@
 *      (W/L 0.4) carrying a 4-unit copy of the core current: 0.97 to 1.03 V over corners and
 *      temperature (its overdrive, PTAT at constant gm, offsets Vth). PMOS pair, tail = 4 VBP units.
 *      Hysteresis: while NG is high (not good) a switch shorts the divider's bottom segment RC.
-*      Thresholds (slow DC ramp, schematic): rising 2.49 to 2.67 V, falling 2.41 to 2.58 V over
-*      tt/ss/ff and -40/27/125 C; tt 2.60/2.51 V; hysteresis about 0.08 to 0.10 V.
+*      Thresholds (1 ms ramp up and down, pgood extracted with the core and start-up as schematic
+*      fixtures, `signoff sim signoff/pgood.toml pgood_rise --corner tt,slow,fast --at
+*      temp=-40,27,125` on commit 02ca47c): rising 2.49 to 2.67 V, falling 2.40 to 2.57 V;
+*      tt, 27 C 2.59/2.50 V; hysteresis 0.08 to 0.10 V.
 *  (b) core in regulation: a copy of M1's own current (two M1/8 strips on VBN, mirrored onto OK)
 *      against an M1/8 strip on VBN with a res_high_po resistor in its source. The degenerated
 *      strip grows more slowly with VBN, so OK is high while the core current is near its
-*      constant-gm value and falls below 0.51 (ff 125 C) to 0.73 (ss -40 C) of it. (A VBP copy
-*      cannot do this: VBP carries M2's current, which follows VBN through M2 and R at any level.)
+*      constant-gm value and falls below 0.50 (fast) to 0.74 (slow) of it: 0.605 tt, 0.737 slow,
+*      0.504 fast, 0.513 at ff with res low, 125 C, 3.0 V and 0.542 at ss with res low, 125 C,
+*      3.0 V (the copy current where OK falls, against its running value, VBN ramped down from its
+*      running value: `signoff sim signoff/crossings/crossings.toml pgood_ok_trip --corner
+*      tt,slow,fast,ff_hot_3v0,ss_rlow_hot`, schematic, commit 02ca47c). (A VBP copy cannot do
+*      this: VBP carries M2's current, which follows VBN through M2 and R at any level.)
+*      XROK is res_high_po at W 1.41 while the core's R (bm_core XR1) is at W 2.85 (design review
+*      R2), for area: at W 2.85 the same 184 kOhm is L 1618.62, a serpentine of about 5,700 um^2
+*      against XROK's 1,740 um^2, which would take pgood (7,839 um^2 drawn) over its 10,000 um^2.
+*      The width costs the ratio little: the sign-off's res_high_po is one scalable model, the
+*      same sheet value and corner spread at every width (width enters by the end resistance and
+*      a 0.011 um etch term at ss and ff), and XROK at W 2.85, L 1618.62 reads 0.605, 0.732,
+*      0.507, 0.517 and 0.538 in the same run (XROK changed in the working tree only), at most
+*      0.005 from the figures above; the kit's per-width models (res_high_po_1p41, _2p85) move
+*      R_OK/R by +0.67 / -0.90 % at res high / low with XROK at W 1.41, against +0.12 / -0.16 %
+*      at W 2.85 (by their corner terms, not simulated), about 1 % of the trip fraction, whose
+*      mismatch sigma is about 5 %.
 *  (c) hold-low needing no core: NDIV on a stack NMOS; with (a) and (b) forced true, PGOOD is
-*      released from 1.44 V (ff 125 C) to 2.38 V (ss -40 C), VDD rising.
-*  The trip points of (b) and (c): trial runs on the schematic, (b) with VBN swept down from its
-*  running value (the trip read as the copy current against its running value: 0.61 at tt, 0.55 to
-*  0.69 at the crossings), (c) on a copy with the gates of (a), (b) and the running checks tied to
-*  VDD.
+*      released from 1.50 V (fast) to 2.46 V (slow), 2.10 V at tt, VDD rising in 1 ms with the
+*      core (trial runs on the schematic with the drawn divider: a copy with the gates of (a), (b)
+*      and the running checks tied to VDD).
 *  VREF and VBN also gate the stack, so a core at zero current (VBP = VDD or VBN = 0, where CO
 *  and OK float) reads not-good.
 * NG: pulled up by two long pfets with their gates at VSS (0.8 uA at tt when NG is low), tied to
@@ -26,16 +41,18 @@
 * (125 C, VDD 0.5 V) stays below the pull-up's. PGOOD is low from VDD = 0, in the zero-current
 * state and with PD high (PD clamps CO and OK).
 * Ports: VDD VSS PD VBN VBP PGOOD (drives 50 fF). Supply current 6.2 uA at tt, 3.3 V (9.5 uA
-* at ff, 125 C, 3.6 V); with PD high the divider is opened and nothing else is biased. Sized for bm_core's M1 (W=40 L=20) and R (W=1.41): the (b) replica
-* follows them.
+* at ff, 125 C, 3.6 V); with PD high the divider is opened and nothing else is biased. The (b)
+* strips are sized from bm_core's M1 (W=40 L=20); XROK's width is above. Drawn by layout/pgood.tcl:
+* the resistors' lengths are as extracted (doc/pgood_layout.md).
 *
 .subckt pgood VDD VSS PD VBN VBP PGOOD
-* --- VDD divider (res_high_po W=0.35, about 1.3 Mohm: 2.5 uA at 3.3 V; drawn as a serpentine) ---
+* --- VDD divider (res_high_po W=0.35, about 1.3 Mohm: 2.5 uA at 3.3 V; drawn as one serpentine of
+* --- 40 legs of 32.89 um, 24 + 15 + 1, tapped at NDIV and NHY) ---
 * --- opened by PD, so a disabled macro draws no divider current (EN low: < 1 uA, review DR5) ---
 XPDS DTOP PD   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on (Vsg = VDD) while running: a few kOhm against the 1.3 Mohm string, under 10 mV on the thresholds
 XRA  DTOP NDIV VSS sky130_fd_pr__res_high_po W=0.35 L=788.19 $ top: k = (RB+RC)/(RA+RB+RC) = VREF/2.5 V when PGOOD is high
 XRB  NDIV NHY  VSS sky130_fd_pr__res_high_po W=0.35 L=491.01 $ k = RB/(RA+RB) = VREF/2.6 V when RC is shorted (PGOOD low)
-XRC  NHY  VSS  VSS sky130_fd_pr__res_high_po W=0.35 L=32.89 $ hysteresis segment, about 2.6 % of the string: 0.1 V
+XRC  NHY  VSS  VSS sky130_fd_pr__res_high_po W=0.35 L=32.89 $ hysteresis segment, 2.5 % of the string: 0.09 V at tt
 XHY  NHY  NG   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts RC while NG is high (not good); under 0.1 % of RC on
 * --- reference: Vgs of an nfet at a constant-gm current (4 units), W/L chosen for the least spread:
 * --- 0.97 V (ss, 125 C) to 1.03 V (ff, 125 C), 1.00 V at tt
@@ -54,7 +71,7 @@ XOM2 NM2  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=
 XPM  NM   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 160 um^2: 1 mV Vth sigma (W=4 L=10 put one ss -40 C sample's trip at 1.0 of nominal)
 XPO  OK   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 onto OK: sources I_1/16
 XON  OK   VBN  NRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1/8 strip with R in its source: sinks less than I_1/16 while VBN is at its constant-gm value
-XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 185 kOhm at the core R's width (the ratio holds over corners): OK falls when I_1 < 0.51 (ff 125 C) to 0.73 (ss -40 C) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
+XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 184 kOhm, 21 legs; W 1.41, not the core R's 2.85, for area (header, (b)): OK falls when I_1 < 0.50 (fast) to 0.74 (slow) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
 XCB  OK   PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD clamp
 * --- NAND stack and its core-free pull-up ---
 XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ core-free pull-up, two long pfets in series: about 1 uA at 3.6 V

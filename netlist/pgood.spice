@@ -71,7 +71,7 @@ XOM2 NM2  VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=
 XPM  NM   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 160 um^2: 1 mV Vth sigma (W=4 L=10 put one ss -40 C sample's trip at 1.0 of nominal)
 XPO  OK   NM   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 onto OK: sources I_1/16
 XON  OK   VBN  NRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1/8 strip with R in its source: sinks less than I_1/16 while VBN is at its constant-gm value
-XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 184 kOhm, 21 legs; W 1.41, not the core R's 2.85: at 2.85 it would draw about 5,700 um^2 against 1,740 and take pgood over its 10,000 um^2, while the trip fraction moves by at most 0.005 (header, (b)).   OK falls when I_1 < 0.50 (fast) to 0.74 (slow) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
+XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 184 kOhm, 21 legs; W 1.41, not the core R's 2.85: at 2.85 it would draw about 5,700 um^2 against 1,740 and take pgood over its 10,000 um^2, while the trip fraction moves by at most 0.005 (header, (b)). OK falls when I_1 < 0.50 (fast) to 0.74 (slow) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
 XCB  OK   PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD clamp
 * --- NAND stack and its core-free pull-up ---
 XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ core-free pull-up, two long pfets in series: about 1 uA at 3.6 V

@@ -14,7 +14,7 @@
 #   y  79        VSS tie strip
 #   y  68 .. 78  N row 2, gates down: XRFN, the load mirror XNA, XNB, XCA, the NAND stack XSA, XSB,
 #                XSH, XSR, XSV, then XHY and XON2
-#   y  58 .. 66  channel 2: m3 tracks VBP, NDIV, VREF, NA, CO, PGOOD, NG, PD, OK, VBN, NHY
+#   y  58 .. 66  channel 2: m3 tracks VBP, NDIV, VREF, NA, CO, PGOOD, PD, NG, OK, VBN, NHY
 #   y  48 .. 57  P row 2, gates up: the comparator pair XPA/XPB in its own n-well on TS (ten
 #                fingers over three m2 tracks TS, NA, CO and a TS n-tap strip); beside it, 2 um on,
 #                the n-well on VDD with the tail XT and the reference XRFP (four W 1, L 10 units
@@ -184,7 +184,9 @@ set yVSSb 0.0;   set yS2 47.8;  set yVSSm 79.0;  set yVDDt 101.0
 set y 86.0
 foreach n {VBN OK NM PD DTOP NG VSS} { set T(c1,$n) $y; set y [expr {$y + 0.8}] }
 set y 58.0
-foreach n {VBP NDIV VREF NA CO PGOOD NG PD OK VBN NHY} { set T(c2,$n) $y; set y [expr {$y + 0.8}] }
+# PGOOD runs from its drivers to the right edge, with no track of its own length beside it (its
+# neighbours CO and PD end far to its left), so it couples to NG and VDD as little as the drivers let
+foreach n {VBP NDIV VREF NA CO PGOOD PD NG OK VBN NHY} { set T(c2,$n) $y; set y [expr {$y + 0.8}] }
 # rows: far ends, tie strips and channels
 set ROW(p1,strip) $yVDDt; set ROW(n1,strip) $yVSSm; set ROW(n2,strip) $yVSSm; set ROW(p2,strip) $yS2
 foreach {rw ch} {p1 c1 n1 c1 n2 c2 p2 c2} { foreach n [array names T $ch,*] {
@@ -379,14 +381,15 @@ track c2 NDIV [expr {$D(P1,x)-0.5}] $xn
 track c2 VREF [expr {$D(XRFN,L)+0.6}] 48.855
 track c2 NA   $xa 21.5
 track c2 CO   16.9 30.5
-track c2 PGOOD 0.0 [expr {$D(XOP2,L)-0.6}]
+track c2 PGOOD [expr {$D(XON2,L)-0.6}] $xW
 track c2 NG   [expr {$D(XSA,L)-0.6}] 66.0
 track c2 PD   26.0 26.6
 track c2 OK   36.0 36.6
 track c2 VBN  48.0 48.6
 track c2 NHY  [expr {$D(XHY,L)-0.6}] $xh
-foreach {n ch} {VBN c1 PD c1 VBP c2 PGOOD c2} {
+foreach {n ch} {VBN c1 PD c1 VBP c2} {
   pin $n metal3 0.0 [expr {$T($ch,$n)-0.2}] 1.0 [expr {$T($ch,$n)+0.2}] }
+pin PGOOD metal3 [expr {$xW-1.0}] [expr {$T(c2,PGOOD)-0.2}] $xW [expr {$T(c2,PGOOD)+0.2}]
 
 # ---- write; the area ----------------------------------------------------------------------------
 select top cell

@@ -29,8 +29,7 @@ sit in four rows that face two routing channels, and the resistors fill the lowe
 - y 79: the VSS tie strip between the two NMOS rows.
 - N row 2, y 68 to 78, gates down: XRFN, the load mirror XNA and XNB side by side, XCA, the NAND
   stack XSA, XSB, XSH, XSR, XSV in series order (its inner nets S1 to S4 joined in m1 beside the
-  VSS strip),
-  XHY, XON2.
+  VSS strip), XHY, XON2.
 - Channel 2, y 58 to 66: m3 tracks VBP, NDIV, VREF, NA, CO, PGOOD, PD, NG, OK, VBN, NHY.
 - P row 2, y 48 to 57, gates up: the comparator pair in its own n-well on TS (below); 2 um on, an
   n-well on VDD with the tail XT and the reference source XRFP, four W 1, L 10 units each with

@@ -10,6 +10,9 @@
 * low, ENI is low: the kick cannot fight PD (DR5), and KG has no static path (VBN is held at 0).
 * Currents: running about 0.16 uA at tt (the KG pull-up stack; 0.21 uA at ff 125 C), inverters
 * leakage only; EN pin pull-down 1.6 uA with EN at 3.3 V (drawn from the EN driver, not VDD).
+* EN threshold (PD at VDD/2, the block extracted, 0.1 pF on PD): 0.457 of VDD at tt, 0.450 slow,
+* 0.472 fast, EN rising and falling alike (`signoff run signoff/startup.toml`, commit 28337bc).
+* Drawn by layout/startup.tcl (doc/startup_layout.md).
 * Ports: VDD VSS EN VBN VBP PD
 .subckt startup VDD VSS EN VBN VBP PD
 * --- EN weak pull-down: three long minimum-width NMOS in series, gates at VDD

@@ -10,6 +10,9 @@
 * low, ENI is low: the kick cannot fight PD (DR5), and KG has no static path (VBN is held at 0).
 * Currents: running about 0.16 uA at tt (the KG pull-up stack; 0.21 uA at ff 125 C), inverters
 * leakage only; EN pin pull-down 1.6 uA with EN at 3.3 V (drawn from the EN driver, not VDD).
+* EN threshold (PD at VDD/2, the block extracted, 0.1 pF on PD): 0.457 of VDD at tt, 0.450 slow,
+* 0.472 fast, EN rising and falling alike (`signoff run signoff/startup.toml`, commit 28337bc).
+* Drawn by layout/startup.tcl (doc/startup_layout.md).
 * Ports: VDD VSS EN VBN VBP PD
 .subckt startup VDD VSS EN VBN VBP PD
 * --- EN weak pull-down: three long minimum-width NMOS in series, gates at VDD
@@ -30,12 +33,4 @@ XMSN  KG  VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.
 * --- kick: VBP to VSS while ENI and KG are both high
 XMK1  VBP KG  K1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 150 uA fully on: pulls VBP (2 pF) down in tens of ns
 XMK2  K1  ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ EN gate: no kick while PD holds the core off
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-CW1 E1  VSS 5f
-CW2 E2  VSS 5f
-CW3 ENI VSS 5f
-CW4 S1  VSS 5f
-CW5 S2  VSS 5f
-CW6 KG  VSS 5f
-CW7 K1  VSS 5f
 .ends startup

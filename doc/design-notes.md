@@ -174,8 +174,12 @@ and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and c
     X about 1.06 V at tt. The least output resistance at fast rose from 7.06 to 8.39 GOhm
     (schematic), since at 1.6 V M5 gains Vds (the reverse of note 3's trade at 3.0 V). A wider
     margin at both ends needs M7 biased at a lower overdrive from its own diode, which this
-    drawing does not have.33. **The model's core law missed by up to 0.47 % at the ends of the temperature range.** With
-    mu Cox(T) as one power law (T/T0)^-m fitted over -40 to 125 C, the residual of the core's
+    drawing does not have.
+
+## The behavioural model and the startup bench's peaks
+
+33. **The model's core law missed by up to 0.47 % at the ends of the temperature range.**
+    With mu Cox(T) as one power law (T/T0)^-m fitted over -40 to 125 C, the residual of the core's
     block simulations was -0.41 %, +0.15 %, +0.42 %, +0.28 %, -0.43 % at -40, -10, 27, 70 and
     125 C at tt (-0.45 % at 125 C, fast): a curvature that one exponent cannot follow, and the
     ends are where the slow and fast corners are judged (trial fits on the core alone, commit
@@ -197,3 +201,61 @@ and trial runs of single decks at one crossing. ss_rlow_hot is ss with res and c
     on the working tree after commit cdefeef). Cause: a window written from the deck's timing
     rather than from the record. Fix: the power-up window starts at the record's first time
     (cgmbias/post.py); every startup row reads again, and the fault is caught.
+
+## The drawn leaves (bm_core, startup, pgood, trim_dac) and the benches on them
+
+Runs: `make layout`, `signoff extract signoff/NAME.toml NAME` and `signoff run signoff/NAME.toml`
+while drawing; the macro's benches by `signoff sim signoff/cgm_bias.toml BENCH --corner tt` with
+the block's layout key set.
+
+36. **Latch-up spacing in bm_core (Magic's LU.2).** In the M1/M2 row (W 40) and the row of the
+    small NMOS (W 20), parts of the n+ diffusion lay more than 15 um from a substrate tap (the
+    first `signoff run signoff/bm_core.toml --only drc`). Fix: a tie strip between every two
+    fingers of the M row (pitch 21 to 22 um) and a second strip above the small row.
+37. **Thick-oxide notch between narrow devices (KLayout's hvi.2a).** MNS1..3 (W 0.42) placed
+    0.42 um apart left a 0.05 um notch in the thick-oxide layer that Magic derives between them.
+    Fix: 1.1 um apart. Magic's licon.7 at the M row's last tie strip against R's tap ring, and an
+    m1 VSS strap drawn with a contact row but no li under it (li.3, ct.2, m1.2), were mended the
+    same way, by moving or dropping the shape.
+38. **Magic's extraction of a serpentine's length does not follow its leg length smoothly.** In
+    trial extractions of bm_core's R, legs of 27.93 and 27.945 um came out as l = 43.32 and
+    102.08 um; pgood's XROK steps from l = 799.92 to 802.79 um between legs of 38.92 and
+    38.925 um; the divider's legs of 33.35 um extracted as 799.23 / 497.91 / 33.35 um against the
+    schematic's 789 / 490 / 33 (pgood's first LVS failed on it). Cause: the extracted length
+    counts the bends and contacts, not legs x leg length. Fix: each leg length chosen from the
+    block's own extraction (R: 27.94 um, l = 105.85 against 105.84, -0.018 % on M1's current;
+    the divider 32.89 um and XROK 38.92 um), and pgood's schematic carries the extracted
+    lengths (788.19, 491.01, 32.89, 799.92 um).
+39. **core_start printed a negative time, a false pass** (first runs of benches/core_start.sp).
+    Cause: in a `.control` block `>` is output redirection, not a comparison: the line wrote a
+    file and left the vector empty. Fix: `gt`, `lt` and `or`.
+40. **core_start's replica of M1 rang from point to point by up to 2 %** (the mean was right; the
+    first tt run printed 37.95 us, no start). Cause: trapezoidal integration on a drain current
+    through a node held by an ideal source (as note 6). Fix: Gear integration in the deck; the
+    replica then follows M1's own current within 0.3 % (schematic run, tt).
+41. **pgood_floor read 0.000055 V at tt once pgood was extracted** (`signoff sim
+    signoff/cgm_bias.toml startup --corner tt`, pgood's layout key set, commit 19b4128). Cause:
+    PGOOD's track ran 33 um beside NG's (3.65 fF). In the first nanoseconds of the ramp the
+    supply rings by about 2 mV at about 2.3 GHz (the bench's 5 nH against the macro's
+    capacitance) and PGOOD followed it with a small lead: one sample read PGOOD 35 uV against
+    VDD 60 uV, which the bench counts as high (above VDD/2 from VDD = 0). Fix: PGOOD's track with
+    no long neighbour and its pin at the block's edge (1.1 fF to NG); PGOOD/VDD in the first
+    50 ns at most 0.12, pgood_floor 2.502 V (commit 9179cee). The bench's rule stays as the plan
+    writes it; its margin against such ringing is that ratio, about 4x.
+42. **pgood's (b) replica resistor kept at W 1.41** (design review R2; not a failure, a choice
+    with its figures). At the core R's W 2.85 the same 184 kOhm needs L 1618.62 um, about
+    5,700 um^2 of serpentine against 1,740 um^2, which takes pgood over its 10,000 um^2 budget,
+    while (b)'s trip fraction moves by at most 0.005 (benches/pgood_ok_trip.sp, schematic, at
+    tt, slow, fast and the two hot crossings with low resistors, commit 02ca47c).
+43. **Two benches read devices by their schematic names** (the startup bench's kick current,
+    `@m.xdut.xsu.xmk1...`; the model bench's core block deck, `@m.xbm.xm1...` and friends):
+    with startup or bm_core drawn, the names vanish and the rows read nothing. Fix: both find
+    their devices by nets (cgmbias/loopcut.py kick_devices and core_devices, with extracted-style
+    cases in tests/cases/), summing each role over its fingers by |Id| (an extracted finger may
+    have its drain and source exchanged).
+44. **The model bench's noise check refused the drawn core** ("a poly resistor without noise in
+    the band": `signoff sim signoff/cgm_bias.toml model --corner tt`, bm_core extracted, commit
+    4fa43b5). Cause: R's dummy strips are res_high_po devices with both ends on VSS; they carry
+    no signal, so no noise. Fix: a resistor with both ends on one net, found by its nets, is left
+    out of that check (cgmbias/noise.py shorted_resistors); the noise figure is unchanged
+    (4.78 nA rms at tt).

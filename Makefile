@@ -34,7 +34,7 @@ test: layout pytest signoff pending
 
 # the drawn blocks, each from its own script layout/NAME.tcl into build/layout/NAME.gds; each GDS is
 # rebuilt every time (about a second each); a Magic error leaves no GDS, so the target fails
-DRAWN   := out_core
+DRAWN   := out_core trim_dac
 layout: $(addprefix layout-,$(DRAWN))
 
 layout-%:

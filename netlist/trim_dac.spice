@@ -17,6 +17,12 @@
 * Ports: VDD VSS PD VBP VBPC TRIM0..TRIM5 IREF; IREF sources into out_core's diode (1.1 to 1.6 V).
 * Supply current: IREF plus one unit (I_u) for the pull-down bias, 124 I_u = 27.6 uA at code 63, tt
 * (the crossings configuration's trim_supply row).
+* Drawn: layout/trim_dac.tcl (Magic, the kit's generators): the 123 units, each source stacked
+* with its cascode in one diffusion, in one common-centroid array (every group's centroid at the
+* array's centre, bit 0's unit there) with dummy units on every side; the switches, MPD and the
+* pull-downs below it. Its wires are extracted from the layout, so this file holds devices only
+* (the schematic that LVS matches), with the array's dummies whose gates are on VBP and VBPC. In
+* the extracted netlist every unit is its own device, with its own mismatch draw.
 *
 .subckt trim_dac VDD VSS PD VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF F=60
 * --- fixed part: F units, always on ---
@@ -46,6 +52,11 @@ XW4  D4  TRIM4 ISUM VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=
 XS5  S5  VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 units
 XC5  D5  VBPC S5  VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 XW5  D5  TRIM5 ISUM VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch: 14 uA max (fast, hot)
+* --- dummies of the drawn array (layout/trim_dac.tcl): the units of the rows above and below the
+* --- active grid (5 columns) and its two spare cells, every contact on VDD; their gates are the
+* --- columns' VBP and VBPC poly, so LVS keeps them (the dummy columns, gates on VDD too, drop out)
+XDS  VDD VBP  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source-side dummies: gate load on VBP only
+XDC  VDD VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode-side dummies: gate load on VBPC only
 * --- power-down: common output switch ---
 XMPD IREF PD ISUM ISUM sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PD low: on, body on its source (own n-well, no body effect): under 50 mV at 47 uA; PD high: IREF open
 * --- weak pull-downs: an open pin reads 0 (one unit mirrored, about 0.23 uA a pin at tt) ---
@@ -57,20 +68,4 @@ XQ2  TRIM2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2
 XQ3  TRIM3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pin pull-down
 XQ4  TRIM4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pin pull-down
 XQ5  TRIM5 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pin pull-down
-* --- estimated wire loads (plan: 5 fF each internal net; removed when the block is drawn) ---
-C_SF SF VSS 5f
-C_S0 S0 VSS 5f
-C_S1 S1 VSS 5f
-C_S2 S2 VSS 5f
-C_S3 S3 VSS 5f
-C_S4 S4 VSS 5f
-C_S5 S5 VSS 5f
-C_D0 D0 VSS 5f
-C_D1 D1 VSS 5f
-C_D2 D2 VSS 5f
-C_D3 D3 VSS 5f
-C_D4 D4 VSS 5f
-C_D5 D5 VSS 5f
-C_ISUM ISUM VSS 5f
-C_NB NB VSS 5f
 .ends trim_dac

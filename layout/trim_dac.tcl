@@ -131,14 +131,15 @@ proc cellof {k i} {
   if {$k == 0 || $k == 6 || $i == 0 || $i == 26} { return D }
   return [string index [lindex $map [expr {25-$i}]] [expr {$k-1}]]
 }
-# per group: its S and D nets, its m2 slot over the VBP finger (S) and over the VBPC finger (D),
-# and its bus index (m3 buses: S over the top rows, D over the bottom rows)
+# per group: its m2 slot over the VBP finger (its S track) and over the VBPC finger (its D
+# track, the net D0..D5, or ISUM for F), and its bus index (m3 buses: S over the top rows, D over
+# the bottom rows). The largest groups take the slots nearest their contacts, so their m1 stubs
+# cross the least gate poly, and the buses farthest from VBP's and VBPC's: ISUM read 67 fF to
+# VBPC with the order reversed, 29 fF so (the extraction).
 set groups {F 5 4 3 2 1 0}
-array set Snet {F SF 5 S5 4 S4 3 S3 2 S2 1 S1 0 S0}
-array set Dnet {F ISUM 5 D5 4 D4 3 D3 2 D2 1 D1 0 D0}
-array set sslot {F 1 5 2 4 3 3 4 2 5 1 6}
-array set dslot {F 0 5 1 4 2 3 3 2 4 1 5 0 6}
-array set bus {F 0 5 1 4 2 3 3 2 4 1 5}
+array set sslot {F 6 5 5 4 4 3 3 2 2 1 1}
+array set dslot {F 6 5 5 4 4 3 3 2 2 1 1 0 0}
+array set bus {F 5 5 4 4 3 3 2 2 1 1 0}
 proc xS {k g} { global sslot; return [expr {[xcol $k] - 9.3 + 1.2*$sslot($g)}] }
 proc xD {k g} { global dslot; return [expr {[xcol $k] + 0.9 + 1.2*$dslot($g)}] }
 proc yS {g} { global bus; return [expr {21.32 - 0.8*$bus($g)}] }

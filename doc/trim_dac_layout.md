@@ -41,9 +41,11 @@ Wiring: m1 for the device stubs (each cell's S contact to its group's S track, i
 to its group's D track), the VDD straps (each column's left contacts and the n+ strip beside
 them, ring to ring) and the VSS ties; m2 for the vertical tracks over each column (the six S
 tracks over the VBP fingers, the seven D tracks over the VBPC fingers, one slot each group in
-every column) and for the switches' stubs and pins; m3 for the horizontal buses (VBP over the
+every column; the fixed part and the largest bits take the slots nearest their contacts, so their
+stubs cross the least gate poly) and for the switches' stubs and pins; m3 for the horizontal buses (VBP over the
 columns' top contacts and the S buses over the top rows, VBPC over the bottom contacts and the
-D buses over the bottom rows) and the TRIM and ISUM tracks below the array. Each bit's D track in
+D buses over the bottom rows, the fixed part's and the largest bits' farthest from VBP's and
+VBPC's) and the TRIM and ISUM tracks below the array. Each bit's D track in
 one column runs on past its bus to its switch's drain (bit 0's from its unit), and the fixed
 part's (ISUM) to the ISUM track. Ports are labelled in the top cell: VDD (m1, the ring), VSS
 (m1, the tie strip), VBP and VBPC (m3, their buses' left ends), PD (m2, above MPD), TRIM0..5 and
@@ -102,7 +104,7 @@ out of LVS as shorted devices.
 
 ## Figures
 
-From `signoff run -j 2 signoff/trim_dac.toml` on commit 15633d4 (the whole configuration:
+From `signoff run -j 2 signoff/trim_dac.toml` on commit 1cfd0f5 (the whole configuration:
 SIGNOFF PASS); the wire capacitances are read from the extracted netlist that run wrote
 (build/signoff/trim_dac/netlists/trim_dac.spice).
 
@@ -110,11 +112,12 @@ SIGNOFF PASS); the wire capacitances are read from the extracted netlist that ru
   match (the parallel units of each group merged; the dummy columns dropped as shorted). Area
   9,450.5 um^2 against the budget of 11,000 um^2.
 - Wire capacitance from the extraction (Magic, capacitance only; each figure is the sum of the
-  net's coupling capacitors to every other net): ISUM 158 fF (67 fF of it to VBPC, where the
-  D stubs cross the cascodes' poly), IREF 4.8 fF, VBP 324 fF (180 fF to VDD, 61 fF to SF),
-  VBPC 320 fF (157 fF to VDD, 67 fF to ISUM); all wiring 1,780 fF. The schematic held 5 fF on
-  ISUM and on each internal net, and the top holds 20 fF on VBP and VBPC; VBP's 324 fF stand
-  beside the top's 2.1 pF decoupling.
+  net's coupling capacitors to every other net): ISUM 98 fF (29 fF of it to VBPC, 21 fF to D5,
+  15 fF to VDD), IREF 4.8 fF, VBP 291 fF (182 fF to VDD, 24 fF to SF), VBPC 282 fF (159 fF to
+  VDD, 29 fF to ISUM); all wiring 1,657 fF. The schematic held 5 fF on ISUM and on each internal
+  net, and the top holds 20 fF on VBP and VBPC; VBP's 291 fF stand beside the top's 2.1 pF
+  decoupling. The drawing before the slot and bus order above (commit 15633d4, the same command)
+  read ISUM 158 fF with 67 fF to VBPC, and VBP 324 fF with 61 fF to SF.
 - The row dac_law (bench `benches/trim_dac.sp`: the extracted DAC with the core, its start-up
   and the top's VBP capacitor powered up by a 10 us ramp, IREF into out_core's input diode, the
   64 codes stepped by the pins, 8 us each), worst over the codes of IREF(code)/IREF(0) against
@@ -139,8 +142,30 @@ SIGNOFF PASS); the wire capacitances are read from the extracted netlist that ru
 
 `tests/faults/trim_dac_fixed_59.patch` draws one unit of the fixed part (the top active row's,
 column 5) as a dummy and writes the counts out in the schematic (59 on XSF and XCF, 13 dummies),
-so LVS matches and the extracted DAC carries the fault. On a copy of 15633d4 with the patch:
+so LVS matches and the extracted DAC carries the fault. On a copy of 1cfd0f5 with the patch:
 `make layout` and `signoff extract signoff/trim_dac.toml trim_dac` match; dac_law reads 0.867 %
 at code 63 at tt (`signoff sim signoff/trim_dac.toml trim_dac --corner tt`; IREF 13.137 uA at
 code 0, 27.164 uA at code 63). In the macro, signoff/cgm_bias.toml's [[fault]] rebuilds the
-layout (build = "make layout") and expects the model row to fail.
+layout (build = "make layout") and expects the model row to fail: it does, 1.11 % at tt and
+0.92 to 1.48 % over the corners (limit 0.5 %), in `signoff run -j 2 signoff/cgm_bias.toml` on
+1cfd0f5.
+
+## In the macro
+
+`signoff/cgm_bias.toml` simulates trim_dac extracted (its layout key) beside the extracted
+out_core. The whole `signoff run -j 2 signoff/cgm_bias.toml` on commit 1cfd0f5: SIGNOFF PASS,
+18 of 18 rows, the three faults caught. Against the CI run on 8423998 (the DAC schematic):
+
+- function_tt: 20.465 uA each output (20.47 uA); trim 0.11 % at tt, 0.60 % at fast (the same);
+  model 0.0018 to 0.038 % (the same); settle 9.80 us at slow (9.94 us).
+- trim_mismatch: 0.93 % at most, tt sample 16 (0.93 %, sample 14): in the extracted DAC every
+  unit draws its own mismatch, where the schematic drew one for each group.
+- match: 0.31 % (0.24 %): output against output, which the DAC does not enter; the 40 samples'
+  draws differ once the DAC's 300 devices draw their own.
+- psrr: 0.031 to 0.038 uA, worst at slow (0.019 to 0.024 uA), limit 0.2 uA. The DAC's wiring
+  couples VBPC and the supply-following nodes into ISUM and the bits' drains; with the slot and
+  bus order of commit 15633d4 (ISUM 67 fF to VBPC) it read 0.038 to 0.044 uA (the same command
+  on that commit). Trial runs of the psrr bench at tt with the DAC schematic and plain
+  capacitors added: none 0.0193 uA, 157 fF VBPC to VDD 0.0193 uA, 67 fF VBPC to ISUM with
+  31 fF VBPC to D5 0.0268 uA, those and VBP to SF 61 fF, to S5 28 fF 0.0279 uA, 15 fF VDD to
+  ISUM with 7 fF VDD to D5 0.0205 uA.

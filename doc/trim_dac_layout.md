@@ -160,8 +160,9 @@ out_core. The whole `signoff run -j 2 signoff/cgm_bias.toml` on commit 1cfd0f5: 
   model 0.0018 to 0.038 % (the same); settle 9.80 us at slow (9.94 us).
 - trim_mismatch: 0.93 % at most, tt sample 16 (0.93 %, sample 14): in the extracted DAC every
   unit draws its own mismatch, where the schematic drew one for each group.
-- match: 0.31 % (0.24 %): output against output, which the DAC does not enter; the 40 samples'
-  draws differ once the DAC's 300 devices draw their own.
+- match: 0.31 % (0.24 %): output against output, which the DAC does not enter directly; the
+  change was not traced (with the DAC extracted, mismatch is drawn for about 300 more devices,
+  which may move the 40 samples).
 - psrr: 0.031 to 0.038 uA, worst at slow (0.019 to 0.024 uA), limit 0.2 uA. The DAC's wiring
   couples VBPC and the supply-following nodes into ISUM and the bits' drains; with the slot and
   bus order of commit 15633d4 (ISUM 67 fF to VBPC) it read 0.038 to 0.044 uA (the same command

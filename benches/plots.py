@@ -519,7 +519,7 @@ CAPTIONS = {
     "trim": ("Each output's current against the trim code at tt (27 C, 3.3 V), from the "
              "function bench run at each code, with the designed law 20.48 uA x (60 + code) / 92 "
              "and the difference from it."),
-    "gm": ("The gm of one side of an NMOS pair (W 10, L 2, gates at 2.7 V) whose tail is IOUT1 "
+    "gm": ("The gm of one side of an NMOS pair (W 10, L 2, gates at 3.3 V) whose tail is IOUT1 "
            "at code 32, against temperature, at tt, slow and fast (each corner's process and "
            "supply), with the same pair on a fixed 20 uA tail: what a constant-gm bias holds."),
 }

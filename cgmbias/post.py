@@ -138,6 +138,7 @@ def short(folder):
 # the gm bench (benches/gm.sp): one side of a pair whose tail is IOUT1, read at the record's end
 GM_DEVICE = "@m.xpa.msky130_fd_pr__nfet_g5v0d10v5"
 GM_FIXED = "@m.xqa.msky130_fd_pr__nfet_g5v0d10v5"      # the same pair on a fixed 20 uA tail
+GM_COMPLIANCE = (1.6, 3.0)      # V: the output's range, where the pair's tail must sit
 
 
 def gm(folder):
@@ -145,7 +146,12 @@ def gm(folder):
     end = [1e6 * float(i[-1]) for i in outputs(d)]
     if invalid(end, m.role_margins(d, roles(folder))):
         return
-    print(f"note: the pair's common source at {float(m.column(d, 'v(out1)')[-1]):.3f} V")
+    vs = float(m.column(d, "v(out1)")[-1])
+    if not GM_COMPLIANCE[0] <= vs <= GM_COMPLIANCE[1]:
+        print(f"no figure: the pair's common source (IOUT1) at {vs:.3f} V, outside the output's "
+              f"compliance range {GM_COMPLIANCE[0]} to {GM_COMPLIANCE[1]} V")
+        return
+    print(f"note: the pair's common source at {vs:.3f} V")
     figure("gm_us", 1e6 * float(m.column(d, f"{GM_DEVICE}[gm]")[-1]))
     figure("tail_ua", end[0])
     figure("gm_fixed_us", 1e6 * float(m.column(d, f"{GM_FIXED}[gm]")[-1]))

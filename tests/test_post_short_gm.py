@@ -80,9 +80,9 @@ def test_short_missing_or_garbled_fails(tmp_path):
         post.short(tmp_path)
 
 
-def gm_record(gm=95e-6, tail=20.1e-6):
+def gm_record(gm=95e-6, tail=20.1e-6, vs=1.95):
     t = np.linspace(0.0, 50e-6, 51)
-    cols = {"time": t, "v(out1)": np.full_like(t, 1.8)}
+    cols = {"time": t, "v(out1)": np.full_like(t, vs)}
     for k in range(1, 5):
         cols[f"i(vm{k})"] = np.full_like(t, tail if k == 1 else 20e-6)
     cols[f"{post.GM_DEVICE}[gm]"] = np.full_like(t, gm)
@@ -99,6 +99,14 @@ def test_gm_known_answer(tmp_path, capsys):
     assert f["gm_us"] == [pytest.approx(95.0)]
     assert f["tail_ua"] == [pytest.approx(20.1)]
     assert f["gm_fixed_us"] == [pytest.approx(70.0)]
+
+
+@pytest.mark.parametrize("vs", [1.31, 3.2])
+def test_gm_outside_the_compliance_range_prints_no_figure(tmp_path, capsys, vs):
+    write(tmp_path, "gm.dat", gm_record(vs=vs))
+    post.gm(tmp_path)
+    out = capsys.readouterr().out
+    assert "compliance" in out and not post.parse_figures(out)
 
 
 def test_gm_rule_and_missing_column(tmp_path, capsys):

@@ -259,3 +259,10 @@ the block's layout key set.
     no signal, so no noise. Fix: a resistor with both ends on one net, found by its nets, is left
     out of that check (cgmbias/noise.py shorted_resistors); the noise figure is unchanged
     (4.78 nA rms at tt).
+45. **The gm bench's pair sat below the outputs' compliance range** (`make plots` on commit
+    abd8f00: the gm runs at fast, 85 and 125 C printed no figure, IOUT1's M5 0.05 to 0.09 V
+    above its knee). Cause: with the gates at 2.7 V the common source sat at 1.29 to 1.33 V, not
+    the 1.8 V the deck's header assumed: the pair's bulk is on VSS, and its body effect puts Vgs
+    near 1.5 V. Fix: the gates at 3.3 V (source 1.79 to 1.82 V at 125 C, the three corners), and
+    the bench prints no figure unless the common source lies within 1.6 to 3.0 V
+    (cgmbias/post.py gm, with a test).

@@ -22,8 +22,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from cgmbias import bench, model                       # noqa: E402
+from cgmbias.measure import MeasureError               # noqa: E402
 from cgmbias.spice import SpiceError                   # noqa: E402
 import crossings_record as rec                         # noqa: E402
+import plots                                           # noqa: E402
 
 OUT = ROOT / "doc" / "model_records.md"
 PLOT = ROOT / "doc" / "plots" / "iout_temp.png"
@@ -132,6 +134,10 @@ def main(argv) -> int:
     st = rec.stamp("make model-records", tuple(str(p.relative_to(ROOT)) for p in (OUT, PLOT)))
     argv = [Path(a).resolve() for a in argv]
     fitted = [load(a) for a in argv]
+    views = {plots.netlist_view((a / "cells.spice").read_text()) for a in argv}
+    if len(views) != 1:
+        raise RecordsError(f"the model bench's runs simulated different views: {sorted(views)}")
+    view = views.pop()
     work = ROOT / "build" / "model_records"
     checks = [transistor_points(a, d["vdd"], check_codes(d), work / d["corner"])
               for a, (_, d) in zip(argv, fitted)]
@@ -143,9 +149,10 @@ def main(argv) -> int:
              f"{st['started']}, from the model bench's fits (`signoff sim signoff/cgm_bias.toml "
              f"model --corner C`). Do not edit; run `make model-records` again.", "",
              "The model (cgmbias/model.py) is fitted at each corner's process from block "
-             "simulations of the core and of the drawn core (extracted), and evaluated at the "
-             "corner's supply over -40 to 125 C. The transistor points are the whole macro "
-             "(function deck: out_core extracted, other blocks schematic) at that supply. "
+             "simulations of the core (none at the corner's own temperature) and of the output "
+             "core, on the blocks the sign-off gave the bench, and evaluated at the corner's "
+             "supply over -40 to 125 C. The transistor points are the whole macro (function "
+             f"deck) at that supply; view: {view}. "
              f"Worst model error at the check points: {worst:.3f} %. The plot is "
              "plots/iout_temp.png.", ""]
     for (mdl, d), ch in zip(fitted, checks):
@@ -159,6 +166,6 @@ def main(argv) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (RecordsError, SpiceError, model.ModelError) as e:
+    except (RecordsError, SpiceError, model.ModelError, MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

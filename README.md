@@ -7,10 +7,14 @@ temperature; only its 27 C value is trimmed), a 6-bit binary-weighted trim mirro
 pins scales it by (60 + code)/92, and four regulated-cascode cells sink 20 uA each: in every cell a
 feedback device senses the mirror drain and drives the cascode gate, so the output resistance is
 tens of gigaohms. An enable pin powers the macro down, and a power-good flag says that the supply
-and the core are in regulation. Every block is a hand-written ngspice subcircuit in `netlist/`;
-the output core (the input mirror and the four cells, one common-centroid array) and the core
-(bm_core) are also drawn, each by a Magic script from the kit's device generators (`layout/`,
-`doc/out_core_layout.md`, `doc/bm_core_layout.md`).
+and the core are in regulation. Every block is a hand-written ngspice subcircuit in `netlist/`,
+and every block is also drawn, each by a short Magic script from the kit's device generators with
+the matching it needs (`layout/NAME.tcl`, `doc/NAME_layout.md`): the core with M1 between its four
+M2, the trim DAC's 123 units in one common-centroid array, the output core (the input mirror and
+the four cells) in another, the power-good comparator's pair in a centroid row, and the start-up.
+Each drawn block is checked alone (DRC, LVS, extraction and one row of its own), and every row of
+the specification runs with all five extracted. The macro's own drawing, which joins them, is not
+made yet.
 
 ```
           VDD ─────┬─────────────────┬───────────────────┬──────────────────┐
@@ -35,82 +39,94 @@ the output core (the input mirror and the four cells, one common-centroid array)
 
 ## Key parameters
 
-Over tt, slow and fast (the corners below); from the whole CI run on commit 8423998, out_core
-extracted and the other blocks schematic, unless named. Full table: `doc/datasheet.md`.
+Over tt, slow and fast (the corners below); from the whole CI run on commit CIRUN, all five leaf
+blocks extracted, unless named. Full table: `doc/datasheet.md`.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.11 | 0.93 | % |
-| each output after trim, -40 / 27 / 125 C (tt, model, `make model-records` on ce1039b) | 14.02 | 20.02 | 28.76 | uA |
+| each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.09 | 0.95 | % |
+| each output after trim, -40 / 27 / 125 C (tt, model, `make model-records`, doc/model_records.md) | 14.02 | 20.01 | 28.76 | uA |
 | output resistance, 1.6 to 3.0 V | 8.15 | 20.6 | 29.5 | GOhm |
-| output-to-output mismatch (sigma, 40 samples, tt) | | 0.24 | | % |
+| output-to-output mismatch (sigma, 40 samples, tt; 95 % interval 0.28 to 0.44) | | 0.345 | | % |
 | phase margin, 2 pF | 85.1 | 85.3 | 85.7 | deg |
-| supply current, outputs excluded | 37.0 | 64.5 | 123.3 | uA |
-| output noise, 10 Hz to 1 MHz, rms | 4.54 | 4.79 | 5.03 | nA |
-| area (out_core drawn; other blocks estimated from device area) | | 74,000 | | um^2 |
+| supply current, outputs excluded | 37.0 | 64.4 | 123.3 | uA |
+| output noise, 10 Hz to 1 MHz, rms | 4.49 | 4.76 | 5.00 | nA |
+| gm of a pair biased by one output, -40 to 125 C (spread, `make plots`, doc/plots/README.md) | | 9 | | % |
+| area of the five leaves, each its drawing's bounding box (the macro not drawn yet) | | 50,254 | | um^2 |
 
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `8423998`,
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `CIRUN`,
 2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
-on the sign-off's netlist, which holds the drawn output core extracted (capacitance only,
-`signoff/cgm_bias.toml`'s layout key for out_core) and the other four blocks schematic, as the
-specification asks of its extracted rows; its rows marked schematic ran on that netlist too. The
-sign-off's own table prints "met on the schematic" for every row, since four of the five blocks
-in each bench are schematic; its note names them (bm_core, startup, trim_dac, pgood), and its run
-folders hold out_core's extracted netlist. The model row compares the behavioural model with that
-netlist. The worst over the corners is given, with its corner: tt is 27 C, 3.3 V; slow is ss, res
-and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V. The datasheet,
+on the sign-off's netlist, which holds all five leaf blocks drawn and extracted (capacitance only,
+`signoff/cgm_bias.toml`'s layout keys) under the top, `netlist/cgm_bias.spice`, a schematic with
+estimated wire loads between the blocks (until the macro is drawn). That is more than the
+specification asks (its extracted rows run the drawn output core with the rest schematic); its
+rows marked schematic ran on that netlist too. The sign-off's own table marks each locked row
+with the view that the specification names for it. The model row compares the behavioural model
+with that netlist. The worst over the corners is given, with its corner: tt is 27 C, 3.3 V; slow
+is ss, res and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V. The datasheet,
 `doc/datasheet.md`, gives min / typ / max for each, and the figures that no row bounds.
 
 | row | limit | worst | where | least .. greatest | view | status |
 |---|---|---|---|---|---|---|
-| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.47 uA | tt | 20.47 | out_core extracted | met |
-| function: each output, code 32, at the corner | 8 to 48 uA | 11.42 uA | slow | 11.42 .. 40.13 | out_core extracted | met |
-| idd: supply current, outputs excluded | at most 200 uA | 64.5 uA | tt | 64.5 | out_core extracted | met |
-| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.60 % | fast | 0.11 .. 0.60 (codes 54 slow, 30 tt, 7 fast) | out_core extracted | met |
-| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.93 % | tt, sample 14 | 0.20 .. 0.93 (codes 27 to 32) | out_core extracted | met |
-| rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
-| rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | out_core extracted | met |
-| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.024 uA | slow | 0.019 .. 0.024 | out_core extracted | met |
-| match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.24 % | tt | 0.24 | out_core extracted | met |
-| phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 85.1 deg | slow | 85.1 .. 85.7 | out_core extracted | met |
-| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.94 us | slow | 8.85 .. 9.94 | out_core extracted | met |
-| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.62 us | slow | 7.50 .. 9.62 | out_core extracted | met |
-| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.51 V | tt | 2.51 .. 2.57 | out_core extracted | met |
-| model: model against transistors, trimmed current | at most 0.5 % | 0.039 % | slow | 0.0018 .. 0.039 | model against out_core extracted | met |
-| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.66 us | slow | 1.90 .. 2.66 | out_core extracted | met |
-| idd_off (project): supply current with EN low | at most 1 uA | 0.0061 uA | fast | 0.0044 .. 0.0061 | out_core extracted | met |
-| iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | out_core extracted | met |
-| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.80 % | fast | 0.12 .. 0.80 | out_core extracted | met |
-| kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | out_core extracted | met |
+| function_tt: each output, code 32, 27 C, 3.3 V | 18 to 22 uA | 20.46 uA | tt | 20.46 | all extracted | met |
+| function: each output, code 32, at the corner | 8 to 48 uA | 11.42 uA | slow | 11.42 .. 40.12 | all extracted | met |
+| idd: supply current, outputs excluded | at most 200 uA | 64.4 uA | tt | 64.4 | all extracted | met |
+| trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.59 % | fast | 0.09 .. 0.59 (codes 54 slow, 30 tt, 7 fast) | all extracted | met |
+| trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.95 % | tt, sample 16 | 0.14 .. 0.95 (codes 28 to 32) | all extracted | met |
+| rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
+| rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
+| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.046 uA | slow | 0.039 .. 0.046 | all extracted | met |
+| match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.345 % | tt | 0.345 (95 %: 0.28 .. 0.44) | all extracted | met |
+| phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 85.1 deg | slow | 85.1 .. 85.7 | all extracted | met |
+| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.71 us | slow | 8.83 .. 9.71 | all extracted | met |
+| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.77 us | slow | 7.64 .. 9.77 | all extracted | met |
+| pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.50 V | tt | 2.50 .. 2.57 | all extracted | met |
+| model: model against transistors, trimmed current | at most 0.5 % | 0.109 % | fast | 0.020 .. 0.109 | model, fitted without the corner's temperature, against all extracted | met |
+| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.43 us | slow | 1.73 .. 2.43 | all extracted | met |
+| idd_off (project): supply current with EN low | at most 1 uA | 0.0062 uA | fast | 0.0044 .. 0.0062 | all extracted | met |
+| iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | all extracted | met |
+| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.82 % | fast | 0.14 .. 0.82 | all extracted | met |
+| kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | all extracted | met |
 
 rout, psrr, phase_margin and the startup rows are the worse of code 32 and the part's trimmed code
-at each corner. The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF PASS` (18 of 18 rows;
-three planted faults caught: the trim procedure's inverted step, the trim DAC's fixed group built
-from 59 units, caught by the model row, and the start-up's sense device gated by VBP, caught by
-the settle row); `signoff/out_core.toml` `SIGNOFF PASS` (the drawn core alone: DRC clean, LVS
-match, area 13,868 um^2, each output's error against IREF over 1.6 to 3.0 V 0.168 % at most, at
-fast, limit 0.2 %, and its layout fault refused by LVS); `signoff/crossing_cases.toml` `SIGNOFF
-PASS` (the crossing cases that were mended, below).
+at each corner. Each drawn block's own configuration, the block alone, extracted (the same run):
+
+| configuration | checks | its row | tt / slow / fast | area, budget (um^2) |
+|---|---|---|---|---|
+| signoff/out_core.toml | DRC, LVS, extraction, layout fault (one M3 finger's gate on IREF) refused by LVS | out_error, at most 0.2 % | OC_ROW % | 13,868 (about 14,400) |
+| signoff/bm_core.toml | DRC, LVS, extraction, layout fault (one M2 finger's source on VSS, past R) refused by LVS | core_start, at most 5 us | BM_ROW us | 18,341 (28,000) |
+| signoff/trim_dac.toml | DRC, LVS, extraction | dac_law, at most 0.1 % | DAC_ROW % | 9,450.5 (11,000) |
+| signoff/startup.toml | DRC, LVS, extraction | en_threshold, 0.3 to 0.7 of VDD | EN_ROW | 755.4 (1,000) |
+| signoff/pgood.toml | DRC, LVS, extraction | pgood_rise, 2.3 to 2.9 V | PG_ROW V | 7,839.2 (10,000) |
+
+The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF PASS` (18 of 18 rows; three planted
+faults caught: the trim procedure's inverted step; the trim DAC's fixed group built from 59 units,
+patched into its drawing and its schematic together, caught by the model row; the start-up's
+sense device gated by VBP, likewise, caught by the settle row); each block's configuration above
+`SIGNOFF PASS`; `signoff/crossing_cases.toml` `SIGNOFF PASS` (the crossing cases that were
+mended, below).
 
 **Model.** `cgmbias/model.py` is the behavioural model: the core's law I_C = 2 (1 - 1/sqrt K)^2 /
 (mu Cox (W/L) R^2) with its temperature and supply terms, the trim law (I_C/44)(60 + code) as
-designed, the drawn core's ratio and output conductance, the mismatch from the kit's coefficients,
-and the output noise from .noise (cgmbias/noise.py). Its bench (`benches/model.py`) fits it from
-block simulations at each corner and compares it with the whole circuit at the production code:
-0.039 % at most. `make model-records` writes its records over -40 to 125 C at every code
-(doc/model_records.md), checked against the transistors at a few points (0.074 % at most).
+designed, the drawn output core's ratio and output conductance, the mismatch from the kit's
+coefficients, and the output noise from .noise (cgmbias/noise.py). Its bench (`benches/model.py`)
+fits the core's law from block simulations at the corner's process that leave out the corner's
+own temperature, so the row measures a prediction, and compares the model with the whole circuit
+at the production code: 0.109 % at most. `make model-records` writes its records over -40 to
+125 C at every code (doc/model_records.md), checked against the transistors at a few points
+(0.110 % at most).
 
 **Crossings.** `make crossings` runs each block's shortest bench once at the crossings that the
 specification's ranges allow beyond the three corners (fast and slow hot at 3.0 V, fast cold at
 3.0 and 3.6 V, the passives against the transistors at -40 and 125 C, and the trim's crossings at
 27 C and 3.3 V with 20 samples each), and writes `doc/crossings.md`. Its record on commit 17ec5cf
-(schematic): SIGNOFF PASS, every row met at every crossing; least output 11.26 uA, settling 10.2 us
-at most, phase margin 85.05 deg at least, trim codes 4 to 59 with at least 4 codes to the end,
-worst trimmed error 1.085 %. The cases that were mended there (bm_core's MNB headroom, rc_cell's
-M7 headroom, the trim's coverage and the core's own mismatch) stay in CI as rows of
-`signoff/crossing_cases.toml`.
+(schematic, before the leaves were drawn; not run again since): SIGNOFF PASS, every row met at
+every crossing; least output 11.26 uA, settling 10.2 us at most, phase margin 85.05 deg at least,
+trim codes 4 to 59 with at least 4 codes to the end, worst trimmed error 1.085 %. The cases that
+were mended there (bm_core's MNB headroom, rc_cell's M7 headroom, the trim's coverage and the
+core's own mismatch) stay in CI as rows of `signoff/crossing_cases.toml` (schematic).
 
 **No logic.** The trim code is six static pins and nothing in the macro is clocked, so the
 specification's logic parts (a self-checking bench, an Icarus reset test, the OpenROAD flow, a
@@ -119,8 +135,8 @@ logic fault) have nothing to act on, and none is built.
 The production trim procedure is `cgmbias/trim.py` (`python3 -m cgmbias.trim choose --temp 27
 I1 I2` gives the code from two readings of the summed current at code 32; `verify` judges the four
 outputs read twice after trim). Design failures met on the way are in `doc/design-notes.md`, the
-design review's findings with their tests in `doc/review.md`, the drawn core in
-`doc/out_core_layout.md`.
+design review's findings with their tests in `doc/review.md`, the drawn blocks in
+`doc/NAME_layout.md`.
 
 ## Set up and run
 
@@ -133,11 +149,12 @@ PATH):
     make model-records                                         # outside CI: the model's records over temperature and code (doc/model_records.md)
     make plots                                                 # outside CI: the datasheet's main curves, doc/plots/*.png and their index
 
-`make test` is the test command: pytest (the trim procedure, the measurements, the loop cut, the
-ngspice session, and the bench rule on the transistors), then `signoff run` whole on each
-configuration in `signoff/`, then the pending list; it first builds the drawn core's GDS (`make
-layout`), since CI builds everything from source. In the whole run of `.ci/run` on a clean clone of
-commit 8423998, `make test` took 166 s on 8 cores; the specification aims at 30 minutes.
+`make test` is the test command: pytest (the trim procedure, the measurements, the loop cut and
+the device finders, the ngspice session, and the bench rule on the transistors), then `signoff
+run` whole on each configuration in `signoff/`, then the pending list; it first builds the five
+drawn blocks' GDS (`make layout`), since CI builds everything from source. In the whole run of
+`.ci/run` on a clean clone of commit CIRUN, `make test` took CI_TIME on 8 cores; the
+specification aims at 30 minutes.
 
 ## Sign-off
 
@@ -150,9 +167,9 @@ that everything that failed stands in `signoff/pending`.
 | path | what |
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
-| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code), out_core.sp (the drawn output core alone), core_start.sp (the drawn bm_core alone, started by the start-up block), model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins and trim_supply (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
-| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas) |
-| `layout/` | out_core.tcl and bm_core.tcl (the drawn blocks: Magic, the kit's generators, `make layout`), plot_layout.py (the layout picture, `make layout-png`) |
-| `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml and bm_core.toml (each drawn block alone: DRC, LVS, extraction, one row, the layout fault), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
+| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code); each drawn block's own deck: out_core.sp, core_start.sp (bm_core started by the start-up block), trim_dac.sp (dac_law over the 64 codes), en_threshold.sp (startup), pgood_rise.sp; short.sp (one output shorted: the others' crosstalk) and gm.sp (the gm a pair keeps over temperature), for the datasheet; model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins, trim_supply and pgood_ok_trip (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
+| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets; the output cells, the core's devices and the start-up kick found by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas) |
+| `layout/` | out_core.tcl, bm_core.tcl, trim_dac.tcl, startup.tcl, pgood.tcl (the drawn blocks: Magic, the kit's generators, `make layout`), plot_layout.py (the layout pictures, `make layout-png`) |
+| `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml, bm_core.toml, trim_dac.toml, startup.toml, pgood.toml (each drawn block alone: DRC, LVS, extraction, one row; out_core's and bm_core's layout faults), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `doc/` | the datasheet (datasheet.md), design notes, review table, the second reading of the plan, the drawn blocks (out_core_layout.md, bm_core_layout.md and their generated pictures), the crossings record (crossings.md, generated), the model's records (model_records.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots` and `make model-records`) |
+| `doc/` | the datasheet (datasheet.md), design notes, review table, the second reading of the plan, the drawn blocks (NAME_layout.md for each, and their generated pictures NAME_layout.png), the crossings record (crossings.md, generated), the model's records (model_records.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots` and `make model-records`) |

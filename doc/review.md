@@ -37,3 +37,21 @@ cases of the second reading of the plan are in the document "Design review: seco
 | W3 | one gate line for MIN and the four M3 would short the filter or undo the diode | layout/out_core.tcl: two gate buses through the array (IREF and GL), joined only through RF; dummies wholly on VSS; doc/out_core_layout.md | met: LVS match (signoff/out_core.toml, SIGNOFF PASS); the fault tests/faults/layout_gate_on_iref.patch (one M3 finger on IREF) is refused by LVS |
 | W4 | a model that measures trim_dac's unit absorbs any trim_dac fault | cgmbias/model.py keeps IREF = (I_C/44)(F + code) with I_C from the core's own block simulation and F checked against netlist/trim_dac.spice; nothing is taken from the DAC's output; the fault is the fixed group at 59 units | met: the fault moves the model row to 0.92 to 1.48 % (trial run on a patched copy), and the sign-off's faults check catches it |
 | W5 | trim crossings at -40 or 125 C are refused by the procedure; the deciding ones were not scheduled | trim crossings ss with res low and ff with res high at 27 C and 3.3 V, 20 samples each, codes_to_end at least 3, in crossing_cases.toml (CI) and the crossings record | met: codes 4 to 7 and 52 to 59, at least 4 codes to the end, worst error after trim 1.085 % (ss, res low, sample 1) |
+
+## Steps 2 and 3 as landed, and the drawn leaves (R1 to R5, B3, B5)
+
+The review of steps 2 and 3 as landed (R1 to R5) and the findings of the review of the work beyond
+the specification that bear on drawing the leaves (B3, B5; B1, B2 and B4 belong to the macro's
+drawing and the diagnostic mode, not built yet). Unless another run is named, figures are from
+the whole CI run (`.ci/run`, a clean clone) on commit CIRUN, in which every bench simulated all
+five leaf blocks extracted (capacitance only) under the schematic top.
+
+| id | finding (short) | test or run here | status |
+|---|---|---|---|
+| R1 | the model row checked composition: the core's law was fitted at the corner's own point | benches/model.py fits the core's law on block points at -40, -25, -10, 27, 70, 100 and 125 C (3.3 V) and at 3.0 and 3.6 V at 70 C, leaving out every point at the corner's temperature (at 70 C the supply points go to -10 C); the output mirror's ratio is still taken at the corner (it has no temperature law); cgmbias/model.py fit_core takes any temperature set, tests in tests/test_model.py (a law recovered at temperatures it was not given; supply points without their anchor refused) | met: the row, now a prediction, reads 0.0196 % (tt), 0.086 % (slow), 0.109 % (fast) against its 0.5 %; the core's law alone predicts I_C at the corner within -0.023 %, +0.084 % and -0.104 % |
+| R2 | pgood's (b) replica resistor W 1.41 against the core R's W 2.85 | XROK kept at W 1.41, with the figures that decide it in its comment and pgood's header: at W 2.85 the same resistance takes about 5,700 um^2 against 1,740 (pgood over its 10,000 um^2 budget), while (b)'s trip fraction moves by at most 0.005; benches/pgood_ok_trip.sp (schematic, through signoff/crossings/crossings.toml) read at tt, slow, fast and the two hot low-supply crossings with low resistors, commit 02ca47c; design note 42 | met as a stated choice: trip fraction 0.605 (tt), 0.737 (slow), 0.504 (fast), 0.513 (ff, res low, 125 C, 3.0 V), 0.542 (ss, res low, 125 C, 3.0 V) at W 1.41; 0.605, 0.732, 0.507, 0.517, 0.538 at W 2.85 |
+| R3 | a hard short of one output moves the others by tens of % | benches/short.sp (IOUT1 shorted to ground in 10 ns, held 30 us, released; cgmbias/measure.py crosstalk with tests) through `signoff sim -j 3 --out build/short signoff/cgm_bias.toml short --corner tt,slow,fast` on commit abd8f00, all five leaves extracted; doc/datasheet.md states the figures | stated, no row (step 6 bounds the settled shift): the others dip to -20.6 % (tt), -27.6 % (slow), -15.8 % (fast) and overshoot to +16.7 / +35.1 / +6.8 % at the short, -22.7 / -34.7 / -11.4 % and +26.1 / +34.6 / +17.5 % at the release; back within 1 % 2.3 to 3.2 us after either edge; settled shift 10 us after an edge 0.001 % at most |
+| R4 | the match sigma is given without its uncertainty | doc/datasheet.md states the sigma with its 95 % confidence interval from the sample count (chi-square, 39 degrees of freedom: 0.819 to 1.284 times the estimate) | met: 0.345 % over 40 samples, 95 % interval 0.28 to 0.44 %; the same bench on the earlier views read 0.24 % (CI run on 8423998, out_core extracted) and 0.31 % (trim_dac drawn, commit 1cfd0f5): the extracted netlists give every unit and finger its own mismatch draw, so each view draws other samples |
+| R5 | nothing shows that the current holds the gm it biases | benches/gm.sp: IOUT1 as the tail of an NMOS pair (W 10, L 2, gates at 3.3 V, common source near 1.8 V, inside the compliance range, or no figure), beside the same pair on a fixed 20 uA tail; `make plots` runs it at -40, 0, 27, 85 and 125 C at tt, slow and fast and draws doc/plots/gm.png | met: one side's gm 104.0 to 94.8 uS over -40 to 125 C at tt (9.1 % of its 27 C value; 8.7 % slow, 9.5 % fast), where the same pair on a fixed tail spreads 48 % (125 to 77 uS); `make plots` on commit d62fbf0 (doc/plots/README.md), all five leaves extracted; doc/datasheet.md "The gm it holds" gives the table, doc/plots/gm.png the curve; design note 45 (the first gate voltage put the tail below compliance) |
+| B3 | the area budgets did not add up | each block's area from its drawing (the sign-off's area figure of its own configuration), against the plan's budgets: bm_core 28,000, trim_dac 11,000, startup 1,000, pgood 10,000 um^2; doc/datasheet.md's area table | met: bm_core 18,341, trim_dac 9,450.5, startup 755.4, pgood 7,839.2, out_core 13,868 um^2: 50,254 um^2 of leaves against the plan's 63,868 |
+| B5 | dac_law against a diode fixture reads the fixture's channel-length modulation | signoff/trim_dac.toml's row dac_law is the ratio IREF(code)/IREF(0) against (60 + code)/60 over the 64 codes, with the real core and out_core's input as schematic fixtures (benches/trim_dac.sp) | met: 0.0015 % at most at every corner (code 63), limit 0.1 %; the fixed-59 fault moves it to 0.87 % at code 63 (a trial run on a patched copy, commit 1cfd0f5) |

@@ -39,7 +39,7 @@ made yet.
 
 ## Key parameters
 
-Over tt, slow and fast (the corners below); from the whole CI run on commit CIRUN, all five leaf
+Over tt, slow and fast (the corners below); from the whole CI run on commit 0a749cd, all five leaf
 blocks extracted, unless named. Full table: `doc/datasheet.md`.
 
 | parameter | min | typ | max | unit |
@@ -56,7 +56,7 @@ blocks extracted, unless named. Full table: `doc/datasheet.md`.
 
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `CIRUN`,
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `0a749cd`,
 2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
 on the sign-off's netlist, which holds all five leaf blocks drawn and extracted (capacitance only,
 `signoff/cgm_bias.toml`'s layout keys) under the top, `netlist/cgm_bias.spice`, a schematic with
@@ -95,11 +95,11 @@ at each corner. Each drawn block's own configuration, the block alone, extracted
 
 | configuration | checks | its row | tt / slow / fast | area, budget (um^2) |
 |---|---|---|---|---|
-| signoff/out_core.toml | DRC, LVS, extraction, layout fault (one M3 finger's gate on IREF) refused by LVS | out_error, at most 0.2 % | OC_ROW % | 13,868 (about 14,400) |
-| signoff/bm_core.toml | DRC, LVS, extraction, layout fault (one M2 finger's source on VSS, past R) refused by LVS | core_start, at most 5 us | BM_ROW us | 18,341 (28,000) |
-| signoff/trim_dac.toml | DRC, LVS, extraction | dac_law, at most 0.1 % | DAC_ROW % | 9,450.5 (11,000) |
-| signoff/startup.toml | DRC, LVS, extraction | en_threshold, 0.3 to 0.7 of VDD | EN_ROW | 755.4 (1,000) |
-| signoff/pgood.toml | DRC, LVS, extraction | pgood_rise, 2.3 to 2.9 V | PG_ROW V | 7,839.2 (10,000) |
+| signoff/out_core.toml | DRC, LVS, extraction, layout fault (one M3 finger's gate on IREF) refused by LVS | out_error, at most 0.2 % | 0.090 / 0.062 / 0.168 % | 13,868 (about 14,400) |
+| signoff/bm_core.toml | DRC, LVS, extraction, layout fault (one M2 finger's source on VSS, past R) refused by LVS | core_start, at most 5 us | 2.45 / 2.33 / 2.04 us | 18,341 (28,000) |
+| signoff/trim_dac.toml | DRC, LVS, extraction | dac_law, at most 0.1 % | 0.0015 / 0.0015 / 0.0015 % | 9,450.5 (11,000) |
+| signoff/startup.toml | DRC, LVS, extraction | en_threshold, 0.3 to 0.7 of VDD | 0.457 / 0.451 / 0.472 (rising and falling alike within 0.0002) | 755.4 (1,000) |
+| signoff/pgood.toml | DRC, LVS, extraction | pgood_rise, 2.3 to 2.9 V | 2.59 / 2.67 / 2.62 V | 7,839.2 (10,000) |
 
 The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF PASS` (18 of 18 rows; three planted
 faults caught: the trim procedure's inverted step; the trim DAC's fixed group built from 59 units,
@@ -153,7 +153,7 @@ PATH):
 the device finders, the ngspice session, and the bench rule on the transistors), then `signoff
 run` whole on each configuration in `signoff/`, then the pending list; it first builds the five
 drawn blocks' GDS (`make layout`), since CI builds everything from source. In the whole run of
-`.ci/run` on a clean clone of commit CIRUN, `make test` took CI_TIME on 8 cores; the
+`.ci/run` on a clean clone of commit 0a749cd, `make test` took 927 s on 8 cores; the
 specification aims at 30 minutes.
 
 ## Sign-off

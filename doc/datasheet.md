@@ -53,7 +53,7 @@ alone (DRC, LVS, extraction, one row); the macro's own drawing, joining them, is
 
 Corners: tt is typical MOS, res and cap, 27 C, 3.3 V; slow is ss with res and cap high, -40 C,
 3.0 V; fast is ff with res and cap low, 125 C, 3.6 V. Unless named otherwise, every figure is from
-the whole CI run (`.ci/run` on a clean clone, `make test`) on commit CIRUN, in which every bench
+the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 0a749cd, in which every bench
 simulated all five leaf blocks drawn and extracted (capacitance only) under the top, which is a
 schematic with estimated wire loads between the blocks: the view "extracted" below. "typ" is tt;
 "min" and "max" are over tt, slow and fast, with the corner named. Outputs held at 2.0 V unless
@@ -101,17 +101,17 @@ within one another's intervals. The model's estimate from the kit's coefficients
 
 Each drawn block has its own configuration (signoff/NAME.toml: DRC in KLayout and Magic, LVS,
 capacitance-only extraction) and one row on the block alone, extracted, with any other block as a
-schematic fixture (CI run on commit CIRUN):
+schematic fixture (CI run on commit 0a749cd):
 
 | block | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|---|
-| out_core | out_error: each output against IREF, worst over 1.6 to 3.0 V | at most 0.2 % | OC_TT | OC_SLOW | OC_FAST % | benches/out_core.sp |
-| bm_core | core_start: PD falling to M1's current within 1 % of final | at most 5 us | BM_TT | BM_SLOW | BM_FAST us | benches/core_start.sp |
-| trim_dac | dac_law: IREF(code)/IREF(0) against (60 + code)/60, worst of 64 codes | at most 0.1 % | DAC_TT | DAC_SLOW | DAC_FAST % | benches/trim_dac.sp |
-| startup | en_threshold: EN / VDD where PD switches, EN rising and falling | 0.3 to 0.7 | EN_TT | EN_SLOW | EN_FAST | benches/en_threshold.sp |
-| pgood | pgood_rise: VDD where PGOOD rises on a 1 ms ramp | 2.3 to 2.9 V | PG_TT | PG_SLOW | PG_FAST V | benches/pgood_rise.sp |
+| out_core | out_error: each output against IREF, worst over 1.6 to 3.0 V | at most 0.2 % | 0.090 | 0.062 | 0.168 % | benches/out_core.sp |
+| bm_core | core_start: PD falling to M1's current within 1 % of final | at most 5 us | 2.45 | 2.33 | 2.04 us | benches/core_start.sp |
+| trim_dac | dac_law: IREF(code)/IREF(0) against (60 + code)/60, worst of 64 codes | at most 0.1 % | 0.0015 | 0.0015 | 0.0015 % | benches/trim_dac.sp |
+| startup | en_threshold: EN / VDD where PD switches, EN rising and falling | 0.3 to 0.7 | 0.457 / 0.457 | 0.451 / 0.450 | 0.472 / 0.472 | benches/en_threshold.sp |
+| pgood | pgood_rise: VDD where PGOOD rises on a 1 ms ramp | 2.3 to 2.9 V | 2.59 | 2.67 | 2.62 V | benches/pgood_rise.sp |
 
-The pgood bench also prints the falling trip on the slow fall (no row): PGF_TT, PGF_SLOW and PGF_FAST V.
+The pgood bench also prints the falling trip on the slow fall (no row): 2.50, 2.57 and 2.54 V.
 
 ### One output shorted to ground: what the others see
 
@@ -160,7 +160,7 @@ trim brings to 20 uA at 27 C; the spread over temperature is the same at each.
 
 No row bounds these; they are printed by the startup bench (project figures idd_peak_ramp_ua,
 idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us: the worse of code 32 and the trimmed code) in the
-CI run on CIRUN, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
+CI run on 0a749cd, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
 and 5 nH, outputs held at 2.0 V.
 
 | event | tt | slow | fast |
@@ -176,7 +176,7 @@ supply current is 37 to 123 uA (above).
 ### Output noise
 
 From .noise on the whole macro at the part's trimmed code, each corner's T and VDD, IOUT1 held at
-2.0 V (cgmbias/noise.py, run by the model bench in the CI run on CIRUN; view extracted). The
+2.0 V (cgmbias/noise.py, run by the model bench in the CI run on 0a749cd; view extracted). The
 trim DAC's switches in IREF's path carried under 1e-6 of the noise power in the noise function's
 trial runs at codes 0, 32 and 63; it gives no figure when their share passes 1e-3. The band is 10 Hz to
 1 MHz: below 10 Hz the 1/f part is drift that the front ends' offset handling absorbs, and 1 MHz
@@ -201,7 +201,7 @@ outside 0..63 is clamped, further out the part is refused. Apply the code and re
 twice; the part passes when every output is within 2 % of 20 uA. `cgmbias/trim.py` is the
 procedure (`python3 -m cgmbias.trim choose --temp 27 I1 I2`, then `verify`). One step is
 1/(60 + code): 1.7 % at code 0, 0.81 % at code 63. Codes in use: 28 to 32 over 20 samples at tt
-(CI run on CIRUN), 4 to 7 at ss with res low and 52 to 59 at ff with res high (the crossings
+(CI run on 0a749cd), 4 to 7 at ss with res low and 52 to 59 at ff with res high (the crossings
 record, schematic), at least 4 codes from either end.
 
 ## The behavioural model
@@ -221,7 +221,7 @@ repeating a point it was fitted on; and the drawn output core alone over IREF an
 at the corner (its ratio, about 0.999, has no temperature law of its own). The trim law is the
 design's and is never fitted from the trim DAC's output. At typical, fitted without 27 C: mu Cox0
 171.5 uA/V^2, m 1.669, m2 0.121, R0 12.20 kOhm, tc1 5.0e-4/K, tc2 1.2e-6/K^2, s_vdd 0.089 %/V,
-a0 0.99913, lambda_out 1.0 ppm/V (CI run on CIRUN). The law predicts the core's current at the
+a0 0.99913, lambda_out 1.0 ppm/V (CI run on 0a749cd). The law predicts the core's current at the
 corner within -0.023 % (tt), +0.084 % (slow) and -0.104 % (fast); the model predicts the whole
 circuit's trimmed current at the production code, at each corner's T and VDD, within 0.020 %
 (tt), 0.086 % (slow), 0.109 % (fast), against the row's 0.5 %. Over -40 to 125 C at codes 16, 32,
@@ -229,7 +229,7 @@ circuit's trimmed current at the production code, at each corner's T and VDD, wi
 eight temperatures and names its run, and doc/plots/iout_temp.png).
 
 Mismatch, from the kit's Pelgrom coefficients (A_VT 8.2 mV um NMOS, 12 mV um PMOS; res_high_po's)
-and the devices' areas and gm/Id at the corner (model bench, CI run on CIRUN):
+and the devices' areas and gm/Id at the corner (model bench, CI run on 0a749cd):
 
 | figure | tt | slow | fast | measured |
 |---|---|---|---|---|
@@ -244,7 +244,7 @@ not correct, is set by M3 alone.
 ## Area
 
 Each block's area is its drawing's bounding box, the area figure of its own sign-off
-(`signoff run signoff/NAME.toml` in the CI run on CIRUN), against the plan's budget:
+(`signoff run signoff/NAME.toml` in the CI run on 0a749cd), against the plan's budget:
 
 | block | area | size | plan's budget |
 |---|---|---|---|
@@ -265,7 +265,7 @@ thick-oxide and tap spacing).
 
 ## Rows met and not met
 
-Every row of the specification is met at tt, slow and fast in the CI run on CIRUN, and the
+Every row of the specification is met at tt, slow and fast in the CI run on 0a749cd, and the
 sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (18 of 18
 rows, and three planted faults caught: the trim procedure's inverted step; the trim DAC's fixed
 group of 59 units, drawn so, caught by the model row; the start-up's sense device on VBP, drawn

@@ -116,12 +116,12 @@ mkdev d_mnc   $nmos {w 20 l 2 nf 1 guard 0 botc 0}
 # MNBD and MNB: W 40 as two fingers of 20 (drain in the middle), L 5
 mkdev d_mnb   $nmos {w 20 l 5 nf 2 guard 0 botc 0}
 mkdev d_mdn   $nmos {w 1 l 9.5 nf 1 guard 0 botc 0}
-mkdev d_sw1   $nmos {w 1 l 1 nf 1 guard 0 botc 0}
+mkdev bm_sw1   $nmos {w 1 l 1 nf 1 guard 0 botc 0}
 mkdev d_mns   $nmos {w 0.42 l 20 nf 1 guard 0 botc 0}
 mkdev d_sw05  $nmos {w 1 l 0.5 nf 1 guard 0 botc 0}
 # the PMOS unit column: eleven W 1, L 10 units stacked, gates joined in poly, contact strips
 # between the units (the bottom one is used)
-mkdev d_col   $pmos {w 1 l 10 nf 1 m 11 guard 0 poverlap 1}
+mkdev bm_col   $pmos {w 1 l 10 nf 1 m 11 guard 0 poverlap 1}
 mkdev d_mpa   $pmos {w 1 l 4.9 nf 1 guard 0 topc 0 botc 1}
 mkdev d_mps   $pmos {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1}
 mkdev d_mip   $pmos {w 2 l 1 nf 1 guard 0 topc 0 botc 1}
@@ -247,7 +247,7 @@ toStrip [scol $x 9.5] $yb2 $ys2
 exit VBNC 55.0 [npad $yb2 1]
 # MSD: diode on VBPC, source on VBP
 set x 65.0
-place d_sw1 $x [nyc $yb2 1]
+place bm_sw1 $x [nyc $yb2 1]
 ndiode $x 1 $yb2 1
 exit VBPC $x [npad $yb2 1]
 exit VBP [scol $x 1] [expr {$yb2+1-0.13}]
@@ -265,7 +265,7 @@ rect metal1 [expr {[scol $xn2 20]-0.115}] $yb2 [expr {[dcol $xn3 20]+0.115}] [ex
 toStrip [scol $xn3 20] $yb2 $ys2
 # MIN (PD -> PDB) and the three PD pull-downs (VBN, VBNC, VBPC); gate pads joined (PD)
 set yg [npad $yb2 1]
-place d_sw1 135.2 [nyc $yb2 1]
+place bm_sw1 135.2 [nyc $yb2 1]
 foreach x {143.2 146.2 149.2} { place d_sw05 $x [nyc $yb2 1] }
 rect metal1 [expr {135.2-0.48}] [expr {$yg-0.115}] [expr {149.2+0.23}] [expr {$yg+0.115}]
 exit PD 138.8 $yg
@@ -295,7 +295,7 @@ set cnets {B {VBP VBNC VDD} 1 {VBP P1 VDD} 2 {VBP VBP VDD} N {VBP NBN VDD}
 for {set c 0} {$c < 15} {incr c} {
   set xc [expr {$XP + $c*$P}]
   lassign [dict get $cnets [lindex $cols $c]] gn dn sn
-  place d_col $xc $yP
+  place bm_col $xc $yP
   set xd [expr {$xc-5.145}]; set xs [expr {$xc+5.145}]
   for {set i 0} {$i < 11} {incr i} {
     set yi [expr {$yP-8.2+1.64*$i}]

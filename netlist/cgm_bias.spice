@@ -20,8 +20,7 @@ XPG  VDD VSS PD VBN VBP PGOOD pgood
 * runs (Vsg about 1.4 V > |Vth| 1.0 V); 2 x 20 x 18 um = 720 um^2 at about 2.9 fF/um^2 = 2.1 pF.
 XCVBP VDD VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=18 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* --- estimated wire loads (plan: 20 fF on each net between blocks; IREF's 100 fF is in out_core's
-* --- section) ---
+* --- wire loads (estimated: 20 fF on each net between blocks) ---
 CWVBP  VBP  VSS 20f
 CWVBPC VBPC VSS 20f
 CWVBN  VBN  VSS 20f

@@ -6,7 +6,11 @@
 *                        bm_core -VBN,VBP-> pgood -> PGOOD
 *
 * The leaf blocks are their own files in this folder; the benches .include this file, and the
-* sign-off supplies the leaf blocks (schematic, or the drawn core once extracted).
+* sign-off supplies the leaf blocks (each one's drawing extracted, in signoff/cgm_bias.toml).
+* Drawn: layout/cgm_bias.tcl places the five drawn blocks and draws the top (its wires and XCVBP).
+* signoff/cgm_bias_macro.toml extracts the whole drawing flat; its LVS reads this file without
+* the marked wire-load section (build/layout/cgm_bias_lvs.spice, written by make layout), since
+* LVS refuses ideal capacitors.
 
 .subckt cgm_bias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IOUT1 IOUT2 IOUT3 IOUT4 PGOOD
 XSU  VDD VSS EN VBN VBP PD startup
@@ -20,10 +24,17 @@ XPG  VDD VSS PD VBN VBP PGOOD pgood
 * runs (Vsg about 1.4 V > |Vth| 1.0 V); 2 x 20 x 18 um = 720 um^2 at about 2.9 fF/um^2 = 2.1 pF.
 XCVBP VDD VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=18 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* --- wire loads (estimated: 20 fF on each net between blocks) ---
-CWVBP  VBP  VSS 20f
-CWVBPC VBPC VSS 20f
-CWVBN  VBN  VSS 20f
-CWVBNC VBNC VSS 20f
-CWPD   PD   VSS 20f
+* --- wire loads (the top's share of each net between the blocks, from the drawn macro: the whole
+* --- macro extracted flat less the blocks' own extractions, `make wire-loads` on a92ddf4; the
+* --- part to VDD apart, every other coupling lumped to VSS; VBN's 0.03 fF to VDD and VBNC, which
+* --- the top does not wire, left out) ---
+CWVBP   VBP  VSS 64.9f
+CWVBPV  VBP  VDD 21.5f
+CWVBPC  VBPC VSS 19.3f
+CWVBPCV VBPC VDD 0.83f
+CWVBN   VBN  VSS 17.4f
+CWPD    PD   VSS 58.1f
+CWPDV   PD   VDD 3.09f
+CWIREF  IREF VSS 7.58f
+CWIREFV IREF VDD 1.04f
 .ends cgm_bias

@@ -266,3 +266,12 @@ the block's layout key set.
     near 1.5 V. Fix: the gates at 3.3 V (source 1.79 to 1.82 V at 125 C, the three corners), and
     the bench prints no figure unless the common source lies within 1.6 to 3.0 V
     (cgmbias/post.py gm, with a test).
+46. **Two blocks drew device cells of the same name** (`d_col`, `d_sw1` in bm_core and
+    trim_dac). Placing both GDS in one macro, Magic warned that each cell "already existed" and
+    kept the one it read last, so one block would have been drawn with the other's devices. Fix:
+    bm_core's two cells renamed (`bm_col`, `bm_sw1`; its LVS and row unchanged), and `make
+    layout` stops when the macro's build log holds that warning.
+47. **The VBP capacitor's two n-wells 1.4 um apart** (the first `signoff run
+    signoff/cgm_bias_macro.toml --only drc` on the drawn macro: Magic's nwell.8, HV n-well to HV
+    n-well under 2.0 um, at x 172 to 174). Cause: the two W 20, L 18 pfets placed at a 22 um
+    pitch, each in its own n-tap ring. Fix: a 23 um pitch (2.4 um between the wells); DRC clean.

@@ -7,11 +7,14 @@ devices renumbered X0, X1, ..., the mirror device in fingers, M7 as eleven devic
 names, parasitic capacitors as C lines). An extraction does not know a MOS's drain from its
 source, so a channel is taken as the unordered pair of its two terminals wherever a role allows.
 
-The roles of output k (out_core's port IOUTk):
+The roles of output k (out_core's port IOUTk, or the macro's):
   M5  the nfet(s) whose channel joins IOUTk to X_k, gate G_k (the cascode)
-  M3  the nfet(s) whose channel joins X_k to out_core's VSS (the mirror device, gate GL)
-  M7  the pfet(s) whose channel touches G_k, gate on out_core's port VBP (M4's bias source)
+  M3  the nfet(s) whose channel joins X_k to the subcircuit's VSS (the mirror device, gate GL)
+  M7  the pfet(s) whose channel touches G_k, gate on VBP (M4's bias source)
   M4  the nfet(s) gated by X_k whose channel joins G_k to their own bulk (the feedback device)
+VBP is out_core's port of that name. The whole macro extracted flat (one subcircuit cgm_bias,
+its inner nets under Magic's names, VBP perhaps unlabelled) has no such port: there VBP is the
+gate net of M7, the one net that gates a pfet on every cell's G.
 
 The cut moves every device of one loop's M4 to a new gate net and joins it to X through the
 probe, named after the loop (n = 1..4, in the order of the outputs the loops drive):
@@ -245,16 +248,18 @@ def _other(channel_of: Fet, net: str) -> str:
     raise CutError(f"{channel_of.name}: channel does not touch {net}")
 
 
-def output_cells(text: str, top: str = "out_core", n_out: int = 4) -> list:
+def output_cells(text: str, top: str = "out_core", n_out: int = 4, vbp: str | None = "VBP") -> list:
     """For each output k = 1..n_out of subcircuit `top`: a dict with the nets 'x' and 'g' of its
-    cell and the lists of Fets of each role in ROLES (see the module's docstring). A role with no
-    device, fingers of one role on different nets, or a net shared between two outputs is an
-    error: never a cell with a role missing."""
+    cell and the lists of Fets of each role in ROLES (see the module's docstring). `vbp` is the
+    port of `top` that gates M7; None where VBP is no port (the whole macro, flat): it is then
+    the gate net of M7 (m7_gate). A role with no device, fingers of one role on different nets,
+    or a net shared between two outputs is an error: never a cell with a role missing."""
     subckts, _ = parse(text)
     if top.lower() not in subckts:
         raise CutError(f"no subcircuit {top}")
     sub = subckts[top.lower()]
-    vss, vbp = _port(sub, "VSS"), _port(sub, "VBP")
+    vss = _port(sub, "VSS")
+    vbp_net = _port(sub, vbp) if vbp is not None else None
     fets = flatten(subckts, top)
     nfets = [f for f in fets if f.kind == "n"]
     pfets = [f for f in fets if f.kind == "p"]
@@ -273,16 +278,44 @@ def output_cells(text: str, top: str = "out_core", n_out: int = 4) -> list:
         if len({x, g, out, vss}) != 4:
             raise CutError(f"{top}: IOUT{k}'s cascode has X {x}, G {g}: not four distinct nets")
         m3 = [f for f in nfets if f.channel == {x, vss} and f.g != x]
-        m7 = [f for f in pfets if g in f.channel and f.g == vbp]
-        for role, devs in (("M3", m3), ("M7", m7)):
-            if not devs:
-                raise CutError(f"{top}: IOUT{k} has no {role} (X {x}, G {g})")
+        if not m3:
+            raise CutError(f"{top}: IOUT{k} has no M3 (X {x}, G {g})")
         for n in (x, g):
             if n in seen:
                 raise CutError(f"{top}: net {n} serves both IOUT{seen[n]} and IOUT{k}")
             seen[n] = k
-        cells.append({"x": x, "g": g, "M3": m3, "M5": m5, "M7": m7})
+        cells.append({"x": x, "g": g, "M3": m3, "M5": m5})
+    if vbp_net is None:
+        vbp_net = m7_gate(pfets, [c["g"] for c in cells], top)
+    for k, c in enumerate(cells, start=1):
+        c["M7"] = [f for f in pfets if c["g"] in f.channel and f.g == vbp_net]
+        if not c["M7"]:
+            raise CutError(f"{top}: IOUT{k} has no M7 (X {c['x']}, G {c['g']}, VBP {vbp_net})")
     return cells
+
+
+def m7_gate(pfets: list, gs: list, top: str) -> str:
+    """VBP where it is no port: the gate net of the pfets whose channel joins each cell's G to
+    another net (a pfet with both channel ends on one net is a capacitor, not a source). Every
+    cell must have such pfets, all on one gate net, and the cells must agree on it; a cell
+    without one, or two candidate nets, is an error."""
+    found = []
+    for k, g in enumerate(gs, start=1):
+        gates = sorted({f.g for f in pfets if g in f.channel and f.d != f.s})
+        if not gates:
+            raise CutError(f"{top}: IOUT{k} has no M7: no pfet's channel touches G {g}")
+        if len(gates) > 1:
+            raise CutError(f"{top}: IOUT{k}: the pfets on G {g} are gated by {len(gates)} nets "
+                           f"({', '.join(gates)}): no one VBP")
+        found.append(gates[0])
+    if len(set(found)) != 1:
+        raise CutError(f"{top}: the cells' M7 are gated by different nets (" +
+                       ", ".join(f"IOUT{k} {n}" for k, n in enumerate(found, start=1)) +
+                       "): no one VBP")
+    vbp = found[0]
+    if vbp in gs:
+        raise CutError(f"{top}: M7's gate {vbp} is a cell's G: not a bias line")
+    return vbp
 
 
 def instance_of(text: str, parent: str, child: str) -> str:

@@ -1,8 +1,9 @@
 """cgm_bias loop bench (a command): phase margin of each regulated-cascode loop by Tian's probe.
 
 Each cell's loop is cut at its feedback device's gate, found by its nets (cgmbias/loopcut.py) in
-a copy of the netlist the sign-off gives (schematic, or the flat extracted out_core where all
-four loops sit in one subcircuit and M4 and M5 may be several devices): every device of that
+a copy of the netlist the sign-off gives (schematic, the flat extracted out_core where all
+four loops sit in one subcircuit and M4 and M5 may be several devices, or the whole macro flat,
+which the sign-off's netlist then defines as cgm_bias, with no top added): every device of that
 loop's M4 moves to the probe, the other loops stay closed. The loops are run at code 32 and at
 the code the production procedure picks for this part at 27 C and 3.3 V (run first, on the
 uncut netlist); each pm_deg printed (4 cells x 3 voltages) is the worse of the two codes, and
@@ -101,7 +102,7 @@ def loop_gain(s, fwd, src, name):
 
 def main() -> int:
     header, netlist, folder = env_paths()
-    top_text = bench.TOP.read_text()
+    top_text = bench.top_text_for(netlist)      # none when the netlist is the whole macro
     probes = bench.rule_probes(netlist)
     print(f"note: the bench rule's devices found by their nets: {probes.summary()} a cell")
     codes = bench.codes_to_run(header, netlist, folder, "cgm_bias loop bench")

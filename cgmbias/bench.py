@@ -2,10 +2,17 @@
 generated from the netlist that is simulated, plain decks run with those saves, and the
 production trim procedure run on the transistors in one ngspice session.
 
+The sign-off's netlist holds either the leaf blocks, under the top netlist/cgm_bias.spice that
+the benches add (signoff/cgm_bias.toml), or the whole macro, drawn and extracted as one flat
+subcircuit cgm_bias (a configuration whose one cell is cgm_bias): the benches then use that and
+add no top (has_own_top). Its ports must be the top's, in the top's order, since the bench drive
+(benches/drive.inc) connects by position.
+
 The bench rule (plan: "Benches") judges M3, M5 and M7 of every output cell. Their devices are
 found by their nets in the netlist the sign-off gives (cgmbias/loopcut.py output_cells): the
-schematic's rc_cell instances, or the flat extracted out_core with its fingers. Every device of
-each role is saved ([vds] and [vdsat]) and the role is judged by its least margin.
+schematic's rc_cell instances, the flat extracted out_core with its fingers, or the whole macro
+flat, where VBP is found as M7's gate. Every device of each role is saved ([vds] and [vdsat])
+and the role is judged by its least margin.
 """
 from __future__ import annotations
 
@@ -59,17 +66,56 @@ class RuleProbes:
         return ", ".join(f"{r} {'/'.join(map(str, n))}" for r, n in counts.items())
 
 
-def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
-    """The bench rule's devices in the blocks of `netlist` (the sign-off's) under the top
-    cgm_bias (netlist/cgm_bias.spice, or top_text), as seen from the bench's instance xdut."""
-    top = top_text if top_text is not None else TOP.read_text()
+def has_own_top(netlist: Path) -> bool:
+    """True when the sign-off's netlist itself defines the subcircuit cgm_bias (the whole macro
+    drawn and extracted): the benches then use it and include no top. Its ports must then be
+    netlist/cgm_bias.spice's, in that order; otherwise, or when the netlist does not read, it
+    raises."""
     try:
+        subckts, _ = loopcut.parse(loopcut.read_expanded(netlist))
+        if "cgm_bias" not in subckts:
+            return False
+        want, _ = loopcut.parse(TOP.read_text())
+    except loopcut.CutError as e:
+        raise SpiceError(f"the sign-off's netlist: {e}") from None
+    got = [p.lower() for p in subckts["cgm_bias"].ports]
+    ports = [p.lower() for p in want["cgm_bias"].ports]
+    if got != ports:
+        raise SpiceError(f"{netlist}: its cgm_bias has ports {' '.join(got)}; the bench drive "
+                         f"connects by position to {TOP.name}'s: {' '.join(ports)}")
+    return True
+
+
+def top_text_for(netlist: Path) -> str:
+    """The top to add to the sign-off's netlist: netlist/cgm_bias.spice's text, or nothing when
+    the netlist defines cgm_bias itself."""
+    return "" if has_own_top(netlist) else TOP.read_text()
+
+
+def top_include(netlist: Path) -> str:
+    """The deck's line that includes the top, or a comment saying the netlist holds it."""
+    if has_own_top(netlist):
+        return f"* the top: cgm_bias as the sign-off's netlist defines it ({Path(netlist).name})\n"
+    return f".include {TOP}\n"
+
+
+def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
+    """The bench rule's devices, as seen from the bench's instance xdut: in the blocks of
+    `netlist` (the sign-off's) under the top cgm_bias (netlist/cgm_bias.spice, or top_text), found
+    in out_core's instance; or, when the netlist defines cgm_bias itself (and top_text is None),
+    in that whole macro, with VBP found as M7's gate."""
+    try:
+        own = top_text is None and has_own_top(netlist)
+        top = top_text if top_text is not None else ("" if own else TOP.read_text())
         text = loopcut.read_expanded(netlist) + "\n" + top
-        xout = loopcut.instance_of(text, "cgm_bias", "out_core")
-        cells = loopcut.output_cells(text, "out_core", N_OUT)
+        if own:
+            prefix = DUT
+            cells = loopcut.output_cells(text, "cgm_bias", N_OUT, vbp=None)
+        else:
+            prefix = f"{DUT}.{loopcut.instance_of(text, 'cgm_bias', 'out_core')}"
+            cells = loopcut.output_cells(text, "out_core", N_OUT)
     except loopcut.CutError as e:
         raise SpiceError(f"the bench rule's devices: {e}") from None
-    prefix = f"{DUT}.{xout}"
     return RuleProbes({f"IOUT{k}": {r: [f.spice_name(prefix) for f in c[r]] for r in loopcut.ROLES}
                        for k, c in enumerate(cells, start=1)})
 
@@ -77,6 +123,9 @@ def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
 def kick_probes(netlist: Path, top_text: str | None = None) -> list:
     """The start-up kick's devices (cgmbias/loopcut.py kick_devices) in the netlist's startup
     block, as seen from the bench's instance xdut: ngspice names, for their [id]."""
+    if top_text is None and has_own_top(netlist):
+        raise SpiceError("the start-up kick's devices: the sign-off's netlist is the whole macro "
+                         "(it defines cgm_bias), which has no startup block to find them in")
     top = top_text if top_text is not None else TOP.read_text()
     try:
         text = loopcut.read_expanded(netlist) + "\n" + top
@@ -91,8 +140,12 @@ def deck(header: Path, netlist: Path | None, sources: str, title: str, probes: R
          top_text: str | None = None, code: int = trim.CENTRE, ramp: bool = True) -> str:
     """The macro with the bench drive of benches/drive.inc, the bench rule's saves and the given
     sources; with ramp, the supply and EN ramp up in 10 us (a power-up). netlist None: top_text
-    holds the blocks too."""
-    top = top_text if top_text is not None else f".include {TOP}\n"
+    holds the blocks too. With no top_text, the top is netlist/cgm_bias.spice, or none when the
+    netlist defines cgm_bias itself."""
+    if top_text is not None:
+        top = top_text
+    else:
+        top = top_include(netlist) if netlist is not None else f".include {TOP}\n"
     cells = f".include {netlist}\n" if netlist is not None else ""
     supply = STANDARD_SOURCES if ramp else ""
     return (f"* {title}\n.include {header}\n{cells}{top}"
@@ -170,10 +223,12 @@ def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
                code: int | None = None, extra_saves: str = "") -> str:
     """A plain bench deck of benches/ made ready to run on the sign-off's header and netlist:
     absolute includes, the bench rule's saves (and extra_saves) written after its `.include
-    drive.inc`, and the given trim code (None: the deck's own)."""
+    drive.inc`, and the given trim code (None: the deck's own). Its `.include` of the top becomes
+    netlist/cgm_bias.spice's absolute path, or a comment when the netlist defines cgm_bias."""
     text = deck_file.read_text()
     title, rest = text.split("\n", 1)
-    rest, n = re.subn(r"(?m)^\.include \.\./netlist/cgm_bias\.spice$", f".include {TOP}", rest)
+    top = top_include(netlist).rstrip("\n")
+    rest, n = re.subn(r"(?m)^\.include \.\./netlist/cgm_bias\.spice$", lambda mt: top, rest)
     if n != 1:
         raise SpiceError(f"{deck_file}: expected one '.include ../netlist/cgm_bias.spice' line")
     if re.search(r"(?im)^\.include\s+probes\.inc", rest):

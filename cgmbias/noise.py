@@ -330,7 +330,7 @@ def header_corner(header: Path) -> tuple:
 def deck(header: Path, netlist: Path, code: int, nodesets: str = "") -> str:
     """The macro at `code` with the sources above (cgmbias/bench.py's deck, with no saves)."""
     return (f"* cgm_bias output noise: IOUT1's current noise, code {code}\n"
-            f".include {header}\n.include {netlist}\n.include {bench.TOP}\n"
+            f".include {header}\n.include {netlist}\n{bench.top_include(netlist)}"
             f".param code={code} tramp=10u\n.include {bench.DRIVE}\n{SOURCES}{nodesets}.end\n")
 
 
@@ -340,11 +340,11 @@ def path_switches(netlist: Path) -> list:
     each MOS gated by PD whose channel touches IREF. Six TRIM switches and at least one PD
     switch, or it raises. ngspice names, as seen from the bench."""
     try:
-        text = loopcut.read_expanded(netlist) + "\n" + bench.TOP.read_text()
+        text = loopcut.read_expanded(netlist) + "\n" + bench.top_text_for(netlist)
         xdac = loopcut.instance_of(text, "cgm_bias", "trim_dac")
         subckts, _ = loopcut.parse(text)
         fets = loopcut.flatten(subckts, "trim_dac")
-    except loopcut.CutError as e:
+    except (loopcut.CutError, SpiceError) as e:
         raise NoiseError(f"the switches in IREF's path: {e}") from None
     ports = [p.lower() for p in subckts["trim_dac"].ports]
     pins = {f"trim{k}" for k in range(6)}
@@ -375,10 +375,10 @@ def shorted_resistors(netlist: Path) -> list:
             out.append(".".join([bench.DUT, *path, inst[0]]))
 
     try:
-        text = loopcut.read_expanded(netlist) + "\n" + bench.TOP.read_text()
+        text = loopcut.read_expanded(netlist) + "\n" + bench.top_text_for(netlist)
         subckts, _ = loopcut.parse(text)
         loopcut.walk_hierarchy(subckts, "cgm_bias", visit)
-    except loopcut.CutError as e:
+    except (loopcut.CutError, SpiceError) as e:
         raise NoiseError(f"the resistors of the macro: {e}") from None
     return out
 

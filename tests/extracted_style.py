@@ -283,7 +283,8 @@ def flat_macro(leaves=None, fingers: bool = False, out: str = "OUT"):
     body = []
     for n, i in enumerate(order):
         nodes, model, par, (cell, role) = devices[i]
-        body.append(f"X{n} {' '.join(nodes)} {model} " + " ".join(f"{k}={v}" for k, v in par.items()))
+        body.append(f"X{n} {' '.join(nodes)} {model} "
+                    + " ".join(f"{k}={v}" for k, v in par.items()))
         if role:
             known.setdefault(cell, {}).setdefault(role, []).append(f"X{n}")
     for n, (a, b, v) in enumerate(caps):

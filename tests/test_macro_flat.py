@@ -156,8 +156,9 @@ def test_hierarchical_and_flat_schematic_find_the_same_roles(tmp_path):
     assert got.summary() == hier.summary() == "M3 1, M5 1, M7 1"
     for k in range(1, 5):
         for r in ROLES:
+            kind = "p" if r == "M7" else "n"
             assert got.roles[f"IOUT{k}"][r] == [
-                f"m.xdut.{ans[k][r][0].lower()}.msky130_fd_pr__{'p' if r == 'M7' else 'n'}fet_g5v0d10v5"]
+                f"m.xdut.{ans[k][r][0].lower()}.msky130_fd_pr__{kind}fet_g5v0d10v5"]
 
 
 def test_generator_keeps_every_device(tmp_path):

@@ -1,0 +1,129 @@
+# cgm_bias layout: the whole macro
+
+`layout/cgm_bias.tcl` places the five drawn blocks, each as `make layout` builds it from its own
+script (`doc/NAME_layout.md`), and draws the top by hand: the supply straps, the nets between the
+blocks as straight runs on named layers, the VBP decoupling capacitor and the macro's pins. There
+is no router. `make layout` runs it into `build/layout/cgm_bias.gds` (not committed) and writes
+the macro's LEF, `build/lef/cgm_bias.lef`; `make lef` copies that to `lef/cgm_bias.lef`, the
+committed view, which the sign-off holds equal to the one just built. `make layout` also writes
+`build/layout/cgm_bias_lvs.spice`, the top without its marked wire-load section, which the macro's
+LVS reads. The configuration `signoff/cgm_bias_macro.toml` checks the whole macro: DRC in KLayout
+and Magic, LVS against the top and its blocks' files, capacitance-only extraction flat, the LEF
+check, the committed LEF, one row on the whole macro extracted (psrr) and a layout fault of the top.
+
+![cgm_bias layout](cgm_bias_layout.png)
+
+The picture is generated: `make layout-png` draws it from the GDS with `layout/plot_layout.py`
+(KLayout's Python module); it is not edited by hand.
+
+## Floor plan
+
+286.2 x 220.5 um (63,107 um^2, the sign-off's area figure), against the plan's 72,000 um^2.
+
+```
+ y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
+         │L │ bm_core (mirrored: ports on its right)  │s│ pgood                  PGOOD ─┤
+         │e │                                         │p│ (ports on its left)           │
+   123   │f ├─────────────── mid channel: VSS (m1), PD, VBP (m3) ─┤i├──────────────────┤
+         │t │ out_core                │ │ VBP capacitor         │n│ startup (turned   EN ─┤
+         │  │ (ports on its left,     │I│ (two W 20 L 18 pfets) │e│ 180: ports left)      │
+         │c │  IREF in its right      │R├───────────────────────┴─┴──────────────────────┤
+         │h │  column)                │E│ trim_dac (mirrored: IREF, PD on its left)      │
+     2.5 │  │ IOUT1 IOUT2 IOUT3 IOUT4 │F│ TRIM2 TRIM1 TRIM5 TRIM0 TRIM4 TRIM3   VSS      │
+       0 └──────────────────── VSS strap (m1), pin VSS ────────────────────────────────┘
+         x 0                   127   131                 197  206                 286.2
+```
+
+- The spine (x 197 to 206) holds four m4 risers, VBPC, VBP, VBN and PD, each from bm_core's port
+  down to the blocks it feeds: pgood's ports and startup's (m3 stubs), the mid channel's PD and VBP
+  runs, the capacitor's gate line, and trim_dac's VBP and VBPC buses (vias from m4 straight onto
+  its m3 buses, which trim_dac draws no m4 over). The start-up sits at the spine's foot, so its
+  kick reaches VBP in about 10 um of wire.
+- The mid channel (y 119 to 122) carries VSS (m1) and PD and VBP (m3) from the spine to the left
+  channel, which takes VBP and PD (m3) down to out_core's ports (VBP in m2 onto its m1 bus, PD in
+  m3 onto its m2 track), VDD (m2) from the top strap down to out_core's VDD track, and VSS (m1)
+  from the bottom strap up to the mid channel. trim_dac's PD is reached by an m4 drop from the
+  mid channel's PD run.
+- IREF runs in m3 from out_core's IREF riser (in its right column, where no other m3 lies at that
+  height) across the 4 um gap to trim_dac's IREF pin, the mirrored DAC's leftmost bottom pin: 92 um
+  of wire (7.6 fF to VSS, 1.0 fF to VDD, below).
+- VDD: the top strap (m3) lies on bm_core's VDD track and pgood's VDD pads; the left riser (m2)
+  feeds out_core, the right riser (m2) trim_dac's n-tap ring and the start-up's rail; the
+  capacitor's rings join trim_dac's ring in m1. VSS: the bottom strap (m1), the left riser, the mid
+  channel, and m1 jogs to bm_core's strap, pgood's and the start-up's rails and trim_dac's pin. Only
+  VSS taps the substrate.
+- The VBP capacitor is `netlist/cgm_bias.spice`'s XCVBP as drawn: two W 20, L 18 pfets from the
+  kit's generator, each in its n-tap ring on VDD, gates on VBP, in the space that trim_dac's low
+  height leaves beside out_core. A MIM capacitor over the arrays would save no area in this floor
+  plan (that space is there anyway), so the MOS capacitor and its figures stand.
+
+## Area
+
+Each block's bounding box from its GDS (the sign-off's area figure of its own configuration),
+against the plan's budgets ("Beyond the specification", steps 4 and 5):
+
+| part | drawn (um) | area (um^2) | budget (um^2) |
+|---|---|---|---|
+| bm_core | 190.1 x 96.5 | 18,341 | 28,000 |
+| trim_dac | 155.2 x 60.9 | 9,450.5 | 11,000 |
+| out_core | 119.6 x 115.9 | 13,868 | 13,868 |
+| pgood | 76.9 x 101.9 | 7,839.2 | 10,000 |
+| startup | 41.0 x 18.4 | 755.4 | 1,000 |
+| the five blocks | | 50,254 | 63,868 |
+| the top: straps, channels, spine, the VBP capacitor, unused space | | 12,853 | about 8,000 |
+| the macro | 286.2 x 220.5 | 63,107 | 72,000 |
+
+The top takes more than its 8,000 um^2 budget (the space above trim_dac beside out_core is mostly
+unused: about 8,500 um^2, of which the capacitor takes 1,000), and the macro stays within its
+72,000 um^2 because the blocks came in under theirs.
+
+## Pins
+
+From `lef/cgm_bias.lef` (Magic's `lef write`); positions in um from the macro's lower left corner,
+at the pin's centre line:
+
+| pin | edge | layer | position | width |
+|---|---|---|---|---|
+| VDD | top | met3 | the whole edge, x 0 to 286.2 | 1.75 |
+| VSS | bottom | met1 | the whole edge, x 0 to 286.2 | 1.0 |
+| IOUT1 | bottom | met3 | x 8.31 | 0.4 |
+| IOUT2 | bottom | met3 | x 35.31 | 0.4 |
+| IOUT3 | bottom | met3 | x 62.31 | 0.4 |
+| IOUT4 | bottom | met3 | x 89.31 | 0.4 |
+| TRIM2 | bottom | met2 | x 160.655 | 0.3 |
+| TRIM1 | bottom | met2 | x 183.855 | 0.3 |
+| TRIM5 | bottom | met2 | x 201.055 | 0.3 |
+| TRIM0 | bottom | met2 | x 207.055 | 0.3 |
+| TRIM4 | bottom | met2 | x 224.255 | 0.3 |
+| TRIM3 | bottom | met2 | x 247.455 | 0.3 |
+| EN | right | met3 | y 109.3 | 0.4 |
+| PGOOD | right | met3 | y 180.0 | 0.4 |
+
+The trim pins come out in the DAC's order of switches, which its common-centroid array sets. Every
+other shape of the macro is under an obstruction in the LEF (Magic's `lef write -hide`).
+
+## The top's wire loads
+
+The models configuration (`signoff/cgm_bias.toml`) still simulates `netlist/cgm_bias.spice` as a
+schematic over the blocks' extractions, so the top keeps a marked wire-load section, with each net's
+share of the wiring that no block's extraction holds: the net's capacitance in the whole macro
+extracted flat less its capacitance in each block that has it as a port (`make wire-loads`,
+`cgmbias/wireload.py`, on commit a92ddf4):
+
+| net | to VDD (fF) | to VSS and all else (fF) |
+|---|---|---|
+| VBP | 21.5 | 64.9 |
+| VBPC | 0.83 | 19.3 |
+| VBN | 0.03 (left out) | 17.4 |
+| VBNC | 0 | 0.03 (left out: the top does not wire it) |
+| PD | 3.09 | 58.1 |
+| IREF | 1.04 | 7.58 |
+
+Each was 20 fF to VSS before the drawing (IREF had none). With them, the models configuration's
+psrr at tt reads 0.0460 uA (`signoff sim signoff/cgm_bias.toml psrr --corner tt`, commit 2640029),
+against 0.0397 uA with the estimates; the whole macro extracted flat reads 0.0442 uA (`signoff sim
+signoff/cgm_bias_macro.toml psrr --corner tt`, commit 0ca4138).
+
+## Checks
+
+From the whole CI run (below, in the README).

@@ -42,10 +42,11 @@
 * its criterion where its sweep starts, no crossing in the sweep, a window that missed it) prints
 * no figure but a line "no figure: ...", and so do the figures over the bits then. Every run
 * checks that the macro runs (each output at least 1 uA and within 10 % of the largest, at both
-* held points of each segment), or its segment prints nothing. The held levels are averages over
-* 10 us (meas avg); a crossing is interpolated between the two samples that straddle it, found
-* with vector arithmetic, and the results live in a plot of their own, set only when found: no
-* figure can come from an earlier sweep (a failed .meas would keep its old value).
+* held points of each segment), or its segment prints nothing. All is vector arithmetic, no .meas
+* (a failed .meas keeps its old value, and each prints a line that reads as a figure): a held level
+* is the time average over 10 us (integ of the current masked to the window, over integ of the
+* mask), a crossing is interpolated between the two samples that straddle it, and the results
+* live in a plot of their own, each set only when found, so no figure comes from an earlier sweep.
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
@@ -142,17 +143,25 @@ foreach base 1 0
       let ra0 = s0 + 10e-6
       let rb1 = s0 + seglen - 10e-6
       let rb0 = rb1 - 10e-6
-      meas tran refa avg isum from=$&ra0 to=$&s1
-      meas tran refb avg isum from=$&rb0 to=$&rb1
+      let wa = (time ge ra0) * (time le s1)
+      let wb = (time ge rb0) * (time le rb1)
+      let g = integ(isum * wa)
+      let refa = g[n - 1] / vecmax(integ(wa))
+      let g = integ(isum * wb)
+      let refb = g[n - 1] / vecmax(integ(wb))
       * the macro runs: each output at least 1 uA, and within 10 % of the largest, at A and at B
       let running = 1
       foreach r 0 1
-        let f0 = ra0 * (1 - $r) + rb0 * $r
-        let f1 = s1 * (1 - $r) + rb1 * $r
-        meas tran o1 avg i(vm1) from=$&f0 to=$&f1
-        meas tran o2 avg i(vm2) from=$&f0 to=$&f1
-        meas tran o3 avg i(vm3) from=$&f0 to=$&f1
-        meas tran o4 avg i(vm4) from=$&f0 to=$&f1
+        let wr = wa * (1 - $r) + wb * $r
+        let tw = vecmax(integ(wr))
+        let g = integ(i(vm1) * wr)
+        let o1 = g[n - 1] / tw
+        let g = integ(i(vm2) * wr)
+        let o2 = g[n - 1] / tw
+        let g = integ(i(vm3) * wr)
+        let o3 = g[n - 1] / tw
+        let g = integ(i(vm4) * wr)
+        let o4 = g[n - 1] / tw
         let omin = o1
         let omin = omin * (omin le o2) + o2 * (o2 lt omin)
         let omin = omin * (omin le o3) + o3 * (o3 lt omin)
@@ -299,17 +308,26 @@ foreach up 1 0
       tran 20n $&td 0 $tmax uic
       let isum = i(vm1) + i(vm2) + i(vm3) + i(vm4)
       let aisum = abs(isum)
+      let n = length(isum)
       let te = {$res}.te
       let tx = {$res}.tx
       let td = {$res}.td
-      meas tran iend avg isum from=$&te to=$&td
-      meas tran ipeak max aisum from=$&tx to=$&td
+      let we = (time ge te) * (time le td)
+      let wx = (time ge tx) * (time le td)
+      let tw = vecmax(integ(we))
+      let g = integ(isum * we)
+      let iend = g[n - 1] / tw
+      let ipeak = vecmax(aisum * wx)
       if $trial eq 0
         if $up eq 1
-          meas tran o1 avg i(vm1) from=$&te to=$&td
-          meas tran o2 avg i(vm2) from=$&te to=$&td
-          meas tran o3 avg i(vm3) from=$&te to=$&td
-          meas tran o4 avg i(vm4) from=$&te to=$&td
+          let g = integ(i(vm1) * we)
+          let o1 = g[n - 1] / tw
+          let g = integ(i(vm2) * we)
+          let o2 = g[n - 1] / tw
+          let g = integ(i(vm3) * we)
+          let o3 = g[n - 1] / tw
+          let g = integ(i(vm4) * we)
+          let o4 = g[n - 1] / tw
           let omin = o1
           let omin = omin * (omin le o2) + o2 * (o2 lt omin)
           let omin = omin * (omin le o3) + o3 * (o3 lt omin)

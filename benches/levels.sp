@@ -26,27 +26,33 @@
 * levels: the error left at the slower rate, if the error falls with the rate.
 *
 * EN (trim code 32). en_on_v: the lowest EN level that, stepped up from 0 V and held, has the
-* outputs' sum within 0.1 % of its value with EN at VDD after ton_dwell (the last 10 us).
-* en_off_v: the highest EN level that, stepped down from VDD and held, keeps the sum below 0.1 %
-* of one unit (code 32) over the last 20 us of toff_dwell. Each by bisection, 11 steps between
-* 0 V and VDD (VDD / 2048). These are the outputs' levels, not PD's: between them the PD inverter
-* is half on and its power-down switches fight the core and the start-up kick, so the outputs are
-* neither on nor off (the core runs low or oscillates there). An integrator needs EN above en_on_v
-* for the bias and below en_off_v for power-down; PD at VDD/2 (benches/en_threshold.sp, the
-* start-up alone) lies between them.
+* outputs' sum within 0.1 % of its value with EN at VDD after ton_dwell (the last 10 us). en_off_v:
+* the highest EN level that, stepped down from VDD and held, keeps the sum below 0.1 % of one unit
+* (code 32) over the last 20 us of toff_dwell. en_idd_off_v: the highest EN level that, stepped down
+* from VDD and held, gives a supply current (outputs excluded) below 1 uA over the last 10 us of
+* toff_dwell, the pin table's power-down figure: below en_off_v the outputs are off, but the EN
+* input inverter draws shoot-through current until EN is below an NMOS threshold. Each by bisection, 9
+* steps between 0 V and VDD, and each printed at the bound that was tested and held (on: the lowest
+* level found on; the others: the highest found off), so within VDD / 512 on the safe side. These
+* are the outputs' levels, not PD's: between en_off_v and en_on_v the PD inverter is half on and its
+* power-down switches fight the core and the start-up kick, so the outputs are neither on nor off
+* (the core runs low or oscillates there). An integrator needs EN above en_on_v for the bias and
+* below en_idd_off_v for power-down; PD at VDD/2 (benches/en_threshold.sp, the start-up alone) lies
+* between them.
 *
 * Prints vih_trimK_v and vil_trimK_v (K = 0..5), vih_trim_v (the highest VIH) and vil_trim_v (the
 * lowest VIL), ibitK_ua (bit K's current with the others high, a quarter of the sum's change) and
 * ibitK_units (the same in units: near 1, 2, 4 ... 32, a check of the deck), rate_err_mv, en_on_v,
-* en_off_v, en_on_frac and en_off_frac (of VDD). A level that is not found (the pin already past
-* its criterion where its sweep starts, no crossing in the sweep, a window that missed it) prints
-* no figure but a line "no figure: ...", and so do the figures over the bits then. Every run
-* checks that the macro runs (each output at least 1 uA and within 10 % of the largest, at both
-* held points of each segment), or its segment prints nothing. All is vector arithmetic, no .meas
-* (a failed .meas keeps its old value, and each prints a line that reads as a figure): a held level
-* is the time average over 10 us (integ of the current masked to the window, over integ of the
-* mask), a crossing is interpolated between the two samples that straddle it, and the results
-* live in a plot of their own, each set only when found, so no figure comes from an earlier sweep.
+* en_off_v, en_idd_off_v, and each as a fraction of VDD (en_on_frac ...). A level that is not found
+* (the pin already past its criterion where its sweep starts, no crossing in the sweep, a window
+* that missed it) prints no figure but a line "no figure: ...", and so do the figures over the bits
+* then. Every run checks that the macro runs (each output at least 1 uA and within 10 % of the
+* largest, at both held points of each segment), or its segment prints nothing. All is vector
+* arithmetic, no .meas (a failed .meas keeps its old value, and each prints a line that reads as a
+* figure): a held level is the time average over 10 us (integ of the current masked to the window,
+* over integ of the mask), a crossing is interpolated between the two samples that straddle it, and
+* the results live in a plot of their own, each set only when found, so no figure comes from an
+* earlier sweep.
 .include ../netlist/cgm_bias.spice
 .param code=32 tramp=10u
 .include drive.inc
@@ -58,7 +64,7 @@ VH3 OUT3 0 2.0
 VH4 OUT4 0 2.0
 * KLU: the same figures as the default solver, in half the time; no .noise here
 .options klu
-.save i(vm1) i(vm2) i(vm3) i(vm4) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(en)
+.save i(vm1) i(vm2) i(vm3) i(vm4) i(vsup) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(en)
 .control
 * sweep times (s), the window (V), the largest time step (s) and EN's dwell times (s)
 set tfast = 0.5e-3
@@ -279,19 +285,21 @@ alter @vt2[pwl] = [ 0 0 10e-6 0 ]
 alter @vt3[pwl] = [ 0 0 10e-6 0 ]
 alter @vt4[pwl] = [ 0 0 10e-6 0 ]
 alter @vt5[pwl] = [ 0 0 10e-6 $vdd ]
-* up 1 (on): EN low through the power-up, stepped up to the level at 50 us and held ton_dwell;
-* up 0 (off): EN high through the power-up, stepped down and held toff_dwell. Trial 0, at VDD
-* with up 1, is the reference: the sum with EN at VDD. Trial 1 is at 0 V (on must fail, off
-* must hold); trials 2 to 12 bisect between 0 V and VDD.
+* mode 1 (on): EN low through the power-up, stepped up to the level at 50 us and held ton_dwell.
+* mode 0 (off) and mode 2 (low supply current): EN high through the power-up, stepped down to
+* the level and held toff_dwell. Trial 0, at VDD in mode 1, is the reference: the sum with EN at
+* VDD. Trial 1 is at 0 V (on must fail there, off and low supply current must hold); trials 2 to
+* 10 bisect between 0 V and VDD.
 let ion = -1
-let ok = 1
-foreach up 1 0
+foreach mode 1 0 2
   setplot $res
+  let on = 1 * ($mode eq 1)
+  let ok = 1
   let lo = 0
   let hi = $vdd
-  foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12
-    * (no trial 0 for off)
-    if ($trial ne 0) or ($up eq 1)
+  foreach trial 0 1 2 3 4 5 6 7 8 9 10
+    * (trial 0 in mode 1 only)
+    if ($trial ne 0) or ($mode eq 1)
       setplot $res
       let lev = (lo + hi) / 2
       if $trial eq 0
@@ -300,8 +308,8 @@ foreach up 1 0
       if $trial eq 1
         let lev = 0
       end
-      let a = (1 - $up) * $vdd
-      let td = 50e-6 + $up * $ton_dwell + (1 - $up) * $toff_dwell
+      let a = (1 - on) * $vdd
+      let td = 50e-6 + on * $ton_dwell + (1 - on) * $toff_dwell
       let te = td - 10e-6
       let tx = td - 20e-6
       alter @ven[pwl] = [ 0 0 10e-6 $&a 50e-6 $&a 50.1e-6 $&lev $&td $&lev ]
@@ -318,42 +326,48 @@ foreach up 1 0
       let g = integ(isum * we)
       let iend = g[n - 1] / tw
       let ipeak = vecmax(aisum * wx)
+      * the supply current: VSUP's, sourced (negative), outputs excluded (they sink from OUTk)
+      let g = integ(-i(vsup) * we)
+      let idd = g[n - 1] / tw
       if $trial eq 0
-        if $up eq 1
-          let g = integ(i(vm1) * we)
-          let o1 = g[n - 1] / tw
-          let g = integ(i(vm2) * we)
-          let o2 = g[n - 1] / tw
-          let g = integ(i(vm3) * we)
-          let o3 = g[n - 1] / tw
-          let g = integ(i(vm4) * we)
-          let o4 = g[n - 1] / tw
-          let omin = o1
-          let omin = omin * (omin le o2) + o2 * (o2 lt omin)
-          let omin = omin * (omin le o3) + o3 * (o3 lt omin)
-          let omin = omin * (omin le o4) + o4 * (o4 lt omin)
-          let omax = o1
-          let omax = omax * (omax ge o2) + o2 * (o2 gt omax)
-          let omax = omax * (omax ge o3) + o3 * (o3 gt omax)
-          let omax = omax * (omax ge o4) + o4 * (o4 gt omax)
-          if (omin ge 1e-6) and (omin ge 0.9 * omax)
-            let {$res}.ion = iend
-          end
+        let g = integ(i(vm1) * we)
+        let o1 = g[n - 1] / tw
+        let g = integ(i(vm2) * we)
+        let o2 = g[n - 1] / tw
+        let g = integ(i(vm3) * we)
+        let o3 = g[n - 1] / tw
+        let g = integ(i(vm4) * we)
+        let o4 = g[n - 1] / tw
+        let omin = o1
+        let omin = omin * (omin le o2) + o2 * (o2 lt omin)
+        let omin = omin * (omin le o3) + o3 * (o3 lt omin)
+        let omin = omin * (omin le o4) + o4 * (o4 lt omin)
+        let omax = o1
+        let omax = omax * (omax ge o2) + o2 * (o2 gt omax)
+        let omax = omax * (omax ge o3) + o3 * (o3 gt omax)
+        let omax = omax * (omax ge o4) + o4 * (o4 gt omax)
+        if (omin ge 1e-6) and (omin ge 0.9 * omax)
+          let {$res}.ion = iend
         end
       else
         let ion = {$res}.ion
-        * on: within 0.1 % of the sum with EN at VDD; off: below 0.1 % of one unit (code 32)
+        let on = {$res}.on
+        * on: within 0.1 % of the sum with EN at VDD; off: below 0.1 % of one unit (code 32);
+        * low supply current: below 1 uA (the power-down figure of the pin table)
         let good = abs(iend - ion) le (1e-3 * ion)
-        if $up eq 0
+        if $mode eq 0
           let good = ipeak le (1e-3 * ion / 92)
         end
+        if $mode eq 2
+          let good = idd le 1e-6
+        end
         if $trial eq 1
-          if (good eq $up) or (ion lt 0)
+          if (good eq on) or (ion lt 0)
             let {$res}.ok = 0
           end
         else
-          * on: a level that passes bounds the on level from above; off: from below
-          if good eq $up
+          * on: a level that passes bounds the level from above; the others: from below
+          if good eq on
             let {$res}.hi = {$res}.lev
           else
             let {$res}.lo = {$res}.lev
@@ -364,20 +378,29 @@ foreach up 1 0
   end
   setplot $res
   if (ok eq 1) and (ion gt 0)
-    let lev = $up * hi + (1 - $up) * lo
+    let lev = on * hi + (1 - on) * lo
     let frac = lev / $vdd
-    if $up eq 1
+    if $mode eq 1
       echo "en_on_v = $&lev"
       echo "en_on_frac = $&frac"
-    else
+    end
+    if $mode eq 0
       echo "en_off_v = $&lev"
       echo "en_off_frac = $&frac"
     end
+    if $mode eq 2
+      echo "en_idd_off_v = $&lev"
+      echo "en_idd_off_frac = $&frac"
+    end
   else
-    if $up eq 1
+    if $mode eq 1
       echo "no figure: en_on (the macro not running with EN at VDD, or on with EN at 0 V)"
-    else
+    end
+    if $mode eq 0
       echo "no figure: en_off (the macro not running with EN at VDD, or not off with EN at 0 V)"
+    end
+    if $mode eq 2
+      echo "no figure: en_idd_off (the macro not running with EN at VDD, or the supply current not below 1 uA with EN at 0 V)"
     end
   end
 end

@@ -12,9 +12,13 @@ and every block is also drawn, each by a short Magic script from the kit's devic
 the matching it needs (`layout/NAME.tcl`, `doc/NAME_layout.md`): the core with M1 between its four
 M2, the trim DAC's 123 units in one common-centroid array, the output core (the input mirror and
 the four cells) in another, the power-good comparator's pair in a centroid row, and the start-up.
-Each drawn block is checked alone (DRC, LVS, extraction and one row of its own), and every row of
-the specification runs with all five extracted. The macro's own drawing, which joins them, is not
-made yet.
+A sixth script, `layout/cgm_bias.tcl`, places the five into the macro, 286.2 x 220.5 um, and draws
+the top by hand (straps, straight runs on named layers, the VBP capacitor, the pins at the edges);
+its LEF is in `lef/` (`doc/cgm_bias_layout.md`). Each drawn block is checked alone (DRC, LVS,
+extraction and one row of its own), the whole macro likewise (DRC, LVS, flat extraction, the LEF,
+and the supply-ripple row on the whole macro extracted), and every row of the specification runs
+with all five blocks extracted under the top, whose wire loads come from the macro's extraction.
+It is for the designer who places it on a chip: the pins, their levels and their places are below.
 
 ```
           VDD ─────┬─────────────────┬───────────────────┬──────────────────┐
@@ -26,47 +30,67 @@ made yet.
    PD (EN low) powers down bm_core, trim_dac, out_core and pgood; the kick acts only with EN high.
 ```
 
+```
+ y 220.5 ┌─────────────────────── VDD (m3, the whole top edge) ────────────────────────┐
+         │ bm_core (ports on its right edge) ─────────────►│spine│ pgood       PGOOD ─┤ m3, y 180.0
+     123 ├─ mid channel: VSS, PD, VBP to the left channel ─┤     ├────────────────────┤
+         │ out_core           │ VBP capacitor              │     │ startup        EN ─┤ m3, y 109.3
+      63 │                    ├──────────────────────────────────────────────────────┤
+         │                    │ trim_dac                                             │
+         │ IOUT1..4 at x 8-89 │ TRIM2 1 5 0 4 3 at x 161-247 (m2)                    │
+       0 └─────────────────────── VSS (m1, the whole bottom edge) ─────────────────────┘
+           x 0             127  131                        197   206              286.2 um
+```
+
 ## Pins
 
-| pin | direction | what |
-|---|---|---|
-| VDD | supply | 3.0 to 3.6 V |
-| VSS | supply | ground, the only net that taps the substrate |
-| EN | input | high = on; a weak pull-down reads an open pin as off; low powers every block down (outputs below 10 nA, supply below 1 uA) |
-| TRIM0..TRIM5 | inputs, static | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on); 32 is untrimmed; each output is (60 + code)/92 of the untrimmed current |
-| IOUT1..IOUT4 | analog outputs (sinks) | 20 uA each at the trimmed code, regulated from 1.6 to 3.0 V; each is a regulated-cascode sink |
-| PGOOD | output | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low |
+Positions from `lef/cgm_bias.lef` (um from the macro's lower left corner); levels from the levels
+bench at tt, slow and fast (`doc/datasheet.md`, "Input levels").
+
+| pin | direction | edge, layer, position | what |
+|---|---|---|---|
+| VDD | supply | top, met3, whole edge | 3.0 to 3.6 V |
+| VSS | supply | bottom, met1, whole edge | ground, the only net that taps the substrate |
+| EN | input | right, met3, y 109.3 | high = on; a weak pull-down reads an open pin as off; low powers every block down (outputs below 10 nA, supply below 1 uA). VIH 2.21 V, VIL 1.35 V |
+| TRIM0..TRIM5 | inputs, static | bottom, met2, x 207.055, 183.855, 160.655, 247.455, 224.255, 201.055 | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on); 32 is untrimmed; each output is (60 + code)/92 of the untrimmed current. VIH 2.89 V, VIL 1.79 V: drive from logic on VDD, not from 1.8 V |
+| IOUT1..IOUT4 | analog outputs (sinks) | bottom, met3, x 8.31, 35.31, 62.31, 89.31 | 20 uA each at the trimmed code, regulated from 1.6 to 3.0 V; each is a regulated-cascode sink |
+| PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low |
 
 ## Key parameters
 
-Over tt, slow and fast (the corners below); from the whole CI run on commit 0a749cd, all five leaf
-blocks extracted, unless named. Full table: `doc/datasheet.md`.
+Over tt, slow and fast (the corners below); from the whole CI run on commit 9842c04, all five
+blocks extracted under the top with its wire loads from the drawn macro, unless named. Full
+table: `doc/datasheet.md`.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.09 | 0.95 | % |
 | each output after trim, -40 / 27 / 125 C (tt, model, `make model-records`, doc/model_records.md) | 14.02 | 20.01 | 28.76 | uA |
 | output resistance, 1.6 to 3.0 V | 8.15 | 20.6 | 29.5 | GOhm |
+| output ripple, 100 mV pk-pk at 1 MHz on VDD (the whole macro extracted flat) | 0.044 | 0.044 | 0.052 | uA pk-pk |
 | output-to-output mismatch (sigma, 40 samples, tt; 95 % interval 0.28 to 0.44) | | 0.345 | | % |
 | phase margin, 2 pF | 85.1 | 85.3 | 85.7 | deg |
 | supply current, outputs excluded | 37.0 | 64.4 | 123.3 | uA |
-| output noise, 10 Hz to 1 MHz, rms | 4.49 | 4.76 | 5.00 | nA |
+| output noise, 10 Hz to 1 MHz, rms | 4.49 | 4.75 | 5.00 | nA |
 | gm of a pair biased by one output, -40 to 125 C (spread, `make plots`, doc/plots/README.md) | | 9 | | % |
-| area of the five leaves, each its drawing's bounding box (the macro not drawn yet) | | 50,254 | | um^2 |
+| input levels of EN and TRIM0..5: VIL / VIH (levels bench, commit 9842c04; drive from logic on VDD) | 1.35 | | 2.89 | V |
+| area: the macro's bounding box, 286.2 x 220.5 um (plan: 72,000) | | 63,107 | | um^2 |
 
 ## Results
 
-From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `0a749cd`,
-2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench ran
-on the sign-off's netlist, which holds all five leaf blocks drawn and extracted (capacitance only,
-`signoff/cgm_bias.toml`'s layout keys) under the top, `netlist/cgm_bias.spice`, a schematic with
-estimated wire loads between the blocks (until the macro is drawn). That is more than the
-specification asks (its extracted rows run the drawn output core with the rest schematic); its
-rows marked schematic ran on that netlist too. The sign-off's own table marks each locked row
-with the view that the specification names for it. The model row compares the behavioural model
-with that netlist. The worst over the corners is given, with its corner: tt is 27 C, 3.3 V; slow
-is ss, res and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V. The datasheet,
-`doc/datasheet.md`, gives min / typ / max for each, and the figures that no row bounds.
+From the whole CI run (`.ci/run` on a clean clone, which runs `make test`) on commit `9842c04`,
+2026-12-25: `SIGNOFF PASS` on each configuration, nothing in `signoff/pending`. Every bench of
+`signoff/cgm_bias.toml` ran on the sign-off's netlist, which holds all five blocks drawn and
+extracted (capacitance only, its layout keys) under the top, `netlist/cgm_bias.spice`, a
+schematic whose wire loads between the blocks are set from the drawn macro's extraction (`make
+wire-loads`, doc/cgm_bias_layout.md). That is more than the specification asks (its extracted
+rows run the drawn output core with the rest schematic); its rows marked schematic ran on that
+netlist too. The sign-off's own table marks each locked row with the view that the specification
+names for it. The model row compares the behavioural model with that netlist. The psrr row also
+runs on the whole macro extracted flat (`signoff/cgm_bias_macro.toml`, below). The worst over the
+corners is given, with its corner: tt is 27 C, 3.3 V; slow is ss, res and cap high, -40 C, 3.0 V;
+fast is ff, res and cap low, 125 C, 3.6 V. The datasheet, `doc/datasheet.md`, gives min / typ /
+max for each, and the figures that no row bounds.
 
 | row | limit | worst | where | least .. greatest | view | status |
 |---|---|---|---|---|---|---|
@@ -77,24 +101,28 @@ is ss, res and cap high, -40 C, 3.0 V; fast is ff, res and cap low, 125 C, 3.6 V
 | trim_mismatch: the same, 20 mismatch samples | at most 2 % | 0.95 % | tt, sample 16 | 0.14 .. 0.95 (codes 28 to 32) | all extracted | met |
 | rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
 | rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
-| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.046 uA | slow | 0.039 .. 0.046 | all extracted | met |
+| psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.055 uA | slow | 0.046 .. 0.055 | all extracted | met |
+| psrr_macro (the macro's configuration): the same on the whole macro extracted flat | at most 0.2 uA pk-pk | 0.052 uA | slow | 0.044 .. 0.052 | whole macro extracted | met |
 | match: sigma of (I1 - I2)/mean, 40 samples | at most 1 % | 0.345 % | tt | 0.345 (95 %: 0.28 .. 0.44) | all extracted | met |
 | phase_margin: each cell, 2 pF, 1.6 / 2.0 / 3.0 V | at least 50 deg | 85.1 deg | slow | 85.1 .. 85.7 | all extracted | met |
-| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.71 us | slow | 8.83 .. 9.71 | all extracted | met |
-| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.77 us | slow | 7.64 .. 9.77 | all extracted | met |
+| settle: 10 us ramp to every output within 10 % | at most 20 us | 9.67 us | slow | 8.78 .. 9.67 | all extracted | met |
+| pgood_time: 10 us ramp to PGOOD high | at most 20 us | 9.76 us | slow | 7.62 .. 9.76 | all extracted | met |
 | pgood_floor: lowest VDD with PGOOD high | at least 2.2 V | 2.50 V | tt | 2.50 .. 2.57 | all extracted | met |
 | model: model against transistors, trimmed current | at most 0.5 % | 0.109 % | fast | 0.020 .. 0.109 | model, fitted without the corner's temperature, against all extracted | met |
-| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.43 us | slow | 1.73 .. 2.43 | all extracted | met |
+| t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.41 us | slow | 1.73 .. 2.41 | all extracted | met |
 | idd_off (project): supply current with EN low | at most 1 uA | 0.0062 uA | fast | 0.0044 .. 0.0062 | all extracted | met |
 | iout_off (project): output current with EN low | at most 10 nA | 0.083 nA | fast | 0.005 .. 0.083 | all extracted | met |
-| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.82 % | fast | 0.14 .. 0.82 | all extracted | met |
+| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.83 % | fast | 0.14 .. 0.83 | all extracted | met |
 | kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | all extracted | met |
 
-rout, psrr, phase_margin and the startup rows are the worse of code 32 and the part's trimmed code
-at each corner. Each drawn block's own configuration, the block alone, extracted (the same run):
+rout, psrr (both), phase_margin and the startup rows are the worse of code 32 and the part's
+trimmed code at each corner. With the top's wire loads from the drawing the psrr row rose from
+0.039 .. 0.046 uA (CI run on 0a749cd, estimated wire loads) to 0.046 .. 0.055 uA; the drawn top adds
+coupling to VDD (21.5 fF on VBP, 3.1 fF on PD) that the estimates did not hold. Each drawn block's own configuration, and the macro's (the same run):
 
 | configuration | checks | its row | tt / slow / fast | area, budget (um^2) |
 |---|---|---|---|---|
+| signoff/cgm_bias_macro.toml | DRC, LVS of the whole macro, flat extraction, LEF check, the committed LEF equal to the one built, layout fault of the top (VBPC's riser on trim_dac's VBP bus) refused by LVS | psrr_macro, at most 0.2 uA pk-pk | 0.044 / 0.052 / 0.045 uA | 63,107 (72,000) |
 | signoff/out_core.toml | DRC, LVS, extraction, layout fault (one M3 finger's gate on IREF) refused by LVS | out_error, at most 0.2 % | 0.090 / 0.062 / 0.168 % | 13,868 (about 14,400) |
 | signoff/bm_core.toml | DRC, LVS, extraction, layout fault (one M2 finger's source on VSS, past R) refused by LVS | core_start, at most 5 us | 2.45 / 2.33 / 2.04 us | 18,341 (28,000) |
 | signoff/trim_dac.toml | DRC, LVS, extraction | dac_law, at most 0.1 % | 0.0015 / 0.0015 / 0.0015 % | 9,450.5 (11,000) |
@@ -104,9 +132,10 @@ at each corner. Each drawn block's own configuration, the block alone, extracted
 The verdicts of that run: `signoff/cgm_bias.toml` `SIGNOFF PASS` (18 of 18 rows; three planted
 faults caught: the trim procedure's inverted step; the trim DAC's fixed group built from 59 units,
 patched into its drawing and its schematic together, caught by the model row; the start-up's
-sense device gated by VBP, likewise, caught by the settle row); each block's configuration above
-`SIGNOFF PASS`; `signoff/crossing_cases.toml` `SIGNOFF PASS` (the crossing cases that were
-mended, below).
+sense device gated by VBP, likewise, caught by the settle row); `signoff/cgm_bias_macro.toml`
+`SIGNOFF PASS` (DRC, LVS, extraction, LEF, rebuilt, its row, its fault); each block's
+configuration above `SIGNOFF PASS`; `signoff/crossing_cases.toml` `SIGNOFF PASS` (the crossing
+cases that were mended, below). `make test` took 847 s on 8 cores.
 
 **Model.** `cgmbias/model.py` is the behavioural model: the core's law I_C = 2 (1 - 1/sqrt K)^2 /
 (mu Cox (W/L) R^2) with its temperature and supply terms, the trim law (I_C/44)(60 + code) as
@@ -152,8 +181,8 @@ PATH):
 `make test` is the test command: pytest (the trim procedure, the measurements, the loop cut and
 the device finders, the ngspice session, and the bench rule on the transistors), then `signoff
 run` whole on each configuration in `signoff/`, then the pending list; it first builds the five
-drawn blocks' GDS (`make layout`), since CI builds everything from source. In the whole run of
-`.ci/run` on a clean clone of commit 0a749cd, `make test` took 927 s on 8 cores; the
+drawn blocks' GDS and the macro's GDS, LEF and device-only top (`make layout`), since CI builds everything from source. In the whole run of
+`.ci/run` on a clean clone of commit 9842c04, `make test` took 847 s on 8 cores; the
 specification aims at 30 minutes.
 
 ## Sign-off
@@ -167,9 +196,10 @@ that everything that failed stands in `signoff/pending`.
 | path | what |
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
-| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code); each drawn block's own deck: out_core.sp, core_start.sp (bm_core started by the start-up block), trim_dac.sp (dac_law over the 64 codes), en_threshold.sp (startup), pgood_rise.sp; short.sp (one output shorted: the others' crosstalk) and gm.sp (the gm a pair keeps over temperature), for the datasheet; model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins, trim_supply and pgood_ok_trip (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
-| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets; the output cells, the core's devices and the start-up kick found by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas) |
-| `layout/` | out_core.tcl, bm_core.tcl, trim_dac.tcl, startup.tcl, pgood.tcl (the drawn blocks: Magic, the kit's generators, `make layout`), plot_layout.py (the layout pictures, `make layout-png`) |
-| `signoff/` | cgm_bias.toml (the macro's configuration), cgm_bias.limits.toml (lock copy), out_core.toml, bm_core.toml, trim_dac.toml, startup.toml, pgood.toml (each drawn block alone: DRC, LVS, extraction, one row; out_core's and bm_core's layout faults), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
+| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code); each drawn block's own deck: out_core.sp, core_start.sp (bm_core started by the start-up block), trim_dac.sp (dac_law over the 64 codes), en_threshold.sp (startup), pgood_rise.sp; short.sp (one output shorted: the others' crosstalk), gm.sp (the gm a pair keeps over temperature) and levels.sp (VIH and VIL of the trim pins, EN's levels), for the datasheet; model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins, trim_supply and pgood_ok_trip (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
+| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets; the output cells, the core's devices and the start-up kick found by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas), wireload.py (the top's share of each net's capacitance, `make wire-loads`) |
+| `layout/` | out_core.tcl, bm_core.tcl, trim_dac.tcl, startup.tcl, pgood.tcl (the drawn blocks: Magic, the kit's generators, `make layout`), cgm_bias.tcl (the macro: the five placed, the top drawn, its GDS and LEF), plot_layout.py (the layout pictures, `make layout-png`) |
+| `lef/` | cgm_bias.lef, the macro's LEF: generated by layout/cgm_bias.tcl (`make layout`, then `make lef`), held equal to the one just built by the macro's configuration |
+| `signoff/` | cgm_bias.toml (the specification's rows, the top over the extracted blocks), cgm_bias.limits.toml (lock copy), cgm_bias_macro.toml (the whole macro drawn: DRC, LVS, flat extraction, LEF, the committed LEF, psrr on the whole macro, a layout fault of the top), out_core.toml, bm_core.toml, trim_dac.toml, startup.toml, pgood.toml (each drawn block alone: DRC, LVS, extraction, one row; out_core's and bm_core's layout faults), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |
 | `tests/` | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
-| `doc/` | the datasheet (datasheet.md), design notes, review table, the second reading of the plan, the drawn blocks (NAME_layout.md for each, and their generated pictures NAME_layout.png), the crossings record (crossings.md, generated), the model's records (model_records.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots` and `make model-records`) |
+| `doc/` | the datasheet (datasheet.md), design notes, review table, the second reading of the plan, the drawn blocks and the macro (NAME_layout.md for each, and their generated pictures NAME_layout.png), the crossings record (crossings.md, generated), the model's records (model_records.md, generated), plots/ (the datasheet's main curves and their index, generated by `make plots` and `make model-records`) |

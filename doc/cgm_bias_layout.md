@@ -73,9 +73,10 @@ against the plan's budgets ("Beyond the specification", steps 4 and 5):
 | the top: straps, channels, spine, the VBP capacitor, unused space | | 12,853 | about 8,000 |
 | the macro | 286.2 x 220.5 | 63,107 | 72,000 |
 
-The top takes more than its 8,000 um^2 budget (the space above trim_dac beside out_core is mostly
-unused: about 8,500 um^2, of which the capacitor takes 1,000), and the macro stays within its
-72,000 um^2 because the blocks came in under theirs.
+The top takes 4,853 um^2 more than its 8,000 um^2 budget: trim_dac is half as tall as out_core
+beside it, and the space left above it (about 155 x 55 um) holds only the start-up, the VBP
+capacitor (about 930 um^2) and the spine's runs. The macro stays within its 72,000 um^2 because the
+blocks came in 13,614 um^2 under theirs.
 
 ## Pins
 
@@ -126,4 +127,20 @@ signoff/cgm_bias_macro.toml psrr --corner tt`, commit 0ca4138).
 
 ## Checks
 
-From the whole CI run (below, in the README).
+From the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 9842c04:
+`signoff run signoff/cgm_bias_macro.toml` says SIGNOFF PASS.
+
+- DRC: no violation in KLayout's deck or in Magic's full rules, on the whole macro (the blocks'
+  GDS are placed as written: Magic reads them read-only).
+- LVS: the flat extraction of the whole macro matches the top (build/layout/cgm_bias_lvs.spice)
+  with its five blocks' files. The layout fault `macro_vbpc_on_vbp` (tests/faults/, a patch of
+  this script: VBPC's riser lands on trim_dac's VBP bus at the array's top edge) is refused by
+  LVS.
+- LEF: the check passes (size, each pin on its own net's metal, all other metal under an
+  obstruction); the committed `lef/cgm_bias.lef` equals the one just built.
+- Area: 63,107 um^2.
+- The row psrr_macro, output ripple with 100 mV pk-pk at 1 MHz on VDD, on the whole macro
+  extracted flat (the benches find each output cell by its nets: IOUTk, and VBP as M7's gate net):
+  0.044 (tt), 0.052 (slow), 0.045 uA (fast), limit 0.2 uA pk-pk. The models configuration's psrr
+  row, the top as a schematic with the wire loads above over the extracted blocks, read 0.046,
+  0.055 and 0.047 uA in the same run.

@@ -20,6 +20,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from . import loopcut
+
 # the nets between the blocks, and the blocks that have each as a port (netlist/cgm_bias.spice)
 TOP_NETS = {
     "VBP": ("bm_core", "startup", "trim_dac", "out_core", "pgood"),
@@ -52,7 +54,7 @@ def caps(text: str) -> dict:
     out = defaultdict(float)
     for line in text.splitlines():
         s = line.strip()
-        if not s or s[0] not in "cC" or s.lower().startswith(".control"):
+        if not s or s[0] not in "cC":
             continue
         m = _CAP.match(s)
         if not m:
@@ -65,11 +67,15 @@ def caps(text: str) -> dict:
 
 
 def ports(text: str) -> list:
-    """The port names of the file's first .subckt line, upper-cased."""
-    m = re.search(r"(?im)^\.subckt\s+\S+((?:\s+[^\s=]+)*)", text)
-    if not m:
-        raise WireLoadError("no .subckt line")
-    return [p.upper() for p in m.group(1).split()]
+    """The port names of the file's one subcircuit (cgmbias/loopcut.py parse), upper-cased."""
+    try:
+        subckts, _ = loopcut.parse(text)
+    except loopcut.CutError as e:
+        raise WireLoadError(str(e)) from None
+    if len(subckts) != 1:
+        raise WireLoadError(f"expected one .subckt, found {len(subckts)}")
+    (sub,) = subckts.values()
+    return [p.upper() for p in sub.ports]
 
 
 def split(c: dict, net: str) -> tuple:

@@ -21,7 +21,10 @@ XPG  VDD VSS PD VBN VBP PGOOD pgood
 
 * VBP decoupled to VDD, so every PMOS source of the macro sees no Vsg ripple from VDD
 * (plan: about 2 pF). pfet used as a capacitor, gate on VBP, channel inverted whenever the core
-* runs (Vsg about 1.4 V > |Vth| 1.0 V); 2 x 20 x 18 um = 720 um^2 at about 2.9 fF/um^2 = 2.1 pF.
+* runs: Vsg 1.32 / 1.34 / 1.35 V against |Vth| 1.02 / 1.18 / 0.79 V, Cgg 0.84 / 0.76 / 0.90 pF
+* each, 1.5 to 1.8 pF for the two (tt / slow / fast; the psrr deck's power-up at code 32 on the
+* whole macro drawn and extracted, the drawing of a92ddf4, trial runs). Drawn by
+* layout/cgm_bias.tcl as two W 20 L 18 pfets, each in its n-tap ring.
 XCVBP VDD VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=18 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --- wire loads (the top's share of each net between the blocks, from the drawn macro: the whole

@@ -67,3 +67,8 @@ def test_garbled_capacitor_line_fails():
         w.caps("C1 a b\n")
     with pytest.raises(w.WireLoadError):
         w.caps("C1 a b lots\n")
+
+
+def test_block_file_without_a_subcircuit_fails():
+    with pytest.raises(w.WireLoadError, match="one .subckt"):
+        w.ports("* nothing here\nC1 a b 1f\n")

@@ -73,7 +73,7 @@ table: `doc/datasheet.md`.
 | supply current, outputs excluded | 37.0 | 64.4 | 123.3 | uA |
 | output noise, 10 Hz to 1 MHz, rms | 4.49 | 4.75 | 5.00 | nA |
 | gm of a pair biased by one output, -40 to 125 C (spread, `make plots`, doc/plots/README.md) | | 9 | | % |
-| input levels of EN and TRIM0..5: VIL / VIH (levels bench, commit 9842c04; drive from logic on VDD) | 1.35 | | 2.89 | V |
+| input levels of EN and TRIM0..5: VIL / VIH (levels bench, commit 9842c04, extracted; drive from logic on VDD) | 1.35 | | 2.89 | V |
 | area: the macro's bounding box, 286.2 x 220.5 um (plan: 72,000) | | 63,107 | | um^2 |
 
 ## Results

@@ -18,7 +18,8 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 ## Floor plan
 
-286.2 x 220.5 um (63,107 um^2, the sign-off's area figure), against the plan's 72,000 um^2.
+286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04), against the
+plan's 72,000 um^2.
 
 ```
  y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
@@ -37,15 +38,15 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 - The spine (x 197 to 206) holds four m4 risers, VBPC, VBP, VBN and PD, each from bm_core's port
   down to the blocks it feeds: pgood's ports and startup's (m3 stubs), the mid channel's PD and VBP
   runs, the capacitor's gate line, and trim_dac's VBP and VBPC buses (vias from m4 straight onto
-  its m3 buses, which trim_dac draws no m4 over). The start-up sits at the spine's foot, so its
-  kick reaches VBP in about 10 um of wire.
+  its m3 buses, which trim_dac draws no m4 over). The start-up sits at the spine's foot: its VBP
+  pin (where its kick's drain comes out) meets the VBP riser over a 7 um m3 stub.
 - The mid channel (y 119 to 122) carries VSS (m1) and PD and VBP (m3) from the spine to the left
   channel, which takes VBP and PD (m3) down to out_core's ports (VBP in m2 onto its m1 bus, PD in
   m3 onto its m2 track), VDD (m2) from the top strap down to out_core's VDD track, and VSS (m1)
   from the bottom strap up to the mid channel. trim_dac's PD is reached by an m4 drop from the
   mid channel's PD run.
 - IREF runs in m3 from out_core's IREF riser (in its right column, where no other m3 lies at that
-  height) across the 4 um gap to trim_dac's IREF pin, the mirrored DAC's leftmost bottom pin: 92 um
+  height) across the 4 um gap to trim_dac's IREF pin, the mirrored DAC's leftmost bottom pin: about 90 um
   of wire (7.6 fF to VSS, 1.0 fF to VDD, below).
 - VDD: the top strap (m3) lies on bm_core's VDD track and pgood's VDD pads; the left riser (m2)
   feeds out_core, the right riser (m2) trim_dac's n-tap ring and the start-up's rail; the
@@ -55,12 +56,14 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 - The VBP capacitor is `netlist/cgm_bias.spice`'s XCVBP as drawn: two W 20, L 18 pfets from the
   kit's generator, each in its n-tap ring on VDD, gates on VBP, in the space that trim_dac's low
   height leaves beside out_core. A MIM capacitor over the arrays would save no area in this floor
-  plan (that space is there anyway), so the MOS capacitor and its figures stand.
+  plan (that space is there anyway), so the MOS capacitor and its figures stand: 1.5 to 1.8 pF for
+  the two over the corners (Cgg in trial runs of the psrr deck on the whole macro extracted; the
+  figures are in its comment in netlist/cgm_bias.spice), a little under the plan's "about 2 pF".
 
 ## Area
 
-Each block's bounding box from its GDS (the sign-off's area figure of its own configuration),
-against the plan's budgets ("Beyond the specification", steps 4 and 5):
+Each block's bounding box from its GDS (the sign-off's area figure of its own configuration, in
+the CI run on 9842c04), against the plan's budgets ("Beyond the specification", steps 4 and 5):
 
 | part | drawn (um) | area (um^2) | budget (um^2) |
 |---|---|---|---|

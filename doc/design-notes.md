@@ -267,29 +267,30 @@ the block's layout key set.
     the bench prints no figure unless the common source lies within 1.6 to 3.0 V
     (cgmbias/post.py gm, with a test).
 46. **Two blocks drew device cells of the same name** (`d_col`, `d_sw1` in bm_core and
-    trim_dac). Placing both GDS in one macro, Magic warned that each cell "already existed" and
+    trim_dac; the first trial build of layout/cgm_bias.tcl, before a92ddf4). Placing both GDS in one macro, Magic warned that each cell "already existed" and
     kept the one it read last, so one block would have been drawn with the other's devices. Fix:
     bm_core's two cells renamed (`bm_col`, `bm_sw1`; its LVS and row unchanged), and `make
     layout` stops when the macro's build log holds that warning.
 47. **The VBP capacitor's two n-wells 1.4 um apart** (the first `signoff run
-    signoff/cgm_bias_macro.toml --only drc` on the drawn macro: Magic's nwell.8, HV n-well to HV
+    signoff/cgm_bias_macro.toml --only drc` on the drawn macro, before a92ddf4: Magic's nwell.8, HV n-well to HV
     n-well under 2.0 um, at x 172 to 174). Cause: the two W 20, L 18 pfets placed at a 22 um
     pitch, each in its own n-tap ring. Fix: a 23 um pitch (2.4 um between the wells); DRC clean.
 48. **The levels bench's sweep error was taken as one-sided** (benches/levels.sp while it was
-    written; trial runs at tt on the extracted macro). A fast sweep was expected to read each
+    written; trial runs at tt on the extracted macro, before its commit e68de46). A fast sweep was expected to read each
     level on its safe side, so the fine window opened 20 mV on that side only; at 33 V/ms the gate
     line's 1 us lag put VIL on the other side, and bits 0 to 2 printed no VIL. Fix: the window
     opens 50 mV before the first sweep's level and 70 mV after it; the level printed is the
     slowest sweep's (0.1 V/ms), and the change from a sweep at twice that rate is printed
     (rate_err_mv, 3.1 mV at most).
-49. **The levels bench judged "the macro runs" across two codes** (same trial runs). It compared
+49. **The levels bench judged "the macro runs" across two codes** (same trial runs; mended in
+    e68de46). It compared
     the outputs at the two held points of a sweep, which sit at different codes, and called bits
     4 and 5 not running. Fix: each held point's four outputs are compared with one another.
 50. **ngspice control-language traps met in that bench**: `continue` inside a nested `foreach`
     left the outer loop (the EN off search never ran); `$name{$k}` and `$?name$k` do not
     substitute; every `.meas` prints a `name = value` line, which the sign-off takes as a figure.
     Fix: `if` blocks in place of `continue`, indexed vectors kept in a results plot, and averages
-    and crossings by vector arithmetic, with no `.meas`.
+    and crossings by vector arithmetic, with no `.meas` (commits e68de46 and 3798974).
 51. **EN held between its off and on levels leaves the core oscillating** (seen, not mended).
     In trial runs of the levels bench's decks on the extracted macro at tt, EN held at 1.55 V put
     PD near 1.0 V: the power-down switches fought the core and the start-up's kick, VBN swung

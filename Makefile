@@ -54,7 +54,7 @@ layout-cgm_bias: $(addprefix layout-,$(DRAWN)) build/layout/cgm_bias_lvs.spice
 	@test -s build/layout/cgm_bias.gds || { echo "make layout: no GDS; see build/layout/cgm_bias.log" >&2; exit 1; }
 	@test -s build/lef/cgm_bias.lef || { echo "make layout: no LEF; see build/layout/cgm_bias.log" >&2; exit 1; }
 
-# the top's schematic without its estimated wire loads (LVS refuses ideal capacitors): the marked
+# the top's schematic without its wire loads (LVS refuses ideal capacitors): the marked
 # section goes, and no capacitor may be left
 build/layout/cgm_bias_lvs.spice: netlist/cgm_bias.spice
 	@mkdir -p build/layout

@@ -6,7 +6,7 @@
 *   the output sources on nodes OUT1..OUT4
 * and the parameters code (0..63) and tramp (VDD ramp time). The trim pins follow the supply ramp
 * in a transient, and sit at their DC levels in an operating point or a DC sweep.
-XDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IOUT1 IOUT2 IOUT3 IOUT4 PGOOD cgm_bias
+XDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK cgm_bias
 RSUP VSUP VSUPL 1
 LSUP VSUPL VDD 5n
 REN ENS EN 1k
@@ -31,6 +31,7 @@ VM2 OUT2 IOUT2 0
 VM3 OUT3 IOUT3 0
 VM4 OUT4 IOUT4 0
 CPG PGOOD 0 50f
+COK OUTOK 0 50f
 * Gear integration: with the outputs held by ideal sources, trapezoidal integration rings from
 * step to step in the ammeter currents (0.15 uA pk-pk at a 20 ns step, no ripple applied).
 .options method=gear

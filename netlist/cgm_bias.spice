@@ -12,11 +12,11 @@
 * the marked wire-load section (build/layout/cgm_bias_lvs.spice, written by make layout), since
 * LVS refuses ideal capacitors.
 
-.subckt cgm_bias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IOUT1 IOUT2 IOUT3 IOUT4 PGOOD
+.subckt cgm_bias VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK
 XSU  VDD VSS EN VBN VBP PD startup
 XBM  VDD VSS PD VBP VBPC VBN VBNC bm_core
 XDAC VDD VSS PD VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF trim_dac
-XOUT VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 out_core
+XOUT VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK out_core
 XPG  VDD VSS PD VBN VBP PGOOD pgood
 
 * VBP decoupled to VDD, so every PMOS source of the macro sees no Vsg ripple from VDD

@@ -19,7 +19,7 @@
 * serpentine of the kit's 0.35 um res_high_po. Its wires are extracted from the layout, so this
 * file and rc_cell.spice hold devices only (the schematic that LVS matches).
 
-.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4
+.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK
 * MIN: input diode, the same W and L as each cell's M3 (336 um^2, Vgst about 0.42 V at 20 uA).
 XMIN IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=28 L=12 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * RF: gate-line filter resistor, 200 kOhm (612 squares of res_high_po at the narrowest standard
@@ -33,8 +33,19 @@ XMCF VSS GL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=18 L=18 ad=5.22 as=5.22 pd=36
 *       the line's ~4 pF in about 0.1 us and holds it within 30 mV of VSS against IREF through RF.
 XMPDG GL PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * four outputs, each its own instance (independent mismatch of each M3)
-X1 VDD VSS PD GL VBP IOUT1 rc_cell
-X2 VDD VSS PD GL VBP IOUT2 rc_cell
-X3 VDD VSS PD GL VBP IOUT3 rc_cell
-X4 VDD VSS PD GL VBP IOUT4 rc_cell
+X1 VDD VSS PD GL VBP IOUT1 F1 rc_cell
+X2 VDD VSS PD GL VBP IOUT2 F2 rc_cell
+X3 VDD VSS PD GL VBP IOUT3 F3 rc_cell
+X4 VDD VSS PD GL VBP IOUT4 F4 rc_cell
+* --- OUTOK = PGOOD AND F1..F4: a stack of mirrors of the cells' flag diodes pulls NO low against a
+* --- half unit; PGOOD low pulls NO high at once. OUTOK = NOT NO.
+XMAR NO  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAQ NO  PGOOD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP NO  PGOOD A0  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1 A0  F1    A1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA2 A1  F2    A2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA3 A2  F3    A3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 A3  F4    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOP OUTOK NO  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMON OUTOK NO  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends out_core

@@ -17,7 +17,7 @@
 * Off (PD high): output < 1 nA (0.4 nA at 125 C, junction leakage); no supply current.
 * Drawn as part of out_core (layout/out_core.tcl); its wires are extracted from that layout.
 
-.subckt rc_cell VDD VSS PD GATE VBP OUT
+.subckt rc_cell VDD VSS PD GATE VBP OUT F
 * M3: output mirror device, same size as out_core's input diode; W x L = 336 um^2 >= 300 so that
 *     sigma(I1-I2)/I = sqrt(2) x gm/Id x 8.2 mV/sqrt(WL) = 0.28 % at gm/Id 4.5; W/L 2.33 puts
 *     Vgst at about 0.42 V (tt, 20 uA), Vdsat 0.34 V; 0.60 V at fast, 125 C, 40 uA (code 32),
@@ -58,4 +58,21 @@ XMPD G PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 *      about VDD - 1.2 V turns M5 hard off at once (< 0.15 nA at 0.1 us, all corners). Off when
 *      running (Vgs = -X, about -1.15 V). W/L = 1, minimum load on X.
 XMPX VDD PD X VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- diagnostic window on X: F carries a current only while X sits within its window ---
+* MLS, MDL: low side. MDL is a narrow copy of M4 (gate on X) against a half unit; NL is low while
+*      X is above the low edge, 43 to 160 mV below X (slow / fast; 82 mV tt).
+XMLS NL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDL NL X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.7 L=10 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* MHS, MDH: high side. MDH (W 0.42 L 10) against one core unit; NH is high while X is below the
+*      high edge, 80 to 97 mV above X.
+XMHS NH VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDH NH X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MFS, MSL, MSH, MFD: the flag. A half unit from VBP reaches the diode MFD through MSL (on while
+*      NL is low) and MSH (on while NH is high). MFD is the pull-down that needs no core: with no
+*      current (window left, core off, VBP at VDD) F falls to VSS, and out_core's AND reads it as
+*      not OK.
+XMFS S1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSL S2 NL S1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSH F NH S2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFD F F VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rc_cell

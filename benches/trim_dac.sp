@@ -3,7 +3,9 @@
 * top's VBP capacitor, powered up by a 10 us ramp of VDD and EN as the macro's benches do (a bare
 * operating point of the core can settle at zero current); and out_core, whose input diode MIN
 * takes IREF as in the macro, so the DAC's output sits at the voltage the macro gives it at every
-* code (1.1 to 1.6 V over trim), through a 0 V ammeter. out_core's outputs are held at 2.0 V.
+* code (1.1 to 1.6 V over trim), through a 0 V ammeter. out_core's outputs are held at 2.0 V; its
+* PGOOD is high from the supply through 1 kOhm and its OUTOK drives 50 fF (the macro's drive and
+* load of the diagnostic AND, which IREF does not see).
 * The trim pins count through the 64 codes from 40 us, one code each 8 us (pin k a square wave of
 * period 2^(k+1) x 8 us, through 1 kOhm as in benches/drive.inc); IREF is read 0.2 us before the
 * end of each code. After the largest step (code 31 to 32) IREF settles with a time constant of
@@ -26,7 +28,9 @@ XBM VDD 0 PD VBP VBPC VBN VBNC bm_core
 XCVBP VDD VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=18 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDUT VDD 0 PD VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF trim_dac
 VM IREF IREFD 0
-XOUT VDD 0 PD IREFD VBP OUT1 OUT2 OUT3 OUT4 out_core
+XOUT VDD 0 PD IREFD VBP OUT1 OUT2 OUT3 OUT4 PGOOD OUTOK out_core
+RPG VSUP PGOOD 1k
+COK OUTOK 0 50f
 VH1 OUT1 0 2.0
 VH2 OUT2 0 2.0
 VH3 OUT3 0 2.0

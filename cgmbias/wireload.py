@@ -22,7 +22,9 @@ from pathlib import Path
 
 from . import loopcut
 
-# the nets between the blocks, and the blocks that have each as a port (netlist/cgm_bias.spice)
+# the nets between the blocks, and the blocks that have each as a port (netlist/cgm_bias.spice).
+# PGOOD is a pin of the macro as well: pgood drives it, and out_core reads it for OUTOK, so its
+# wire runs between the two blocks and loads pgood's output (its share includes the pin's run).
 TOP_NETS = {
     "VBP": ("bm_core", "startup", "trim_dac", "out_core", "pgood"),
     "VBPC": ("bm_core", "trim_dac"),
@@ -30,6 +32,7 @@ TOP_NETS = {
     "VBNC": ("bm_core",),
     "PD": ("bm_core", "startup", "trim_dac", "out_core", "pgood"),
     "IREF": ("trim_dac", "out_core"),
+    "PGOOD": ("pgood", "out_core"),
 }
 _CAP = re.compile(r"^[cC]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}

@@ -7,7 +7,7 @@ BLOCK_PORTS = {
     "bm_core": "VDD VSS PD VBP VBPC VBN VBNC",
     "startup": "VDD VSS EN VBN VBP PD",
     "trim_dac": "VDD VSS PD VBP VBPC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IREF",
-    "out_core": "VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4",
+    "out_core": "VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK",
     "pgood": "VDD VSS PD VBN VBP PGOOD",
 }
 
@@ -34,6 +34,22 @@ def test_known_share():
     assert s["VBP"][1] == pytest.approx(7e-15)
     # IREF is the last (k = 5): nothing of it in any block
     assert s["IREF"] == (pytest.approx(6e-15), pytest.approx(60e-15))
+
+
+def test_pgood_is_a_net_between_pgood_and_out_core():
+    """PGOOD feeds out_core's AND as well as the pin: its share is the macro's less both blocks',
+    and an out_core drawn before the diagnostic mode (no port PGOOD) is refused, not read as 0."""
+    s = w.top_share(MACRO, BLOCKS)
+    assert list(w.TOP_NETS)[6] == "PGOOD"
+    assert s["PGOOD"] == (pytest.approx(7e-15), pytest.approx(70e-15))
+    blocks = dict(BLOCKS)
+    blocks["pgood"] = block("pgood", "C0 PGOOD VSS 2f\nC1 VDD PGOOD 0.5f\n")
+    s = w.top_share(MACRO, blocks)
+    assert s["PGOOD"] == (pytest.approx(6.5e-15), pytest.approx(68e-15))
+    blocks["out_core"] = ("* out_core\n.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4\n"
+                          ".ends\n")
+    with pytest.raises(w.WireLoadError, match="out_core's extraction has no port PGOOD"):
+        w.top_share(MACRO, blocks)
 
 
 def test_to_vdd_and_rest_not_swapped_in_either_order():

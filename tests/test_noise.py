@@ -292,9 +292,9 @@ def test_dead_output_has_no_noise_figure(tmp_path):
     tmp = make_copy(tmp_path, dead=False)
     cells = tmp / "cells.spice"
     text = cells.read_text()
-    live = "X1 VDD VSS PD GL VBP IOUT1 rc_cell"
+    live = "X1 VDD VSS PD GL VBP IOUT1 F1 rc_cell"
     assert text.count(live) == 1
-    cells.write_text(text.replace(live, "X1 VDD VSS PD VSS VBP IOUT1 rc_cell"))
+    cells.write_text(text.replace(live, "X1 VDD VSS PD VSS VBP IOUT1 F1 rc_cell"))
     with pytest.raises(NoiseError, match="even with .nodeset"):
         noise.output_noise(tmp / "header.spice", cells, tmp / "run", 32)
     assert (tmp / "run" / "powerup" / "powerup.dat").is_file()

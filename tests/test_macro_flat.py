@@ -170,7 +170,7 @@ def test_generator_keeps_every_device(tmp_path):
     got = loopcut.flatten(flat, "cgm_bias")
     assert sorted((f.kind, f.model) for f in got) == sorted((f.kind, f.model) for f in want)
     assert len(want) > 100
-    ports = {"vdd", "vss", "en", "pgood", *(f"trim{k}" for k in range(6)),
+    ports = {"vdd", "vss", "en", "pgood", "outok", *(f"trim{k}" for k in range(6)),
              *(f"iout{k}" for k in range(1, 5))}
     inner = {n for f in got for n in (f.d, f.g, f.s, f.b)} - ports
     assert "vbp" not in inner and all(re.match(r"^(a_n?\d+_n?\d+#|x\w+_\w+)$", n) for n in inner)

@@ -120,7 +120,7 @@ def test_missing_subcircuit_or_port_fails():
     with pytest.raises(CutError, match="no subcircuit"):
         loopcut.output_cells(EXTRACTED.replace("out_core", "other_core"))
     with pytest.raises(CutError, match="no port IOUT4"):
-        loopcut.output_cells(EXTRACTED.replace(" IOUT4\n", " IOUTX\n", 1))
+        loopcut.output_cells(EXTRACTED.replace(" IOUT4 PGOOD OUTOK\n", " IOUTX PGOOD OUTOK\n", 1))
 
 
 @pytest.mark.parametrize("fingers", [False, True])

@@ -11,8 +11,8 @@ from cgmbias.loopcut import CutError
 CASES = Path(__file__).parent / "cases"
 HIER = (CASES / "loopcut_hier.spice").read_text()
 FLAT = (CASES / "loopcut_flat.spice").read_text()
-TOP = "\n.subckt cgm_bias VDD VSS IREF IOUT1 IOUT2 IOUT3 IOUT4\n" \
-      "XOUT VDD VSS 0 IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 out_core\n.ends cgm_bias\n"
+TOP = "\n.subckt cgm_bias VDD VSS IREF IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK\n" \
+      "XOUT VDD VSS 0 IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK out_core\n.ends cgm_bias\n"
 EXTRACTED = (CASES / "out_core_extracted.spice").read_text() + TOP
 
 
@@ -146,3 +146,21 @@ def test_garbled_line_in_the_extracted_case_fails():
     text = EXTRACTED.replace("X28 a_2810_1034# x3_X VSS VSS", "X28 a_2810_1034# x3_X VSS")
     with pytest.raises(CutError, match="(?i)x28 has 3 nodes"):
         loopcut.cut(text, "cgm_bias", 0, expect=4)
+
+
+def test_the_diagnostic_window_is_no_loop():
+    """Each cell's window on X adds two nfets gated by X (narrow replicas of M4 into their own
+    loads, not into G) and a flag behind them: the cut moves M4 alone and leaves the replicas on
+    X, in the hierarchical, flat and extracted cases alike (each case holds the window)."""
+    c = loopcut.cut(HIER, "cgm_bias", 0, expect=4)
+    assert c.devices == ["XM4"]
+    cell = body(c.text, "rc_cell_tiancut")
+    assert [line_of(cell, n).split()[2] for n in ("XMDL", "XMDH")] == ["X", "X"]
+    c = loopcut.cut(FLAT, "cgm_bias", 0, expect=4)
+    assert c.devices == ["X3"]
+    oc = body(c.text, "out_core_tiancut")
+    assert [line_of(oc, n).split()[2] for n in ("X14", "X16")] == ["xa", "xa"]
+    c = loopcut.cut(EXTRACTED, "cgm_bias", 1, expect=4)
+    assert c.devices == ["X24", "X25"]
+    oc = body(c.text, "out_core_tiancut")
+    assert [line_of(oc, n).split()[2] for n in ("X96", "X98")] == ["a_1220_n88#"] * 2

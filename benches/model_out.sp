@@ -3,8 +3,9 @@
 * (W 1, L 10, a diode) carrying {ivbp}, the core's unit current at the corner, so that each cell's
 * M7 units carry what they carry in the macro; PD low; PGOOD high from the supply through 1 kOhm
 * and OUTOK into 50 fF (the diagnostic AND, as the macro drives and loads them); the four outputs
-* held together through 0 V ammeters. Two sweeps, written for benches/model.py: IREF from 10 to 40 uA at 2.0 V (the output
-* ratio and its slope; with the input diode's voltage, its gm/Id, which is M3's), then the outputs from 1.6 to 3.0 V at {iref} (the output conductance).
+* held together through 0 V ammeters. Two sweeps, written for benches/model.py: IREF from 10 to
+* 40 uA at 2.0 V (the output ratio and its slope; with the input diode's voltage, its gm/Id, which
+* is M3's), then the outputs from 1.6 to 3.0 V at {iref} (the output conductance).
 .include ../netlist/out_core.spice
 .param iref=20u ivbp=0.227u
 XDUT VDD 0 PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK out_core

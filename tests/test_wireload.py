@@ -46,8 +46,8 @@ def test_pgood_is_a_net_between_pgood_and_out_core():
     blocks["pgood"] = block("pgood", "C0 PGOOD VSS 2f\nC1 VDD PGOOD 0.5f\n")
     s = w.top_share(MACRO, blocks)
     assert s["PGOOD"] == (pytest.approx(6.5e-15), pytest.approx(68e-15))
-    blocks["out_core"] = ("* out_core\n.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4\n"
-                          ".ends\n")
+    blocks["out_core"] = ("* out_core\n"
+                          ".subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4\n.ends\n")
     with pytest.raises(w.WireLoadError, match="out_core's extraction has no port PGOOD"):
         w.top_share(MACRO, blocks)
 

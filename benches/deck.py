@@ -1,5 +1,6 @@
 """Runs one plain bench deck of benches/ (function, match, short or gm) as it stands, at its own
-trim code, and prints its figures (a command bench).
+trim code, and prints its figures (a command bench); the diagnostic mode's decks (outok_false,
+outok_detect, outok_order) likewise.
 
     python3 benches/deck.py BENCH          (run by the sign-off: $SIGNOFF_* set)
 
@@ -24,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from cgmbias import bench, trim                     # noqa: E402
 from cgmbias.spice import SpiceError, env_paths     # noqa: E402
 
-DECKS = ("function", "match", "short", "gm")
+DECKS = ("function", "match", "short", "gm", "outok_false", "outok_detect", "outok_order")
 
 
 def code_from_env(environ=os.environ):

@@ -8,8 +8,11 @@
 * ramp), vdd_pg_v (the lowest VDD at which PGOOD > VDD/2 over the whole record), t_en_us,
 * idd_off_ua, iout_off_na, kick_ua (the kick's current once the core runs) and pg_dev_pct (the
 * largest deviation of any output from its value settled at 150..160 us, while PGOOD is high
-* over the slow fall and rise, 160..2200 us), only when the outputs are a valid operating point
-* after the first power-up. benches/at_codes.py runs it, adding after drive.inc the saves of the
+* over the slow fall and rise, 160..2200 us); for the diagnostic mode outok_vdd_v (the lowest VDD
+* at which OUTOK > VDD/2), outok_off_v (the highest OUTOK from 2 us after EN falls until it
+* rises) and outok_dev_pct (as pg_dev_pct, while OUTOK is high, over the whole record: the ramp
+* against the outputs settled at 50..60 us, the rest against 150..160 us); only when the outputs
+* are a valid operating point after the first power-up. benches/at_codes.py runs it, adding after drive.inc the saves of the
 * bench rule's devices (M3, M5, M7 of each cell) and of the kick's drain current, all found by
 * their nets (cgmbias/bench.py run_deck).
 .include ../netlist/cgm_bias.spice
@@ -21,7 +24,7 @@ VH1 OUT1 0 2.0
 VH2 OUT2 0 2.0
 VH3 OUT3 0 2.0
 VH4 OUT4 0 2.0
-.save i(vm1) i(vm2) i(vm3) i(vm4) i(vsup) v(vdd) v(pgood)
+.save i(vm1) i(vm2) i(vm3) i(vm4) i(vsup) v(vdd) v(pgood) v(outok)
 .control
 tran 50n 2300u 0 200n uic
 set wr_singlescale

@@ -34,6 +34,7 @@ DRIVE = ROOT / "benches" / "drive.inc"
 DUT = "xdut"                    # the bench's instance of cgm_bias (benches/drive.inc)
 ROLES_FILE = "roles.json"       # the bench rule's devices, beside a deck's data, for cgmbias/post.py
 KICK_FILE = "kick.json"         # the start-up kick's devices, beside the startup deck's data
+MODE_FILE = "mode.json"         # the diagnostic mode's pfets, beside the function deck's data
 N_OUT = 4                       # output cells, IOUT1..IOUT4
 
 # tester readings: 1 us averages, 15 us apart (more than 10 gate-line time constants of 1.2 us)
@@ -134,6 +135,22 @@ def kick_probes(netlist: Path, top_text: str | None = None) -> list:
     except loopcut.CutError as e:
         raise SpiceError(f"the start-up kick's devices: {e}") from None
     return [f.spice_name(f"{DUT}.{xsu}") for f in fets]
+
+
+def mode_probes(netlist: Path, top_text: str | None = None) -> list:
+    """The diagnostic mode's pfets (cgmbias/loopcut.py mode_pfets) in the netlist's out_core, as
+    seen from the bench's instance xdut: ngspice names, for their [id]."""
+    if top_text is None and has_own_top(netlist):
+        raise SpiceError("the diagnostic mode's devices: the sign-off's netlist is the whole "
+                         "macro (it defines cgm_bias), which has no out_core block to find them in")
+    top = top_text if top_text is not None else TOP.read_text()
+    try:
+        text = loopcut.read_expanded(netlist) + "\n" + top
+        xout = loopcut.instance_of(text, "cgm_bias", "out_core")
+        fets = loopcut.mode_pfets(text, "out_core")
+    except loopcut.CutError as e:
+        raise SpiceError(f"the diagnostic mode's devices: {e}") from None
+    return [f.spice_name(f"{DUT}.{xout}") for f in fets]
 
 
 def deck(header: Path, netlist: Path | None, sources: str, title: str, probes: RuleProbes,
@@ -250,7 +267,9 @@ def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path,
     sign-off's header and netlist, with the bench rule's saves generated from that netlist (and
     the roles written to roles.json beside the data, for cgmbias/post.py); at a given trim code,
     or at the deck's own. The startup deck also saves the kick's drain current, its devices
-    found by their nets and written to kick.json. Returns the folder (its data files)."""
+    found by their nets and written to kick.json; the function deck the diagnostic mode's pfets'
+    drain currents (mode.json); the outok_order deck each cell's M3 drain currents. Returns the
+    folder (its data files)."""
     probes = rule_probes(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     probes.write(folder)
@@ -259,6 +278,13 @@ def run_deck(deck_file: Path, header: Path, netlist: Path, folder: Path,
         kick = kick_probes(netlist)
         (folder / KICK_FILE).write_text(json.dumps(kick, indent=1) + "\n")
         extra = "".join(f".save @{d}[id]\n" for d in kick)
+    elif deck_file.stem == "function":
+        mode = mode_probes(netlist)
+        (folder / MODE_FILE).write_text(json.dumps(mode, indent=1) + "\n")
+        extra = "".join(f".save @{d}[id]\n" for d in mode)
+    elif deck_file.stem == "outok_order":
+        extra = "".join(f".save @{d}[id]\n"
+                        for cell in probes.roles.values() for d in cell["M3"])
     run_batch(folder, deck_file.name, plain_deck(deck_file, header, netlist, probes, code, extra))
     return folder
 

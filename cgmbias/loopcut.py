@@ -318,6 +318,22 @@ def m7_gate(pfets: list, gs: list, top: str) -> str:
     return vbp
 
 
+def mode_pfets(text: str, top: str = "out_core") -> list:
+    """The pfets of subcircuit `top` that are not an output cell's M7: the diagnostic mode's
+    (its window's and flag's sources from VBP, the AND's reference, its PGOOD pull-up and its
+    output inverter), whose drain currents are the whole supply current that the mode adds (every
+    other device of out_core that draws from VDD is an M7, or MPX, an nfet off while running).
+    None found is an error."""
+    subckts, _ = parse(text)
+    if top.lower() not in subckts:
+        raise CutError(f"no subcircuit {top}")
+    m7 = {(f.path, f.name) for c in output_cells(text, top) for f in c["M7"]}
+    found = [f for f in flatten(subckts, top) if f.kind == "p" and (f.path, f.name) not in m7]
+    if not found:
+        raise CutError(f"{top}: no pfet besides the cells' M7: no diagnostic mode")
+    return found
+
+
 def instance_of(text: str, parent: str, child: str) -> str:
     """The name of the one instance of subcircuit `child` inside `parent`."""
     subckts, _ = parse(text)

@@ -171,8 +171,29 @@ def time_high(t, v, ref, t_from=0.0) -> float:
     return float(tc - t_from)
 
 
-def lowest_high_supply(vdd, v) -> float:
-    """Lowest supply at which v reads high (v > vdd/2), over the whole record."""
+def first_crossing(t, v, ref, t0, t1, rising: bool):
+    """Time from t0 until v first crosses ref (array or number) upward (rising) or downward
+    within [t0, t1], interpolated; None if it does not cross there. A window outside the record
+    is an error."""
+    t, v = _xy(t, v)
+    if not t0 < t1 or t0 < t[0] or t1 > t[-1] + 1e-15:
+        raise MeasureError(f"window {t0}..{t1} not inside the record {t[0]}..{t[-1]}")
+    ref = np.broadcast_to(np.asarray(ref, dtype=float), t.shape)
+    d = v - ref
+    k0 = int(np.searchsorted(t, t0, side="left"))
+    k1 = int(np.searchsorted(t, t1, side="right"))
+    for k in range(max(k0, 1), k1):
+        a, b = d[k - 1], d[k]
+        if (rising and a <= 0 < b) or (not rising and a >= 0 > b):
+            tc = t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a)
+            if tc >= t0:
+                return float(tc - t0)
+    return None
+
+
+def lowest_high_supply(vdd, v, vdd_min: float = 0.0) -> float:
+    """Lowest supply at which v reads high (v > vdd/2, and vdd above vdd_min), over the whole
+    record."""
     vdd = np.asarray(vdd, dtype=float)
     v = np.asarray(v, dtype=float)
     if vdd.shape != v.shape or vdd.ndim != 1 or len(vdd) < 2:
@@ -180,7 +201,7 @@ def lowest_high_supply(vdd, v) -> float:
     if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(v))):
         raise MeasureError("non-finite values")
     high = v > vdd / 2
-    high &= vdd > 0            # at VDD = 0 nothing reads high (0 > 0 is false anyway)
+    high &= vdd > max(vdd_min, 0.0)    # at VDD = 0 nothing reads high (0 > 0 is false anyway)
     if not np.any(high):
         raise MeasureError("never high")
     return float(np.min(vdd[high]))
@@ -362,10 +383,10 @@ def check_operating_point(currents_ua, margins: dict) -> list:
     return why
 
 
-def deviation_while_high(t, currents, finals, vdd, flag, t0, t1) -> float:
+def deviation_while_high(t, currents, finals, vdd, flag, t0, t1, vdd_min: float = 0.0) -> float:
     """Largest deviation, in % of its settled value, of any output from that value over the
-    samples in [t0, t1] where flag reads high (flag > vdd/2, vdd > 0): the PGOOD drop-out figure
-    (design review L3). currents and finals are lists, one entry per output. A flag that is never
+    samples in [t0, t1] where flag reads high (flag > vdd/2, vdd > vdd_min and > 0): the PGOOD
+    drop-out figure (design review L3), and OUTOK's. currents and finals are lists, one entry per output. A flag that is never
     high in the window gives no figure (never 0 %)."""
     t = np.asarray(t, dtype=float)
     arrays = [np.asarray(a, dtype=float) for a in (vdd, flag, *currents)]
@@ -378,7 +399,7 @@ def deviation_while_high(t, currents, finals, vdd, flag, t0, t1) -> float:
     if not t0 < t1 or t0 < t[0] or t1 > t[-1] + 1e-15:
         raise MeasureError(f"window {t0}..{t1} not inside the record {t[0]}..{t[-1]}")
     vdd, flag = arrays[0], arrays[1]
-    high = (flag > vdd / 2) & (vdd > 0) & (t >= t0) & (t <= t1)
+    high = (flag > vdd / 2) & (vdd > max(vdd_min, 0.0)) & (t >= t0) & (t <= t1)
     if not np.any(high):
         raise MeasureError("the flag is never high in the window")
     worst = 0.0

@@ -25,6 +25,7 @@ from . import measure as m
 N_OUT = 4
 ROLES_FILE = "roles.json"        # written by cgmbias/bench.py beside the deck's data
 KICK_FILE = "kick.json"          # the startup deck's kick devices, written there too
+MODE_FILE = "mode.json"          # the function deck's diagnostic-mode pfets, written there too
 
 # the function bench's timing (benches/function.sp): 10 us ramp, averaged over 70..80 us
 FUNCTION_AVG = (70e-6, 80e-6)
@@ -35,7 +36,8 @@ MATCH_AVG = (50e-6, 60e-6)
 # the startup bench (benches/startup.sp): see its header for the sequence
 SU = dict(ramp_settled=(50e-6, 60e-6), en_off=60e-6, off_avg=(90e-6, 100e-6), en_on=100e-6,
           en_settled=(150e-6, 160e-6), fall_rise=(160e-6, 2200e-6),
-          end_settled=(2250e-6, 2300e-6))
+          end_settled=(2250e-6, 2300e-6), outok_off_after=2e-6)
+OUTOK_VDD_MIN = 0.01            # V: OUTOK's level is read only where VDD is above 10 mV
 
 
 def outputs(data) -> list:
@@ -70,11 +72,16 @@ def function(folder):
     t = m.column(d, "time")
     iout = [1e6 * m.window_mean(t, i, *FUNCTION_AVG) for i in outputs(d)]
     idd = -1e6 * m.window_mean(t, m.column(d, "i(vsup)"), *FUNCTION_AVG)
+    mode = 1e6 * m.window_mean(t, device_current(d, folder, MODE_FILE, "diagnostic-mode"),
+                               *FUNCTION_AVG)
     if invalid(iout, m.role_margins(d, roles(folder))):
         return
     for i in iout:
         figure("iout_ua", i)
     figure("idd_ua", idd)
+    # the supply current that the diagnostic mode adds: its pfets' drain currents (all that it
+    # draws from VDD), part of idd_ua
+    figure("mode_idd_ua", mode)
 
 
 def rout(folder):
@@ -157,11 +164,11 @@ def gm(folder):
     figure("gm_fixed_us", 1e6 * float(m.column(d, f"{GM_FIXED}[gm]")[-1]))
 
 
-def kick_current(data, folder):
-    """The start-up kick's drain current: the sum over its devices (kick.json beside the data,
-    written by cgmbias/bench.py) of each one's |[id]| (an extracted finger may have its drain
-    and source exchanged, so each is taken by its size; every finger conducts one way)."""
-    path = Path(folder) / KICK_FILE
+def device_current(data, folder, name, what):
+    """The summed drain current of the devices listed in the file `name` beside the data
+    (written by cgmbias/bench.py): the sum of each one's |[id]| (an extracted finger may have
+    its drain and source exchanged, so each is taken by its size; every one conducts one way)."""
+    path = Path(folder) / name
     if not path.is_file():
         raise m.MeasureError(f"{path}: missing")
     try:
@@ -169,8 +176,13 @@ def kick_current(data, folder):
     except ValueError as e:
         raise m.MeasureError(f"{path}: does not read: {e}") from None
     if not isinstance(devs, list) or not devs or not all(isinstance(d, str) and d for d in devs):
-        raise m.MeasureError(f"{path}: no kick devices")
+        raise m.MeasureError(f"{path}: no {what} devices")
     return sum(np.abs(m.column(data, f"@{d}[id]")) for d in devs)
+
+
+def kick_current(data, folder):
+    """The start-up kick's drain current (its devices in kick.json)."""
+    return device_current(data, folder, KICK_FILE, "kick")
 
 
 def startup(folder):
@@ -208,13 +220,29 @@ def startup(folder):
     # PGOOD's drop-out figure (design review L3): while PGOOD is high over the slow fall and rise,
     # every output within 2 % of its value settled before the fall
     figure("pg_dev_pct", m.deviation_while_high(t, outs, final_en, vdd, pg, *SU["fall_rise"]))
+    # the diagnostic mode (design review B1): OUTOK never high below 2.2 V, low with EN low, and
+    # every output within 2 % of its settled value while OUTOK is high, over the whole record
+    # (the ramp, the EN toggles, the slow fall and rise). OUTOK is read where VDD is above
+    # OUTOK_VDD_MIN: with VDD held at 0 V, and in the record's first nanoseconds, VDD rings at
+    # tens of microvolts, where no device of the macro conducts and a node's "level" is a ratio
+    # of capacitances (design notes)
+    ok = m.column(d, "v(outok)")
+    figure("outok_vdd_v", m.lowest_high_supply(vdd, ok, OUTOK_VDD_MIN))
+    off = (t >= SU["en_off"] + SU["outok_off_after"]) & (t <= SU["en_on"])
+    figure("outok_off_v", float(np.max(ok[off])))
+    ramp_dev = m.deviation_while_high(t, outs, final, vdd, ok, float(t[0]), SU["en_off"],
+                                      OUTOK_VDD_MIN)
+    rest_dev = m.deviation_while_high(t, outs, final_en, vdd, ok, SU["en_off"],
+                                      SU["fall_rise"][1], OUTOK_VDD_MIN)
+    figure("outok_dev_pct", max(ramp_dev, rest_dev))
 
 
 # which way is worse for each figure of the benches run at two codes (the row's limit side)
 WORSE = {"rout_gohm": min, "ripple_uapp": max, "t_settle_us": max, "t_pgood_us": max,
          "vdd_pg_v": min, "t_en_us": max, "idd_off_ua": max, "iout_off_na": max, "kick_ua": max,
          "pg_dev_pct": max, "idd_peak_ramp_ua": max, "idd_peak_en_ua": max,
-         "idd_2x_ramp_us": max, "idd_2x_en_us": max}
+         "idd_2x_ramp_us": max, "idd_2x_en_us": max, "outok_vdd_v": min, "outok_off_v": max,
+         "outok_dev_pct": max}
 FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
@@ -254,8 +282,120 @@ def combine_worse(runs: list) -> tuple:
     return worse, dropped
 
 
+# the diagnostic mode's benches (benches/outok_*.sp); OUTOK reads high above VDD/2
+# outok_false: outputs swept together over 1.6 .. 3.0 V (40..120 us), then down to 0.8 V
+# (120..160 us): OUTOK's compliance edge
+FALSE = dict(settled=(30e-6, 40e-6), sweep=(40e-6, 120e-6), below=(120e-6, 160e-6))
+
+
+def outok_false(folder):
+    d = m.read_wrdata(folder / "outok_false.dat")
+    t = m.column(d, "time")
+    iout = [1e6 * m.window_mean(t, i, *FALSE["settled"]) for i in outputs(d)]
+    if invalid(iout, m.role_margins(d, roles(folder))):
+        return
+    ok, vdd, vs = m.column(d, "v(outok)"), m.column(d, "v(vdd)"), m.column(d, "v(outs)")
+    sweep = (t >= FALSE["sweep"][0]) & (t <= FALSE["sweep"][1])
+    print(f"note: outputs swept over {float(np.min(vs[sweep])):.3f} .. "
+          f"{float(np.max(vs[sweep])):.3f} V")
+    figure("outok_min_frac", float(np.min(ok[sweep] / vdd[sweep])))
+    tf = m.first_crossing(t, ok, vdd / 2, *FALSE["below"], rising=False)
+    if tf is None:
+        print("no figure: OUTOK did not fall with the outputs down to 0.8 V")
+        return
+    figure("outok_trip_v", float(np.interp(FALSE["below"][0] + tf, t, vs)))
+
+
+# outok_detect: (output, event, release) for the eight events; the record ends at 360 us
+DETECT_EVENTS = [(1, 40e-6, 55e-6), (2, 80e-6, 95e-6), (3, 120e-6, 135e-6), (4, 160e-6, 175e-6),
+                 (1, 200e-6, 215e-6), (2, 240e-6, 255e-6), (3, 280e-6, 295e-6),
+                 (4, 320e-6, 335e-6)]
+DETECT = dict(settled=(30e-6, 40e-6), end=360e-6)
+
+
+def outok_detect(folder):
+    d = m.read_wrdata(folder / "outok_detect.dat")
+    t = m.column(d, "time")
+    outs = outputs(d)
+    settled = [m.window_mean(t, i, *DETECT["settled"]) for i in outs]
+    if invalid([1e6 * s for s in settled], m.role_margins(d, roles(folder))):
+        return
+    ok, half = m.column(d, "v(outok)"), m.column(d, "v(vdd)") / 2
+    ends = [e for _, e, _ in DETECT_EVENTS[1:]] + [DETECT["end"]]
+    flags, clears, missing = [], [], []
+    for n, ((k, te, tr), tn) in enumerate(zip(DETECT_EVENTS, ends), start=1):
+        tf = m.first_crossing(t, ok, half, te, tr, rising=False)
+        tc = m.first_crossing(t, ok, half, tr, tn, rising=True)
+        if tf is None:
+            missing.append(f"event {n} (IOUT{k}): OUTOK did not fall within its "
+                           f"{1e6 * (tr - te):.0f} us")
+        if tc is None:
+            missing.append(f"event {n} (IOUT{k}): OUTOK did not rise again before "
+                           f"{1e6 * tn:.0f} us")
+        flags.append(tf)
+        clears.append(tc)
+    for w in missing:
+        print(f"no figure: {w}")
+    if all(f is not None for f in flags):
+        for f in flags:
+            figure("t_flag_us", 1e6 * f)
+    if all(c is not None for c in clears):
+        for c in clears:
+            figure("t_clear_us", 1e6 * c)
+    for (k, te, tr), tn in zip(DETECT_EVENTS, ends):
+        others = [i for j, i in enumerate(outs, start=1) if j != k]
+        finals = [s for j, s in enumerate(settled, start=1) if j != k]
+        during = m.crosstalk(t, others, finals, te, tr)
+        after = m.crosstalk(t, others, finals, tr, tn)
+        figure("shift_pct", max(during["shift_pct"], after["shift_pct"]))
+        figure("dip_low_pct", min(during["low_pct"], after["low_pct"]))
+        figure("dip_high_pct", max(during["high_pct"], after["high_pct"]))
+        figure("t_back_us", 1e6 * max(during["t_back_s"], after["t_back_s"]))
+
+
+# outok_order: (output, start of its 40 us ramp from 2.0 V to 0 V, 50 mV/us); 5 us before it
+# is the settled window of that cell's M3
+ORDER_RAMPS = [(1, 40e-6), (2, 110e-6), (3, 180e-6), (4, 250e-6)]
+ORDER = dict(ramp=40e-6, slope=2.0 / 40e-6, before=5e-6)
+
+
+def m3_current(data, devices):
+    """A cell's M3 drain current: the sum of its devices' |[id]|."""
+    if not devices:
+        raise m.MeasureError("a cell with no M3 device")
+    return sum(np.abs(m.column(data, f"@{dev}[id]")) for dev in devices)
+
+
+def outok_order(folder):
+    d = m.read_wrdata(folder / "outok_order.dat")
+    t = m.column(d, "time")
+    iout = [1e6 * m.window_mean(t, i, ORDER_RAMPS[0][1] - ORDER["before"], ORDER_RAMPS[0][1])
+            for i in outputs(d)]
+    cells = roles(folder)
+    if invalid(iout, m.role_margins(d, cells)):
+        return
+    ok, half = m.column(d, "v(outok)"), m.column(d, "v(vdd)") / 2
+    drops, missing = [], []
+    for k, ts in ORDER_RAMPS:
+        i3 = m3_current(d, cells[f"IOUT{k}"]["M3"])
+        reg = m.window_mean(t, i3, ts - ORDER["before"], ts)
+        tf = m.first_crossing(t, ok, half, ts, ts + ORDER["ramp"], rising=False)
+        if tf is None:
+            missing.append(f"IOUT{k}: OUTOK did not fall during its ramp")
+            continue
+        drops.append(100.0 * (1.0 - float(np.interp(ts + tf, t, i3)) / reg))
+        print(f"note: IOUT{k}: OUTOK fell {1e6 * tf:.2f} us into the ramp, the pin at "
+              f"{2.0 - ORDER['slope'] * tf:.3f} V")
+    for w in missing:
+        print(f"no figure: {w}")
+    if not missing:
+        for p in drops:
+            figure("m3_drop_pct", p)
+
+
 BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup,
-           "short": short, "gm": gm}
+           "short": short, "gm": gm, "outok_false": outok_false, "outok_detect": outok_detect,
+           "outok_order": outok_order}
 
 
 def main(argv=None) -> int:

@@ -6,7 +6,7 @@
 *   events 5..8 (200, 240, 280, 320 us) IOUT1..IOUT4 in turn left open (the switch opens, 10 ns)
 * The record ends at 360 us. cgmbias/post.py prints, for each event, t_flag_us (event to OUTOK
 * below VDD/2) and t_clear_us (release to OUTOK above VDD/2 again), and shift_pct: the other three
-* outputs' largest shift from their values settled at 30..40 us, 10 us after the event and 10 us
+* outputs' largest shift from their values settled at 30..39 us, 10 us after the event and 10 us
 * after its release; and, for the datasheet, the others' lowest and highest deviation over each
 * event (dip_low_pct, dip_high_pct) and the time until they are back within 1 % (t_back_us);
 * only when the outputs are a valid operating point before the first event. benches/deck.py runs

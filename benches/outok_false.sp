@@ -5,7 +5,7 @@
 * cgmbias/post.py prints outok_min_frac, the lowest OUTOK over 1.6 to 3.0 V (40..120 us) as a
 * fraction of VDD, and outok_trip_v, the outputs' voltage when OUTOK falls below VDD/2 on the way
 * down past 1.6 V (the mode's compliance edge: where the window on X trips, an analog figure that
-* mismatch moves); only when the outputs are a valid operating point before the sweep (30..40 us).
+* mismatch moves); only when the outputs are a valid operating point before the sweep (30..39 us).
 * benches/deck.py runs it, adding after drive.inc the saves of the rule's devices (M3, M5, M7 of
 * each cell), found by their nets.
 .include ../netlist/cgm_bias.spice

@@ -285,7 +285,7 @@ def combine_worse(runs: list) -> tuple:
 # the diagnostic mode's benches (benches/outok_*.sp); OUTOK reads high above VDD/2
 # outok_false: outputs swept together over 1.6 .. 3.0 V (40..120 us), then down to 0.8 V
 # (120..160 us): OUTOK's compliance edge
-FALSE = dict(settled=(30e-6, 40e-6), sweep=(40e-6, 120e-6), below=(120e-6, 160e-6))
+FALSE = dict(settled=(30e-6, 39e-6), sweep=(40e-6, 120e-6), below=(120e-6, 160e-6))
 
 
 def outok_false(folder):
@@ -310,7 +310,7 @@ def outok_false(folder):
 DETECT_EVENTS = [(1, 40e-6, 55e-6), (2, 80e-6, 95e-6), (3, 120e-6, 135e-6), (4, 160e-6, 175e-6),
                  (1, 200e-6, 215e-6), (2, 240e-6, 255e-6), (3, 280e-6, 295e-6),
                  (4, 320e-6, 335e-6)]
-DETECT = dict(settled=(30e-6, 40e-6), end=360e-6)
+DETECT = dict(settled=(30e-6, 39e-6), end=360e-6)
 
 
 def outok_detect(folder):

@@ -18,8 +18,10 @@ VDEAD xdut.vbn 0 0
 .save v(outok) v(pgood) v(vdd)
 .control
 tran 50n 60u 0 100n uic
-meas tran okmax max v(outok) from=10u to=60u
-meas tran pgmax max v(pgood) from=10u to=60u
+* the highest level over 10..60 us, by a mask (no .meas: each prints a line that reads as a figure)
+let after = time ge 10u
+let okmax = vecmax(v(outok) * after)
+let pgmax = vecmax(v(pgood) * after)
 echo "outok_dead_v = $&okmax"
 echo "pgood_dead_v = $&pgmax"
 .endc

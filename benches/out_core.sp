@@ -5,11 +5,14 @@
 * sweep. A dead or starved output reads as a large error (100 % when it sinks nothing).
 .include ../netlist/out_core.spice
 .param iref=20u ivbp=0.227u
-XDUT VDD 0 PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 out_core
+XDUT VDD 0 PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK out_core
 VSUP VSUP 0 {vdd}
 RSUP VSUP VSUPL 1
 LSUP VSUPL VDD 5n
 VPD PD 0 0
+* the diagnostic mode's ports: PGOOD held high from the bench supply, OUTOK loaded as a pin
+RPG VSUP PGOOD 1k
+COK OUTOK 0 50f
 * reference current into the input diode, through an ammeter
 IREF VDD IREFS {iref}
 VMR IREFS IREF 0

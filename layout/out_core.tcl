@@ -62,10 +62,25 @@ proc mkdev {name kind pars} {
   box values 0 0 0 0
   sky130::sky130_fd_pr__${kind}_draw $p
 }
-proc place {name x y} {
+proc place {name x y {orient 0}} {
   select top cell
   box values [um $x] [um $y] [um $x] [um $y]
-  getcell $name child 0 0
+  getcell $name $orient child 0 0
+}
+# via1 and via2 stacked (m1 to m3), and all three (m1 to m4)
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+proc via123 {x y} { via1 $x $y; via2 $x $y; cbox $x $y 0.16 0.16; sky130::via3_draw; cbox $x $y 0.25 0.25; paint metal3 }
+proc m4h {y x1 x2} { rect metal4 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
+proc m4v {x y1 y2} { rect metal4 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
+# an m1 landing of 1.0 x 0.41 centred at (x, y) on a contact row or pad too narrow for a via1
+proc land {x1 x2 y} { rect metal1 $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}] }
+# n-tap strip (MV n+ tap, li, mcon and m1 on top) along a horizontal line, inside an n-well
+proc ntapstrip {x1 x2 y} {
+  rect mvnsc $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
+  rect mvnsd [expr {$x1-0.12}] [expr {$y-0.085}] [expr {$x2+0.12}] [expr {$y+0.085}]
+  rect locali [expr {$x1-0.08}] [expr {$y-0.165}] [expr {$x2+0.08}] [expr {$y+0.165}]
+  rect mcon [expr {$x1+0.3}] [expr {$y-0.085}] [expr {$x2-0.3}] [expr {$y+0.085}]
+  rect metal1 [expr {$x1-0.165}] [expr {$y-0.165}] [expr {$x2+0.165}] [expr {$y+0.165}]
 }
 proc pin {name layer x1 y1 x2 y2} {
   rect $layer $x1 $y1 $x2 $y2
@@ -99,6 +114,21 @@ mkdev d_mpdg  $mos {w 1 l 1 nf 1 guard 1 topc 0 botc 1 viagt 100}
 mkdev d_m7    pfet_g5v0d10v5 {w 1 l 10 nf 1 m 11 guard 1 poverlap 1 viagb 100}
 # RF: res_high_po 0.35 um serpentine, 8 legs of 25.41 um: 200 um as extracted
 mkdev d_rf    res_high_po_0p35 {l 25.41 nx 8 snake 1 guard 1}
+# the window detector of each cell: MDL and MDH, narrow copies of M4 (same orientation, drain
+# left, gate pad on top); MSH and MFD with their gate pad below (they hang under the tie strip);
+# the VBP-gated pfets MLS, MFS (L 20), MHS (L 10) and MSL, turned 90 degrees (drain up, source
+# down, gate pad on the right) to stand in the 14 um between two M7 groups
+mkdev d_dl    $mos {w 0.7 l 10 nf 1 guard 0 botc 0}
+mkdev d_dh    $mos {w 0.42 l 10 nf 1 guard 0 botc 0}
+mkdev d_dsh   $mos {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
+mkdev d_dfd   $mos {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1}
+mkdev d_dp20  pfet_g5v0d10v5 {w 1 l 20 nf 1 guard 0 botc 0}
+mkdev d_dp10  pfet_g5v0d10v5 {w 1 l 10 nf 1 guard 0 botc 0}
+mkdev d_dp1   pfet_g5v0d10v5 {w 1 l 1 nf 1 guard 0 botc 0}
+# the AND: MA1..MA4 (W 2), MAP (W 1, d_sw), MON; MAQ (d_dp1), MOP and MAR (d_dp20)
+mkdev d_aa    $mos {w 2 l 1 nf 1 guard 0 botc 0}
+mkdev d_aon   $mos {w 1 l 0.5 nf 1 guard 0 botc 0}
+mkdev d_aop   pfet_g5v0d10v5 {w 2 l 0.5 nf 1 guard 0 botc 0}
 
 load out_core -force
 
@@ -211,9 +241,12 @@ m1v -7.6 $ystrip $ayb
 mcon -7.6 $ystrip
 m2h $yPD -7.0 100.2
 pin PD metal2 0.0 [expr {$yPD-0.2}] 2.0 [expr {$yPD+0.2}]
-rect metal1 [expr {[xcell 1]+1.0}] [expr {$yVBP-0.2}] [expr {[xcell 4]+15.0}] [expr {$yVBP+0.2}]
+# the VBP and VDD buses run on past cell 4's detector to the AND's risers (x 108, 109)
+set xFr(4) 104.0; set xFr(3) 105.0; set xFr(2) 106.0; set xFr(1) 107.0
+set xVBPr 108.0; set xVDDr 109.0
+rect metal1 [expr {[xcell 1]+1.0}] [expr {$yVBP-0.2}] [expr {$xVBPr+0.2}] [expr {$yVBP+0.2}]
 pin VBP metal1 [expr {[xcell 1]+1.0}] [expr {$yVBP-0.2}] [expr {[xcell 1]+3.0}] [expr {$yVBP+0.2}]
-m2h $yVDD [expr {[xcell 1]+1.0}] [expr {[xcell 4]+15.0}] 1.0
+m2h $yVDD [expr {[xcell 1]+1.0}] [expr {$xVDDr+0.3}] 1.0
 pin VDD metal2 [expr {[xcell 1]+1.0}] [expr {$yVDD-0.5}] [expr {[xcell 1]+3.0}] [expr {$yVDD+0.5}]
 
 foreach k {1 2 3 4} {
@@ -223,7 +256,7 @@ foreach k {1 2 3 4} {
   set xpx [expr {$x0+6.5}]; set ypx [expr {$yb+0.5+0.155}]
   set x4 [expr {$x0+11.0}]; set y4 [expr {$yb+1.75+0.155}]
   set xpd [expr {$x0+15.5}]; set ypd $ypx
-  set xcc [expr {$x0+21.0}]; set ycc [expr {$yb+3.5+0.155}]
+  set xcc [expr {$x0+21.4}]; set ycc [expr {$yb+3.5+0.155}]
   place d_m5 $x5 $y5
   place d_sw $xpx $ypx
   place d_m4 $x4 $y4
@@ -247,7 +280,9 @@ foreach k {1 2 3 4} {
   rect metal2 [expr {[dcol $xpx 1]-0.2}] $yVDD [expr {[dcol $xpx 1]+0.2}] [expr {$yGl-0.6}]
   rect metal1 [expr {[scol $xpx 1]-0.115}] $yXl [expr {[scol $xpx 1]+0.115}] [expr {$yb+0.1}]
   via1 [scol $xpx 1] $yXl
-  m1v $xpx [padc $ypx 1] $yPD; via1 $xpx $yPD
+  # (its gate reaches PD in m3: MDL and MDH lie over the m1 path)
+  cbox $xpx [padc $ypx 1] 0.2 0.22; paint metal1
+  via12 $xpx [padc $ypx 1]; m3v $xpx [padc $ypx 1] $yPD; via2 $xpx $yPD
   # M4: drain to G, source into the strip, gate to X (upper channel)
   rect metal1 [expr {[dcol $x4 5]-0.115}] $yGl [expr {[dcol $x4 5]+0.115}] [expr {$yb+0.1}]
   via1 [dcol $x4 5] $yGl
@@ -257,7 +292,11 @@ foreach k {1 2 3 4} {
   rect metal1 [expr {[dcol $xpd 1]-0.115}] $yGl [expr {[dcol $xpd 1]+0.115}] [expr {$yb+0.1}]
   via1 [dcol $xpd 1] $yGl
   rect locali [expr {[scol $xpd 1]-0.085}] $ystrip [expr {[scol $xpd 1]+0.085}] [expr {$yb+0.1}]
-  m1v $xpd [padc $ypd 1] $yPD; via1 $xpd $yPD
+  # (its m3 steps 0.5 um left below the channel, clear of the X risers that end at PD's track)
+  cbox $xpd [padc $ypd 1] 0.2 0.22; paint metal1
+  via12 $xpd [padc $ypd 1]; m3v $xpd [padc $ypd 1] [expr {$ayb-3.1}]
+  rect metal3 [expr {$xpd-0.7}] [expr {$ayb-3.5}] [expr {$xpd+0.2}] [expr {$ayb-3.1}]
+  m3v [expr {$xpd-0.5}] [expr {$ayb-3.5}] $yPD; via2 [expr {$xpd-0.5}] $yPD
   # MCC: source and drain into the strip, gate to G
   foreach xc [list [dcol $xcc 7] [scol $xcc 7]] {
     rect locali [expr {$xc-0.085}] $ystrip [expr {$xc+0.085}] [expr {$yb+0.1}] }
@@ -290,6 +329,94 @@ foreach k {1 2 3 4} {
   m3v $xOr $ybot [expr {$yOUT+0.2}]
   via2 $xOr $yOUT
   pin IOUT$k metal3 [expr {$xOr-0.2}] $ybot [expr {$xOr+0.2}] [expr {$ybot+1.0}]
+
+  # -- the window detector --
+  # MDL over M4, MDH over MDL: the same orientation as M4 and centred on it, so that the two
+  # replicas see M4's gradients; M4's X stub runs up through their gate pads (all three gate X).
+  set ydl [expr {$ayb-5.9}]; set ydh [expr {$ayb-4.4}]
+  place d_dl $x4 $ydl
+  place d_dh $x4 $ydh
+  # sources (right) to VSS: m1 down beside MPD's gate onto MPD's source column (li to the strip)
+  set xsv [expr {$x0+16.6}]
+  rect metal1 [expr {[scol $x4 10]-0.115}] [dbot $ydl 0.7] [expr {$xsv+0.15}] [expr {[dbot $ydl 0.7]+0.7}]
+  rect metal1 [expr {[scol $x4 10]-0.115}] [dbot $ydh 0.42] [expr {$xsv+0.15}] [expr {[dbot $ydh 0.42]+0.42}]
+  rect metal1 [expr {$xsv-0.15}] [expr {$ypd-0.055}] [expr {$xsv+0.15}] [dbot $ydh 0.42]
+  rect metal1 [expr {[scol $xpd 1]-0.115}] [expr {$ypd-0.055}] [expr {$xsv+0.15}] [expr {$ypd-0.455}]
+  # drains (left): NL and NH out in m2 to their m3 risers
+  # (NL's riser clear of M7's source strap, VDD in m2 at x0 + 13.1, where it meets NL's m2)
+  set xNL [expr {$x0+13.7}]; set xNH [expr {$x0+14.45}]
+  set yNLu [expr {$ydl-0.155}]; set yNHu [expr {$ydh-0.155}]
+  foreach yv [list $yNLu $yNHu] { cbox [dcol $x4 10] $yv 0.2 0.22; paint metal1; via1 [dcol $x4 10] $yv }
+  m2h $yNLu [expr {[dcol $x4 10]-0.2}] [expr {$xNL+0.2}] 0.3; via2 $xNL $yNLu
+  m2h $yNHu [expr {[dcol $x4 10]-0.2}] [expr {$xNH+0.2}] 0.3; via2 $xNH $yNHu
+  # MSH (mirrored: source S2 left, drain F right) and MFD (drain F left, gate F, source VSS) under
+  # the tie strip, right of the cell's lower channel; the strip is their substrate tie
+  set xsh [expr {$x0+16.6}]; set ysh [expr {$ayb-12.7}]
+  set xfd [expr {$x0+20.8}]; set yfd [expr {$ayb-12.4}]
+  place d_dsh $xsh $ysh h
+  place d_dfd $xfd $yfd
+  # F: MSH's drain to MFD's drain and gate
+  rect metal1 [expr {$xsh+0.53}] [expr {$yfd-0.055}] [expr {[dcol $xfd 4]+0.115}] [expr {$yfd+0.345}]
+  rect metal1 [expr {[dcol $xfd 4]-0.115}] [expr {$yfd-0.445}] [expr {[dcol $xfd 4]+0.245}] [expr {$yfd-0.055}]
+  set xF [expr {$x0+17.75}]; set yF [expr {$yfd+0.145}]
+  via123 $xF $yF
+  # MFD's source: li up into the strip
+  rect locali [expr {[scol $xfd 4]-0.085}] [expr {$yfd+0.3}] [expr {[scol $xfd 4]+0.085}] $ystrip
+  # S2: MSH's source down in m3 to MSL
+  set xS2 [expr {$xsh-0.645}]; set yS2a [expr {$ysh+0.1}]
+  cbox $xS2 $yS2a 0.2 0.22; paint metal1; via12 $xS2 $yS2a
+  # NH: MSH's gate pad (below it) from the NH riser in m2, under the lower channel's G track
+  set yNHb [expr {$ayb-14.4}]
+  rect metal1 [expr {$xsh-0.22}] [expr {$ysh-0.9}] [expr {$xsh+0.22}] [expr {$ysh-0.505}]
+  via1 $xsh [expr {$ysh-0.7}]
+  rect metal2 [expr {$xsh-0.15}] [expr {$yNHb-0.15}] [expr {$xsh+0.15}] [expr {$ysh-0.7}]
+  m2h $yNHb [expr {$xNH-0.2}] [expr {$xsh+0.15}] 0.3; via2 $xNH $yNHb
+  # the pfets, turned 90 degrees, in one n-well merged with M7's: MLS, MFS (L 20) and MHS (L 10)
+  # with their sources on the VDD bus and their gate pads run up to the VBP bus; MSL (turned 270:
+  # source up, gate pad left) at the top beside them
+  set c1 [expr {$x0+15.4}]; set c2 [expr {$x0+17.4}]; set c3 [expr {$x0+19.4}]; set c4 [expr {$x0+21.4}]
+  set y20 [expr {$ayb-26.0}]; set y10 [expr {$ayb-31.0}]; set ysl [expr {$ayb-16.5}]
+  place d_dp20 $c1 $y20 90
+  place d_dp20 $c2 $y20 90
+  place d_dp10 $c3 $y10 90
+  place d_dp1 $c4 $ysl 270
+  rect nwell [expr {$x0+14.0}] [expr {$ayb-36.65}] [expr {$x0+22.6}] [expr {$ayb-15.35}]
+  set yrt [expr {$ayb-15.855}]   ;# the drain rows of MLS and MFS, the source row of MSL
+  set yrs [expr {$ayb-36.145}]   ;# the source rows on VDD
+  foreach c [list $c1 $c2 $c3] ypt [list [expr {$y20+9.9}] [expr {$y20+9.9}] [expr {$y10+4.9}]] {
+    land [expr {$c-0.68}] [expr {$c+0.32}] [expr {$yrs-0.2}]
+    via1 [expr {$c-0.18}] [expr {$yrs-0.2}]
+    rect metal1 [expr {$c+0.525}] $ypt [expr {$c+0.755}] [expr {$yVBP+0.2}]
+  }
+  # S1: MFS's drain to MSL's source, in m2 along the top rows
+  foreach c [list $c2 $c1] { land [expr {$c-0.68}] [expr {$c+0.32}] $yrt; via1 [expr {$c-0.18}] $yrt }
+  land [expr {$c4-0.32}] [expr {$c4+0.68}] $yrt; via1 [expr {$c4+0.18}] $yrt
+  m2h $yrt [expr {$c2-0.33}] [expr {$c4+0.33}] 0.3
+  # NL: its riser, MLS's drain and MSL's gate pad, in m2
+  set yNL [expr {$ayb-18.0}]
+  m3v $xNL [expr {$yNL-0.2}] [expr {$yNLu+0.2}]
+  via2 $xNL $yNL
+  rect metal2 [expr {$c1-0.33}] $yNL [expr {$c1-0.03}] $yrt
+  rect metal1 [expr {$c4-0.955}] [expr {$ysl-0.23}] [expr {$c4-0.525}] [expr {$ysl+0.23}]
+  via1 [expr {$c4-0.74}] $ysl
+  rect metal2 [expr {$c4-0.89}] $yNL [expr {$c4-0.59}] $ysl
+  m2h $yNL [expr {$xNL-0.14}] [expr {$c4-0.59}] 0.3
+  # S2: down from MSH in m3, across to MSL's drain row
+  set yS2 [expr {$ysl-0.645}]
+  m3v $xS2 [expr {$yS2-0.2}] [expr {$yS2a+0.2}]
+  rect metal3 $xS2 [expr {$yS2-0.2}] [expr {$c4+0.38}] [expr {$yS2+0.2}]
+  land [expr {$c4-0.32}] [expr {$c4+0.68}] [expr {$yS2-0.09}]
+  via12 [expr {$c4+0.18}] $yS2
+  # NH: its riser down past MSH to MHS's drain row
+  set yNHr [expr {$y10+5.145}]
+  m3v $xNH [expr {$yNHr-0.2}] [expr {$yNHu+0.2}]
+  rect metal3 $xNH [expr {$yNHr-0.2}] [expr {$c3-0.18}] [expr {$yNHr+0.2}]
+  land [expr {$c3-0.68}] [expr {$c3+0.32}] $yNHr
+  via12 [expr {$c3-0.18}] $yNHr
+  # F: an m4 track of its own (F1 lowest) east to the AND's risers
+  set yFt($k) [expr {$ayb-15.4+0.8*($k-1)}]
+  m4v $xF [expr {$yFt($k)-0.15}] [expr {$yF+0.15}]
+  m4h $yFt($k) [expr {$xF-0.15}] [expr {$xFr($k)+0.15}]
 }
 
 # ---- the right column: RF over MCF over MPDG ----------------------------------------------------
@@ -332,6 +459,105 @@ rect metal1 [expr {$xr+1.2}] [expr {$ympdg+1.195}] 111.165 [expr {$ympdg+1.425}]
 m3v $xGL [expr {$ympdg+0.155-0.2}] [expr {[ty 4 GL]+0.2}]
 m1v 111.0 $ystrip [expr {$yrf-13.125}]
 mcon 111.0 $ystrip
+
+# ---- the AND: OUTOK = PGOOD and F1..F4 --------------------------------------------------------------
+# Right of the right column, where the macro leaves room above trim_dac: an NMOS row over its tie
+# strip (the stack MA4, MA3, MA2, MA1, MAP from VSS up to NO, mirrored so that each device's drain
+# meets the next one's source; MON), and above it an n-well with MAR (L 20, lying), MAQ and MOP
+# over their n-tap strip. F1..F4 come up in m4 beside the right column, VBP and VDD in m3; PGOOD
+# and OUTOK leave in m3 at the right edge, where the macro reaches them.
+set ybn 10.61                       ;# diffusion bottom of the NMOS row
+set yta [expr {$ybn-0.61}]
+tapstrip 112.6 $yta 126.0 $yta
+rect mcon 112.9 [expr {$yta-0.085}] 125.7 [expr {$yta+0.085}]
+rect metal1 110.85 [expr {$yta-0.165}] 126.165 [expr {$yta+0.165}]
+set ya [expr {$ybn+1.155}]; set y1 [expr {$ybn+0.655}]
+foreach k {4 3 2 1} xa {114.0 116.0 118.0 120.0} yt {16.4 15.6 14.8 14.0} {
+  place d_aa $xa $ya h
+  set xMA($k) $xa
+  # gate: F(k) from its riser, the highest track for the leftmost device
+  m1v $xa [padc $ya 2] $yt
+  via123 $xa $yt
+  m4v $xFr($k) [expr {$yFt($k)-0.15}] [expr {$yt+0.15}]
+  m4h $yt [expr {$xFr($k)-0.15}] [expr {$xa+0.15}]
+}
+set xMAP 122.0; set xMON 124.5
+place d_sw $xMAP $y1 h
+place d_aon $xMON $y1
+# the stack's inner nodes A3 .. A0: each drain (right) to the next source (left), under the pads
+foreach xa {114.0 116.0 118.0 120.0} {
+  rect metal1 [expr {$xa+0.53}] [expr {$ybn+0.15}] [expr {$xa+1.47}] [expr {$ybn+0.55}]
+}
+# MA4's and MON's sources into the strip
+foreach xs [list [expr {$xMA(4)-0.645}] [expr {$xMON+0.395}]] {
+  rect locali [expr {$xs-0.085}] $yta [expr {$xs+0.085}] [expr {$ybn+0.1}]
+}
+# the p-channel half
+rect nwell 112.2 18.6 133.8 27.4
+set yntap 19.3
+ntapstrip 112.9 133.1 $yntap
+set xMAR 123.0; set yMAR 20.98
+set xMAQ 115.0; set yMAQ 23.28
+set xMOP 118.0; set yMOP 23.78
+place d_dp20 $xMAR $yMAR
+place d_dp1 $xMAQ $yMAQ
+place d_aop $xMOP $yMOP
+# VDD: MAR's source (li) and MAQ's and MOP's (m2) onto the n-tap strip; the strip from the VDD bus
+rect locali [expr {[scol $xMAR 20]-0.085}] $yntap [expr {[scol $xMAR 20]+0.085}] [expr {$yMAR-0.58}]
+foreach xs [list [scol $xMAQ 1] [expr {$xMOP+0.395}]] {
+  via1 $xs 23.0; via1 $xs $yntap
+  rect metal2 [expr {$xs-0.15}] $yntap [expr {$xs+0.15}] 23.0
+}
+# (VDD and VBP rise in m4 where the macro's IREF run crosses in m3 at y -5, then in m3 under the
+# F tracks)
+set yup 9.0
+via123 $xVDDr $yVDD
+m4v $xVDDr $yVDD $yup
+cbox $xVDDr $yup 0.16 0.16; sky130::via3_draw
+m3v $xVDDr [expr {$yup-0.25}] [expr {$yntap+0.2}]
+rect metal3 [expr {$xVDDr-0.2}] [expr {$yntap-0.2}] 113.9 [expr {$yntap+0.2}]
+via12 113.7 $yntap
+# VBP: MAR's gate pad from the VBP bus
+via123 $xVBPr $yVBP
+m4v $xVBPr $yVBP $yup
+cbox $xVBPr $yup 0.16 0.16; sky130::via3_draw
+m3v $xVBPr [expr {$yup-0.25}] 21.82
+rect metal3 [expr {$xVBPr-0.2}] 21.42 116.7 21.82
+via12 116.5 21.62
+# NO: MAR's and MAQ's drains, MOP's gate, MAP's drain, MON's gate (m2)
+set xNO [dcol $xMAR 20]
+via1 $xNO 20.8
+rect metal2 [expr {$xNO-0.15}] 11.1 [expr {$xNO+0.15}] 25.6
+m2h 25.6 [expr {$xNO-0.15}] [expr {$xMOP+0.15}] 0.3
+via1 [dcol $xMAQ 1] 23.1
+rect metal2 [expr {[dcol $xMAQ 1]-0.15}] 23.1 [expr {[dcol $xMAQ 1]+0.15}] 25.6
+via1 $xMOP 25.05
+rect metal2 [expr {$xMOP-0.15}] 25.05 [expr {$xMOP+0.15}] 25.6
+m2h 11.1 [expr {$xNO-0.15}] [expr {$xMAP+0.645+0.15}] 0.3
+via1 [expr {$xMAP+0.645}] 11.1
+rect metal2 [expr {$xMAP+0.495}] 11.1 [expr {$xMAP+0.795}] 12.6
+m2h 12.6 [expr {$xMAP+0.495}] [expr {$xMON+0.15}] 0.3
+rect metal2 [expr {$xMON-0.15}] 11.95 [expr {$xMON+0.15}] 12.6
+via1 $xMON 11.95
+# PGOOD: MAP's gate and MAQ's gate, up to its pin at the right edge
+m1v $xMAP [padc $y1 1] 12.35
+via12 $xMAP 12.35
+via1 $xMAQ 23.95
+rect metal2 [expr {$xMAQ-0.15}] 23.95 [expr {$xMAQ+0.15}] 24.45
+m2h 24.3 [expr {$xMAQ-0.15}] [expr {$xMAP+0.2}] 0.3
+via2 $xMAP 24.3
+m3v $xMAP 12.15 36.6
+rect metal3 $xMAP 36.2 133.8 36.6
+pin PGOOD metal3 133.4 36.2 133.8 36.6
+# OUTOK: MON's and MOP's drains, up to its pin below PGOOD's
+set xOK [expr {$xMON-0.395}]
+via12 $xOK 11.0
+via1 [expr {$xMOP-0.395}] 23.6
+m2h 23.6 [expr {$xMOP-0.395-0.15}] [expr {$xOK+0.2}] 0.3
+via2 $xOK 23.6
+m3v $xOK 10.8 34.6
+rect metal3 $xOK 34.2 133.8 34.6
+pin OUTOK metal3 133.4 34.2 133.8 34.6
 
 # ---- write ------------------------------------------------------------------------------------
 select top cell

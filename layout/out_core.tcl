@@ -1,6 +1,8 @@
 # out_core -- drawn core of cgm_bias: input diode MIN, the four output mirror devices M3 (one
 # common-centroid array), gate-line filter RF + MCF, PD clamp MPDG, and the four regulated-cascode
-# cells (M5, M4, M7 x 11, MCC, MPD, MPX). Every device comes from the kit's generators; this script
+# cells (M5, M4, M7 x 11, MCC, MPD, MPX), each with its window detector on X (MDL, MDH, MLS, MHS,
+# MFS, MSL, MSH, MFD), and the AND that makes OUTOK (MA1..MA4, MAP, MAQ, MAR, MOP, MON). Every
+# device comes from the kit's generators; this script
 # places them and writes the wires. Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/out_core.tcl
 # It writes build/layout/out_core.gds (never committed). Units: um; origin at the centre of the
@@ -9,10 +11,13 @@
 # Floor plan (x right, y up):
 #   y -18 .. 60   the mirror array (x -8 .. 86), its IREF and GL risers, then RF over MCF over MPDG
 #   y -19 .. -32  the four cells' NMOS in one row, 27 um a cell, with a channel above and below
-#   y -33 .. -56  the four cells' M7 groups (11 PMOS units each) in their n-wells; VBP and VDD buses
+#                 (each cell's MDL and MDH over its M4, MSH and MFD under the tie strip)
+#   y -33 .. -56  the four cells' M7 groups (11 PMOS units each) in their n-wells, each with its
+#                 detector's pfets beside it; VBP and VDD buses
+#   x 112 .. 134, y 10 .. 37   the AND, where the macro leaves room above trim_dac; PGOOD, OUTOK
 # The cells' y are counted from the array ring's bottom side (ayb).
 # Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
-# jogs under the array.
+# jogs under the array and the flags F1..F4 to the AND.
 
 set out build/layout/out_core.gds
 snap internal

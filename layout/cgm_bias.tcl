@@ -17,17 +17,18 @@
 #                       spine, near bm_core's VBP entry; EN on its right), x 206 .. 247
 #   y 66 .. 88          the VBP capacitor, two pfets in their n-tap rings, x 152 .. 195
 #   y 2.5 .. 118.4      out_core, x 7 .. 127 (its ports VBP, PD, VDD, VSS on its left edge, IREF
-#                       inside its right column, IOUT1..4 at its bottom)
+#                       inside its right column, IOUT1..4 at its bottom); its AND reaches on to x 149
+#                       above trim_dac (y 68 .. 95), with PGOOD and OUTOK on its right edge
 #   y 2.5 .. 63.4       trim_dac, mirrored (IREF and PD near its left edge, facing out_core), x 131
 #                       .. 286; TRIM0..5 and VSS at its bottom
 #   x 0 .. 6            left channel: VSS (m1), VDD (m2), VBP and PD (m3) down to out_core's ports
 #   x 284.9 .. 285.7    right VDD riser (m2): the top strap to trim_dac's n-tap ring and startup
 #   y 0 .. 1            VSS strap (m1), pin VSS; y 218.75 .. 220.5 VDD strap (m3), pin VDD
 # Pins: VDD (m3, top edge), VSS (m1, bottom edge), IOUT1..4 (m3) and TRIM0..5 (m2) at the bottom
-# edge, EN and PGOOD (m3) at the right edge.
+# edge, EN, OUTOK and PGOOD (m3) at the right edge.
 # Layers of the top: m1 VSS, m2 VDD risers and the TRIM pin stubs, m3 horizontal runs and port
 # stubs, m4 the spine and the drops onto trim_dac's VBP and VBPC buses and its PD pin (no leaf
-# block draws m4 under them; pgood's own m4 is kept clear).
+# block draws m4 under them; pgood's own m4 is kept clear); PGOOD's drop beside pgood in m2.
 
 set out build/layout/cgm_bias.gds
 set lef build/lef/cgm_bias.lef
@@ -55,7 +56,7 @@ proc pin {net layer x1 y1 x2 y2 use} {
   label $net center $layer
   port make
   port use $use
-  if {$use eq "signal"} { port class [expr {$net in {PGOOD} || [string match IOUT* $net] ? "output" : "input"}] }
+  if {$use eq "signal"} { port class [expr {$net in {PGOOD OUTOK} || [string match IOUT* $net] ? "output" : "input"}] }
 }
 # one generator device in a cell of its own, placed by its origin
 proc mkdev {name kind pars} {
@@ -86,7 +87,7 @@ load cgm_bias -force
 set W 286.2
 set H 220.5
 # block origins (each block's own origin; bounding boxes from the blocks' GDS)
-set oc(x) 15.31;  set oc(y) 58.565     ;# out_core, as drawn: bbox x 7.0 .. 126.9, y 2.5 .. 118.4
+set oc(x) 15.31;  set oc(y) 58.565     ;# out_core, as drawn: bbox x 7.0 .. 149.1, y 2.5 .. 118.4
 set td(x) 208.6;  set td(y) 40.1       ;# trim_dac mirrored (x = 208.6 - x'): x 131.0 .. 286.2, y 2.5 .. 63.4
 set bm(x) 197.1;  set bm(y) 125.0      ;# bm_core mirrored: x 7.0 .. 197.1, y 123.0 .. 219.5
 set pg(x) 206.31; set pg(y) 118.0      ;# pgood, as drawn: x 206.0 .. 282.9, y 117.6 .. 219.5
@@ -246,6 +247,18 @@ pin EN metal3 [expr {$W-1.0}] [expr {$y-0.2}] $W [expr {$y+0.2}] signal
 lassign [at_pg 76.3 62.0] x y
 hwire metal3 $y [expr {$x-0.2}] $W 0.4
 pin PGOOD metal3 [expr {$W-1.0}] [expr {$y-0.2}] $W [expr {$y+0.2}] signal
+# PGOOD also to out_core's AND: down in m2 between pgood and the right VDD riser, then west in m3
+# between the VBP capacitor and the start-up to out_core's PGOOD pin (its right edge, y' 36.4)
+set xPGd 284.0
+via2 $xPGd $y
+lassign [at_oc 133.8 36.4] x2 y2
+vwire metal2 $xPGd [expr {$y2-0.2}] [expr {$y+0.2}] 0.4
+via2 $xPGd $y2
+hwire metal3 $y2 [expr {$x2-0.4}] [expr {$xPGd+0.2}] 0.4
+# OUTOK: from out_core's OUTOK pin (y' 34.4) east in m3 to the right edge, under PGOOD's run
+lassign [at_oc 133.8 34.4] x y
+hwire metal3 $y [expr {$x-0.4}] $W 0.4
+pin OUTOK metal3 [expr {$W-1.0}] [expr {$y-0.2}] $W [expr {$y+0.2}] signal
 
 # ---- write: GDS, LEF, the area ------------------------------------------------------------------
 load cgm_bias

@@ -18,16 +18,17 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 ## Floor plan
 
-286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04), against the
-plan's 72,000 um^2.
+286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04 and in the
+run with the diagnostic mode below), against the plan's 72,000 um^2: the mode kept the outline.
+The picture is of commit 0d488f9.
 
 ```
  y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
          │L │ bm_core (mirrored: ports on its right)  │s│ pgood                  PGOOD ─┤
          │e │                                         │p│ (ports on its left)           │
    123   │f ├─────────────── mid channel: VSS (m1), PD, VBP (m3) ─┤i├──────────────────┤
-         │t │ out_core                │ │ VBP capacitor         │n│ startup (turned   EN ─┤
-         │  │ (ports on its left,     │I│ (two W 20 L 18 pfets) │e│ 180: ports left)      │
+         │t │ out_core           ┌AND─┤ VBP capacitor         │n│ startup (turned   EN ─┤
+         │  │ (ports on its left,│ PGOOD, OUTOK ─ ─ ─ ─ ─ ─ ─ ─│e│─ ─ ─ ─ ─ ─ ─ ─ OUTOK ─┤
          │c │  IREF in its right      │R├───────────────────────┴─┴──────────────────────┤
          │h │  column)                │E│ trim_dac (mirrored: IREF, PD on its left)      │
      2.5 │  │ IOUT1 IOUT2 IOUT3 IOUT4 │F│ TRIM2 TRIM1 TRIM5 TRIM0 TRIM4 TRIM3   VSS      │
@@ -35,6 +36,12 @@ plan's 72,000 um^2.
          x 0                   127   131                 197  206                 286.2
 ```
 
+- out_core's AND (doc/out_core_layout.md) reaches past the IREF gap to x 149, above trim_dac (y 68
+  to 95), where the space beside the VBP capacitor was free; nothing else moved. Its PGOOD and
+  OUTOK pins face right: PGOOD comes from pgood's output down an m2 drop between pgood and the
+  right VDD riser (x 284) and west in m3 at y 94.97, between the capacitor and the start-up;
+  OUTOK runs east in m3 at y 92.97 to its pin on the macro's right edge, under PGOOD's run, so
+  the two never cross.
 - The spine (x 197 to 206) holds four m4 risers, VBPC, VBP, VBN and PD, each from bm_core's port
   down to the blocks it feeds: pgood's ports and startup's (m3 stubs), the mid channel's PD and VBP
   runs, the capacitor's gate line, and trim_dac's VBP and VBPC buses (vias from m4 straight onto
@@ -69,12 +76,17 @@ the CI run on 9842c04), against the plan's budgets ("Beyond the specification", 
 |---|---|---|---|
 | bm_core | 190.1 x 96.5 | 18,341 | 28,000 |
 | trim_dac | 155.2 x 60.9 | 9,450.5 | 11,000 |
-| out_core | 119.6 x 115.9 | 13,868 | 13,868 |
+| out_core (with the diagnostic mode) | 142.1 x 115.9 | 16,476 | 13,868 |
 | pgood | 76.9 x 101.9 | 7,839.2 | 10,000 |
 | startup | 41.0 x 18.4 | 755.4 | 1,000 |
-| the five blocks | | 50,254 | 63,868 |
-| the top: straps, channels, spine, the VBP capacitor, unused space | | 12,853 | about 8,000 |
+| the five blocks | | 52,862 | 63,868 |
+| the top: straps, channels, spine, the VBP capacitor, unused space (the outline less the blocks' boxes, whose overlap is counted once) | | 11,348 | about 8,000 |
 | the macro | 286.2 x 220.5 | 63,107 | 72,000 |
+
+With the diagnostic mode out_core's box (from its own run, doc/out_core_layout.md) reaches over
+trim_dac's top left corner, x 131 to 149.1, y 2.5 to 63.4 (1,103 um^2 of the two boxes overlap;
+only out_core's AND, above y 68, uses that width). Before the mode out_core was 119.6 x 115.9 um
+(13,868 um^2), the five blocks 50,254 um^2 and the top 12,853 um^2.
 
 The top takes 4,853 um^2 more than its 8,000 um^2 budget: trim_dac is half as tall as out_core
 beside it, and the space left above it (about 155 x 55 um) holds only the start-up, the VBP
@@ -101,6 +113,7 @@ at the pin's centre line:
 | TRIM4 | bottom | met2 | x 224.255 | 0.3 |
 | TRIM3 | bottom | met2 | x 247.455 | 0.3 |
 | EN | right | met3 | y 109.3 | 0.4 |
+| OUTOK | right | met3 | y 92.965 | 0.4 |
 | PGOOD | right | met3 | y 180.0 | 0.4 |
 
 The trim pins come out in the DAC's order of switches, which its common-centroid array sets. Every
@@ -128,10 +141,22 @@ psrr at tt reads 0.0460 uA (`signoff sim signoff/cgm_bias.toml psrr --corner tt`
 against 0.0397 uA with the estimates; the whole macro extracted flat reads 0.0442 uA (`signoff sim
 signoff/cgm_bias_macro.toml psrr --corner tt`, commit 0ca4138).
 
+With the diagnostic mode drawn (`make wire-loads` on commit 0d488f9) the top's shares read, to VDD
+and to VSS and all else: VBP 21.53 and 65.55 fF, VBPC 0.83 and 19.47, VBN 0.03 and 17.48, PD 3.43
+and 58.09, IREF 1.18 and 7.92 (its run now crosses the AND's VDD and VBP risers), and PGOOD, new,
+4.90 and 17.34 fF (pgood to out_core's AND; OUTOK, which joins no two blocks, is not listed). The
+schematic's wire-load section still holds the figures of a92ddf4 above and none for PGOOD.
+
 ## Checks
 
-From the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 9842c04:
-`signoff run signoff/cgm_bias_macro.toml` says SIGNOFF PASS.
+With the diagnostic mode (out_core's AND and the macro's PGOOD and OUTOK runs, commit 0d488f9):
+`signoff run -j 2 signoff/cgm_bias_macro.toml --out build/signoff-layout/macro` says SIGNOFF PASS
+(DRC, LVS of the whole macro, extraction, the LEF check, the committed LEF, the row, the layout
+fault). psrr_macro read 0.047 (tt, at the trimmed code 30), 0.055 (slow, code 54) and 0.049 uA
+(fast, code 32), limit 0.2 uA pk-pk; at code 32 0.044, 0.042 and 0.049 uA.
+
+Before the mode, from the whole CI run (`.ci/run` on a clean clone, `make test`) on commit
+9842c04: `signoff run signoff/cgm_bias_macro.toml` says SIGNOFF PASS.
 
 - DRC: no violation in KLayout's deck or in Magic's full rules, on the whole macro (the blocks'
   GDS are placed as written: Magic reads them read-only).

@@ -297,3 +297,22 @@ the block's layout key set.
     0.69 to 1.19 V with a period of about 1.2 us, and the supply current averaged 243 uA. Driven
     from logic the pin passes that range only on its edges; the datasheet ("Input levels") states
     the range to avoid. An EN input with hysteresis would remove it; it is not built.
+52. **The kit's generator draws a guardless pfet's n-well only 0.18 um past its diffusion ends**
+    (Magic's diff/tap.17, HV n-well over p-diffusion under 0.33 um, at every detector pfet, in
+    the first build of the diagnostic mode's drawing, before 66c677f). The turned MLS, MFS, MHS
+    and MSL had only their generator's own wells. Fix: one n-well drawn over each cell's
+    detector pfets, 0.33 um past their diffusion, merged with M7's.
+53. **NL shorted to VDD** (`signoff extract signoff/out_core.toml out_core`, same build: VDD
+    held four pfet gates and MLS's drain). NL's m2 run left its riser at x0 + 13.4 um, over M7's
+    source strap (VDD, m2, x0 + 13.1 um), which runs up to the VBP bus. Fix: NL's riser at x0 +
+    13.7, NH's at x0 + 14.45, NL's m2 starting 0.14 um left of its via.
+54. **Thick-oxide notches between the detector's devices and their neighbours** (KLayout's
+    hvi.2a, the first `signoff run signoff/out_core.toml` with the mode: 8 places). MSH and MFD
+    0.72 um apart, and MDH 0.92 um from MCC, left gaps under 0.7 um in the thick-oxide layer that
+    Magic derives. Fix: MFD and MCC each 0.4 um further right (as note 37).
+55. **The macro's IREF run crossed the AND's VDD and VBP risers** (`signoff extract
+    signoff/cgm_bias_macro.toml cgm_bias` on the first macro build with the mode: VDD, VBP and
+    IREF one net). out_core's VDD and VBP rose to the AND in m3 at x 108 and 109 um, across the
+    m3 run that the top draws from IREF's riser to trim_dac at y -5 um (out_core's own
+    coordinates), which no check of out_core alone can see. Fix: both rise in m4 up to y 9 um,
+    then in m3 under the flags' m4 tracks.

@@ -1,6 +1,7 @@
 # out_core layout
 
-The output core (`netlist/out_core.spice` with its four `rc_cell` instances) is drawn by
+The output core (`netlist/out_core.spice` with its four `rc_cell` instances, each with its window
+detector, and the AND that makes OUTOK) is drawn by
 `layout/out_core.tcl`, a Magic script that takes every device from the kit's generators and writes
 the placement and the wires itself. `make layout` runs it into `build/layout/out_core.gds`; the
 configuration `signoff/out_core.toml` checks that GDS (DRC in KLayout and Magic, LVS against the
@@ -13,9 +14,13 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 ## Floor plan
 
-119.6 x 115.9 um, the GDS's bounding box (13,868 um^2, the sign-off's area figure), against the
-plan's "about 120 x 120 um". The two dummy rows of the mirror array cost 17.7 um of height
-(2,113 um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
+142.1 x 115.9 um, the GDS's bounding box (16,476 um^2, the sign-off's area figure; run below),
+against the plan's "about 120 x 120 um". The diagnostic mode added 22.5 um of width: the AND sits
+right of the right column, x 112 to 134 um, y 10 to 37 um, where the macro leaves room above
+trim_dac, so the box grew by 2,608 um^2 for a region of about 22 x 27 um; the window detectors fit in the
+cells' own area. Before the mode (commit f23019c) the core was 119.6 x
+115.9 um, 13,868 um^2. The two dummy rows of the mirror array cost 17.7 um of height (2,113
+um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
 
 - Top left, x -8 to 86 um, y -18 to 60 um: MIN and the four M3 in one array of six rows (four
   active between two dummy rows), in a VSS tap ring.
@@ -25,11 +30,40 @@ plan's "about 120 x 120 um". The two dummy rows of the mirror array cost 17.7 um
   strip, 27 um a cell, each cell the same drawing shifted; the cells hang at fixed distances from
   the array ring's bottom side.
 - Bottom: each cell's M7, eleven W 1, L 10 units stacked with their gates joined in poly, in its
-  own n-well with an n+ ring on VDD; the VBP bus (m1) above them and the VDD bus (m2) below.
+  own n-well with an n+ ring on VDD, and beside it the cell's detector pfets; the VBP bus (m1)
+  above them and the VDD bus (m2) below, both run on past cell 4 to the AND's risers.
+- Right of the right column, x 112 to 134 um: the AND (below), with PGOOD and OUTOK on the right
+  edge.
 
 Wiring: m1 for device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 for the
-four X jogs under the array. Ports are labelled in the top cell: VSS (m1, the array ring), IREF
-(m3), PD (m2), VBP (m1), VDD (m2), IOUT1..4 (m3, bottom edge). Only VSS taps the substrate.
+four X jogs under the array and the four flags F1..F4 to the AND. Ports are labelled in the top
+cell: VSS (m1, the array ring), IREF (m3), PD (m2), VBP (m1), VDD (m2), IOUT1..4 (m3, bottom
+edge), PGOOD (m3, right edge, y 36.4 um) and OUTOK (m3, right edge, y 34.4 um). Only VSS taps the
+substrate.
+
+## The window detectors and the AND
+
+Each cell's detector is drawn in the cell's own 27 um, the same drawing in every cell:
+
+- MDL (W 0.7, L 10) and MDH (W 0.42, L 10), the replicas of M4, lie directly over M4, centred on
+  it, with M4's orientation (drain left, gate pad on top): M4's X stub runs up through both gate
+  pads, so the three gates are one stub. Their sources reach VSS through MPD's source column (li
+  into the tie strip); their drains, NL and NH, leave in m2 to two m3 risers beside the G riser.
+  MPX's and MPD's gates, which reached PD over that place in m1, now rise to PD's track in m3.
+- MSH and MFD hang under the NMOS row's tie strip (their gate pads below, the strip their
+  substrate tie), right of the cell's lower channel.
+- MLS and MFS (W 1, L 20), MHS (W 1, L 10) and MSL (W 1, L 1) stand turned 90 degrees in the 14
+  um between the cell's M7 group and the next, in an n-well merged with M7's (tapped by M7's
+  ring): sources on the VDD bus, gate pads run up to the VBP bus, drains at the top.
+- F leaves each cell in m4 on a track of its own (F1 lowest), east under the cells to four m4
+  risers beside the right column.
+
+The AND: an NMOS row over its own tie strip (the stack MA4, MA3, MA2, MA1 (W 2, L 1), MAP from
+VSS up to NO, each mirrored so that its drain meets the next one's source in m1; MON beside it),
+and above it an n-well on an n-tap strip with MAR (W 1, L 20, lying), MAQ and MOP. F1..F4 come up
+in m4 and turn onto the stack's gates, the leftmost device on the highest track; VDD and VBP come
+up in m4 past the macro's IREF run (m3, y -5 um) and then in m3 under the F tracks. NO, PGOOD and
+OUTOK are wired in m2 and m3 inside the AND; PGOOD and OUTOK leave in m3 at the right edge.
 
 ## The mirror array
 
@@ -72,9 +106,24 @@ bottom side, to its cell.
 
 ## Figures
 
-From the whole CI run (`.ci/run`, a clean clone) on commit a168c20, the drawing with the two dummy
-rows and M4 at W 3.5 (commit 17ec5cf): `signoff run signoff/out_core.toml`, verdict SIGNOFF PASS;
-the wire capacitances are read from the extracted netlist that run wrote
+The drawing with the diagnostic mode (commit 66c677f): `signoff run -j 2 signoff/out_core.toml
+--out build/signoff-layout/out_core`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row
+out_error, the layout fault); the picture above is `make layout-png` on commit 0d488f9, whose
+out_core is the same drawing.
+
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 73 devices and 11 ports
+  match. Area 16,476 um^2.
+- Wire capacitance (the same run's extracted netlist, summed as below): X 43.7, 40.5, 43.5 and
+  49.3 fF for cells 1 to 4, 5.2 to 5.5 fF more than before the mode (M4's X stub now runs on
+  through the two replicas' gate pads); G 18.7 to 19.0 fF; the flags F1..F4 25.1, 24.9, 19.2 and
+  12.0 fF (their m4 runs to the AND); NL 6.3 to 6.5 fF, NH 7.5 to 7.7 fF; PGOOD 5.9 fF, OUTOK 5.1
+  fF; all wiring 929 fF.
+- out_error: 0.090 % at tt, 0.062 % at slow, 0.168 % at fast, as before the mode (the bench now
+  holds PGOOD high through 1 kOhm and loads OUTOK with 50 fF).
+
+Before the mode, from the whole CI run (`.ci/run`, a clean clone) on commit a168c20, the drawing
+with the two dummy rows and M4 at W 3.5 (commit 17ec5cf): `signoff run signoff/out_core.toml`,
+verdict SIGNOFF PASS; the wire capacitances are read from the extracted netlist that run wrote
 (build/signoff/out_core/netlists/out_core.spice).
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 41 devices and 18 nets match
@@ -109,7 +158,18 @@ the wire capacitances are read from the extracted netlist that run wrote
   (commit fd6626d) read 0.028, 0.018 and 0.057 %: M4 at W 3.5 lowers X, so M3's drain sits
   further below MIN's (design note on M7's headroom). The bench is a DC sweep without mismatch.
 
-## The planted layout fault
+## The planted faults
+
+`tests/faults/outok_flag_tied.patch`, a circuit fault of the diagnostic mode: MA2's gate (output
+2's flag in the AND's stack) tied to VDD instead of F2, drawn so in this script (its gate stub
+runs up to the n-tap strip, F2's track ends unjoined) and written so in the schematic; LVS still
+matches (`signoff extract signoff/out_core.toml out_core` with the patch applied to a copy of
+commit 982e6b5), so only a bench that takes output 2 out of its window can see it. The
+diagnostic mode's detection bench does: `signoff sim signoff/cgm_bias.toml outok_detect --corner
+tt` on that patched copy (all five blocks drawn and extracted) reported for both of output 2's
+events "OUTOK did not fall within its 15 us" and printed no detection time, so its row is not
+met.
+
 
 `tests/faults/layout_gate_on_iref.patch` takes the gate of output 3's finger in active row 1 to
 the IREF track instead of GL. RF carries no DC current, so at DC GL equals IREF and a DC bench

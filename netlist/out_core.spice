@@ -12,8 +12,16 @@
 *        IREF      reference current in (sink, from trim_dac), diode node at about 1.2 V
 *        VBP       core PMOS mirror gate, for each cell's M7 bias (2.5 uA a cell)
 *        IOUT1..4  sink outputs, each = I(IREF); regulate from about 1.3 V (slow)
-* Currents  IREF (20.5 uA at tt) + 4 x 2.5 uA feedback branches from VDD; outputs excluded.
-* Internal net  GL (filtered gate line).
+*        PGOOD     in, from pgood: high when the supply and the core are in regulation
+*        OUTOK     out (drives 50 fF): the diagnostic flag, high only while PGOOD has been high for
+*                  a delay (about 5 to 25 us) and every cell's flag F says that its X is inside its
+*                  window (every output regulating); low at once with PD high or PGOOD low, and
+*                  within 1 us of an output leaving compliance (open, shorted, pulled below it)
+* Currents  IREF (20.5 uA at tt) + 4 x 2.5 uA feedback branches from VDD; the diagnostic mode
+*           2.0 uA at tt (the four windows and flags, the AND's reference; function bench, schematic);
+*           outputs excluded.
+* Internal nets  GL (filtered gate line); F1..F4 (the cells' flags); NO (NOT OUTOK); DL, DLB, DLD
+*           (PGOOD's delay).
 * Drawn: layout/out_core.tcl (Magic, the kit's generators): MIN and the four M3 as one
 * common-centroid array, each as four fingers of W 7; M5 as four fingers of W 5; RF as a
 * serpentine of the kit's 0.35 um res_high_po. Its wires are extracted from the layout, so this
@@ -41,11 +49,35 @@ X4 VDD VSS PD GL VBP IOUT4 F4 rc_cell
 * --- half unit; PGOOD low pulls NO high at once. OUTOK = NOT NO.
 XMAR NO  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAQ NO  PGOOD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAP NO  PGOOD A0  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP NO  DLD   A0  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA1 A0  F1    A1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA2 A1  F2    A2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA3 A2  F3    A3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA4 A3  F4    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOP OUTOK NO  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- PGOOD's rise reaches the stack (XMAP) only through a delay: the outputs settle within 2 % up
+* --- to 3.4 us after PGOOD rises (power-up and EN edge, tt), so OUTOK waits. DL charges from a
+* --- quarter unit (two half units in series) and is emptied at once while PGOOD is low (PGB
+* --- high); a long inverter reads it at about VDD/2 (the delay then spreads less than at a
+* --- threshold voltage), a second one gives DLD. Its fall needs no delay: PGOOD low pulls NO
+* --- high at once through XMAQ.
+XMBP PGB PGOOD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN PGB PGOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1 D1  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 DL  VBP   D1  VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDR DL  PGB   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMDC: the delay's capacitor, a pfet inverted while DL is below VDD - |Vth| (the whole rise to
+*       the inverter's threshold): about 0.5 pF, W 12 L 16.
+XMDC VDD DL  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* XMEP, XMEN: long, so that the microseconds DL spends near the threshold draw about 1 uA at most
+XMEP DLB DL  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN DLB DL  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFP DLD DLB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFN DLD DLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the output inverter (XMOP weak, W/L 1/19: 50 fF in about 20 ns) and XMOD, which pulls OUTOK low
+* when PD rises: the cells' outputs fall within about 1 ns of PD crossing a threshold (MPX lifts
+* X), PGOOD and so NO only some 100 ns later. W 30 empties OUTOK's 50 fF within that nanosecond
+* (W 4 and W 10 left OUTOK high while an output was already 3 to 5 % off at slow: design notes).
+XMOD OUTOK PD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMOP OUTOK NO  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMON OUTOK NO  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends out_core

@@ -11,9 +11,19 @@
 *        GATE      mirror gate line from out_core (about 1.2 V running)
 *        VBP       core PMOS mirror gate (unit pfet W=1 L=10 carries I_C/44 = 0.226 uA)
 *        OUT       sink output, 20 uA at IREF = 20 uA; regulates from about 1.3 V (slow)
+*        F         the cell's flag, to out_core's AND: a diode node carrying a half unit (about
+*                  0.1 uA at tt) only while X is inside its window, about 80 mV either side of its
+*                  regulated value; at 0 V (no current) when X leaves it or the core is off
 * Currents  OUT = I(GATE line diode) x 1 (M3 same size as the input diode);
-*           VDD: 2.5 uA through M7/M4 (11 units of I_C/44).
-* Internal nets  X (M3 drain, M5 source, M4 gate), G (M5 gate).
+*           VDD: 2.5 uA through M7/M4 (11 units of I_C/44); the window and flag about 0.45 uA
+*           (a unit and two half units).
+* Internal nets  X (M3 drain, M5 source, M4 gate), G (M5 gate); NL, NH (the window's low and high
+*           sides), S1, S2 (the flag's current path).
+* Window: an output left open, shorted to VSS or pulled below its compliance lets X fall (M5
+* leaves saturation, the loop lifts G to VDD and X follows OUT down); the low side trips while
+* M3 is still saturated (outok_order: M3's current 0.42 to 0.58 % down when OUTOK falls,
+* schematic, tt / slow / fast). Edges from trial runs with X forced (whole macro, schematic):
+* low 82 / 43 / 160 mV below X, high 85 / 80 / 97 mV above, tt / slow / fast.
 * Off (PD high): output < 1 nA (0.4 nA at 125 C, junction leakage); no supply current.
 * Drawn as part of out_core (layout/out_core.tcl); its wires are extracted from that layout.
 

@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "out_core.sp"
 # Sinks with known errors over VOUT = 1.6 .. 3.0 V: out1 +0.1 % flat; out2 -0.3 % at 1.6 V rising
 # to -0.1 % (worst at the start); out3 +0.1 % rising to +0.5 % (worst at the end); out4 sinks
 # nothing (dead). Expected err_pct, in output order: 0.1, 0.3, 0.5, 100.
-STAND_IN = """.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4
+STAND_IN = """.subckt out_core VDD VSS PD IREF VBP IOUT1 IOUT2 IOUT3 IOUT4 PGOOD OUTOK
 VDI IREF VSS 1.2
 B1 IOUT1 VSS I = {iref}*1.001
 B2 IOUT2 VSS I = {iref}*(0.997 + 0.002*(V(IOUT2,VSS)-1.6)/1.4)

@@ -316,3 +316,13 @@ the block's layout key set.
     m3 run that the top draws from IREF's riser to trim_dac at y -5 um (out_core's own
     coordinates), which no check of out_core alone can see. Fix: both rise in m4 up to y 9 um,
     then in m3 under the flags' m4 tracks.
+56. **The delay's second inverter read a floating gate** (`signoff extract signoff/out_core.toml
+    out_core`, the first build of PGOOD's delay: DL split in two, MEN's gate alone). The m1 stub
+    that joins MEP's and MEN's gate pads stopped 0.01 um under MEN's pad: at W 0.42 the pad of a
+    device hung under its strip sits 0.29 um higher than at W 1, and the stub was measured from
+    the W 1 devices beside it. Fix: MEN's stub ends at the pad's middle (y - 0.3 um); LVS matches.
+57. **The delay's quarter unit more than 15 um from a tap** (Magic's LU.3 on the same build). MD1
+    and MD2 stand 20 um tall in their own n-well, tapped only by the n-tap strip at their upper
+    ends, where VDD arrives; their lower ends (D1) were 21 um from it. Fix: a second n-tap strip
+    under their lower ends; MEN's drain via also moved up 0.1 um, off its gate pad (m1.2); DRC
+    clean.

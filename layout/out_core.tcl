@@ -1,7 +1,8 @@
 # out_core -- drawn core of cgm_bias: input diode MIN, the four output mirror devices M3 (one
 # common-centroid array), gate-line filter RF + MCF, PD clamp MPDG, and the four regulated-cascode
 # cells (M5, M4, M7 x 11, MCC, MPD, MPX), each with its window detector on X (MDL, MDH, MLS, MHS,
-# MFS, MSL, MSH, MFD), and the AND that makes OUTOK (MA1..MA4, MAP, MAQ, MAR, MOP, MON). Every
+# MFS, MSL, MSH, MFD), the AND that makes OUTOK (MA1..MA4, MAP, MAQ, MAR, MOP, MON, and MOD on
+# PD), and PGOOD's delay into the AND (MBP, MBN, MD1, MD2, MDR, MDC, MEP, MEN, MFP, MFN). Every
 # device comes from the kit's generators; this script
 # places them and writes the wires. Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/out_core.tcl
@@ -14,10 +15,13 @@
 #                 (each cell's MDL and MDH over its M4, MSH and MFD under the tie strip)
 #   y -33 .. -56  the four cells' M7 groups (11 PMOS units each) in their n-wells, each with its
 #                 detector's pfets beside it; VBP and VDD buses
-#   x 112 .. 134, y 10 .. 37   the AND, where the macro leaves room above trim_dac; PGOOD, OUTOK
+#   x 112 .. 134, y 10 .. 37   the AND and MOD, where the macro leaves room above trim_dac; PGOOD,
+#                 OUTOK at the right edge
+#   x 106 .. 134, y 23 .. 60   PGOOD's delay: MD1 and MD2 standing between RF and the AND, its two
+#                 inverters and MDR above the AND, the capacitor MDC on top (out_core's outline holds)
 # The cells' y are counted from the array ring's bottom side (ayb).
 # Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
-# jogs under the array and the flags F1..F4 to the AND.
+# jogs under the array, the flags F1..F4 to the AND, and VDD, VBP and PD past the macro's IREF run.
 
 set out build/layout/out_core.gds
 snap internal
@@ -130,10 +134,18 @@ mkdev d_dfd   $mos {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1}
 mkdev d_dp20  pfet_g5v0d10v5 {w 1 l 20 nf 1 guard 0 botc 0}
 mkdev d_dp10  pfet_g5v0d10v5 {w 1 l 10 nf 1 guard 0 botc 0}
 mkdev d_dp1   pfet_g5v0d10v5 {w 1 l 1 nf 1 guard 0 botc 0}
-# the AND: MA1..MA4 (W 2), MAP (W 1, d_sw), MON; MAQ (d_dp1), MOP and MAR (d_dp20)
+# the AND: MA1..MA4 (W 2), MAP (W 1, d_sw), MON; MAQ (d_dp1), MAR (d_dp20); MOP weak (W 0.42,
+# L 8); MOD (W 30) as six fingers of W 5, L 0.5
 mkdev d_aa    $mos {w 2 l 1 nf 1 guard 0 botc 0}
 mkdev d_aon   $mos {w 1 l 0.5 nf 1 guard 0 botc 0}
-mkdev d_aop   pfet_g5v0d10v5 {w 2 l 0.5 nf 1 guard 0 botc 0}
+mkdev d_aop   pfet_g5v0d10v5 {w 0.42 l 8 nf 1 guard 0 botc 0}
+mkdev d_aod   $mos {w 5 l 0.5 nf 6 guard 0 botc 0}
+# PGOOD's delay: MD1 and MD2 (d_dp20, turned), MBP, MFP (d_dp1), MEP (d_dp10); the n-row with its
+# gate pads below (it hangs under its tie strip): MBN, MFN, MDR (W 1, L 1), MEN (W 0.42, L 10); MDC,
+# the delay's capacitor, W 12 L 16 in its own n-tap ring (m1 on the ring's bottom side)
+mkdev d_dn1   $mos {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
+mkdev d_den   $mos {w 0.42 l 10 nf 1 guard 0 topc 0 botc 1}
+mkdev d_dmc   pfet_g5v0d10v5 {w 12 l 16 nf 1 guard 1 botc 0 viagb 100}
 
 load out_core -force
 
@@ -473,9 +485,9 @@ mcon 111.0 $ystrip
 # and OUTOK leave in m3 at the right edge, where the macro reaches them.
 set ybn 10.61                       ;# diffusion bottom of the NMOS row
 set yta [expr {$ybn-0.61}]
-tapstrip 112.6 $yta 126.0 $yta
-rect mcon 112.9 [expr {$yta-0.085}] 125.7 [expr {$yta+0.085}]
-rect metal1 110.85 [expr {$yta-0.165}] 126.165 [expr {$yta+0.165}]
+tapstrip 112.6 $yta 132.6 $yta
+rect mcon 112.9 [expr {$yta-0.085}] 132.3 [expr {$yta+0.085}]
+rect metal1 110.85 [expr {$yta-0.165}] 132.765 [expr {$yta+0.165}]
 set ya [expr {$ybn+1.155}]; set y1 [expr {$ybn+0.655}]
 foreach k {4 3 2 1} xa {114.0 116.0 118.0 120.0} yt {16.4 15.6 14.8 14.0} {
   place d_aa $xa $ya h
@@ -497,22 +509,45 @@ foreach xa {114.0 116.0 118.0 120.0} {
 foreach xs [list [expr {$xMA(4)-0.645}] [expr {$xMON+0.395}]] {
   rect locali [expr {$xs-0.085}] $yta [expr {$xs+0.085}] [expr {$ybn+0.1}]
 }
-# the p-channel half
-rect nwell 112.2 18.6 133.8 27.4
+# MOD (OUTOK to VSS, gate PD) beside MON, on the same strip: its fingers' outer columns and every
+# second one into the strip (VSS), the three between them to OUTOK's riser in m2 (5 um away); PD
+# comes in m4 from its track past the macro's IREF run (as VDD and VBP), then in m3 under the row
+set xMOD 129.7; set yMOD [expr {$ybn+2.5+0.155}]
+place d_aod $xMOD $yMOD
+foreach dx {-2.37 -0.79 0.79 2.37} {
+  rect locali [expr {$xMOD+$dx-0.085}] $yta [expr {$xMOD+$dx+0.085}] [expr {$ybn+0.1}] }
+foreach dx {-1.58 0 1.58} { via1 [expr {$xMOD+$dx}] 13.5 }
+rect metal1 [expr {$xMOD-2.24}] [expr {$yMOD+2.505}] 133.4 [expr {$yMOD+2.735}]
+set xPD 110.3; set yPDa 8.0
+m2h $yPD 100.0 [expr {$xPD+0.2}]
+via2 $xPD $yPD; cbox $xPD $yPD 0.16 0.16; sky130::via3_draw; cbox $xPD $yPD 0.25 0.25; paint metal3
+m4v $xPD [expr {$yPD-0.25}] [expr {$yPDa+0.25}]
+cbox $xPD $yPDa 0.16 0.16; sky130::via3_draw; cbox $xPD $yPDa 0.25 0.25; paint metal3
+rect metal3 [expr {$xPD-0.25}] [expr {$yPDa-0.2}] 133.4 [expr {$yPDa+0.2}]
+m3v 133.2 [expr {$yPDa-0.2}] [expr {$yMOD+2.85}]
+cbox 133.2 [expr {$yMOD+2.62}] 0.2 0.22; paint metal1
+via12 133.2 [expr {$yMOD+2.62}]
+# the p-channel half: MAR (lying), MAQ and MOP over the n-tap strip; above them a second n-tap
+# strip and the delay's pfets MEP, MFP, MBP, their gate pads up (the well 31 um high)
+rect nwell 112.2 18.6 133.8 31.0
 set yntap 19.3
 ntapstrip 112.9 133.1 $yntap
 set xMAR 123.0; set yMAR 20.98
 set xMAQ 115.0; set yMAQ 23.28
-set xMOP 118.0; set yMOP 23.78
+set xMOP 127.5; set yMOP 23.78
 place d_dp20 $xMAR $yMAR
 place d_dp1 $xMAQ $yMAQ
 place d_aop $xMOP $yMOP
 # VDD: MAR's source (li) and MAQ's and MOP's (m2) onto the n-tap strip; the strip from the VDD bus
 rect locali [expr {[scol $xMAR 20]-0.085}] $yntap [expr {[scol $xMAR 20]+0.085}] [expr {$yMAR-0.58}]
-foreach xs [list [scol $xMAQ 1] [expr {$xMOP+0.395}]] {
-  via1 $xs 23.0; via1 $xs $yntap
-  rect metal2 [expr {$xs-0.15}] $yntap [expr {$xs+0.15}] 23.0
-}
+set xs [scol $xMAQ 1]
+via1 $xs 23.0; via1 $xs $yntap
+rect metal2 [expr {$xs-0.15}] $yntap [expr {$xs+0.15}] 23.0
+set ymo [expr {$yMOP-0.155}]
+land [scol $xMOP 8] [expr {[scol $xMOP 8]+0.57}] $ymo; via1 [expr {[scol $xMOP 8]+0.2}] $ymo
+set xs [expr {[scol $xMOP 8]+0.2}]
+via1 $xs $yntap
+rect metal2 [expr {$xs-0.15}] $yntap [expr {$xs+0.15}] $ymo
 # (VDD and VBP rise in m4 where the macro's IREF run crosses in m3 at y -5, then in m3 under the
 # F tracks)
 set yup 9.0
@@ -522,11 +557,11 @@ cbox $xVDDr $yup 0.16 0.16; sky130::via3_draw
 m3v $xVDDr [expr {$yup-0.25}] [expr {$yntap+0.2}]
 rect metal3 [expr {$xVDDr-0.2}] [expr {$yntap-0.2}] 113.9 [expr {$yntap+0.2}]
 via12 113.7 $yntap
-# VBP: MAR's gate pad from the VBP bus
+# VBP: MAR's gate pad from the VBP bus; the riser goes on up to MD1's and MD2's gates
 via123 $xVBPr $yVBP
 m4v $xVBPr $yVBP $yup
 cbox $xVBPr $yup 0.16 0.16; sky130::via3_draw
-m3v $xVBPr [expr {$yup-0.25}] 21.82
+m3v $xVBPr [expr {$yup-0.25}] 25.4
 rect metal3 [expr {$xVBPr-0.2}] 21.42 116.7 21.82
 via12 116.5 21.62
 # NO: MAR's and MAQ's drains, MOP's gate, MAP's drain, MON's gate (m2)
@@ -536,33 +571,125 @@ rect metal2 [expr {$xNO-0.15}] 11.1 [expr {$xNO+0.15}] 25.6
 m2h 25.6 [expr {$xNO-0.15}] [expr {$xMOP+0.15}] 0.3
 via1 [dcol $xMAQ 1] 23.1
 rect metal2 [expr {[dcol $xMAQ 1]-0.15}] 23.1 [expr {[dcol $xMAQ 1]+0.15}] 25.6
-via1 $xMOP 25.05
-rect metal2 [expr {$xMOP-0.15}] 25.05 [expr {$xMOP+0.15}] 25.6
+cbox $xMOP 24.3 0.2 0.22; paint metal1; via1 $xMOP 24.3
+rect metal2 [expr {$xMOP-0.15}] 24.3 [expr {$xMOP+0.15}] 25.6
 m2h 11.1 [expr {$xNO-0.15}] [expr {$xMAP+0.645+0.15}] 0.3
 via1 [expr {$xMAP+0.645}] 11.1
 rect metal2 [expr {$xMAP+0.495}] 11.1 [expr {$xMAP+0.795}] 12.6
 m2h 12.6 [expr {$xMAP+0.495}] [expr {$xMON+0.15}] 0.3
 rect metal2 [expr {$xMON-0.15}] 11.95 [expr {$xMON+0.15}] 12.6
 via1 $xMON 11.95
-# PGOOD: MAP's gate and MAQ's gate, up to its pin at the right edge
-m1v $xMAP [padc $y1 1] 12.35
-via12 $xMAP 12.35
-via1 $xMAQ 23.95
-rect metal2 [expr {$xMAQ-0.15}] 23.95 [expr {$xMAQ+0.15}] 24.45
-m2h 24.3 [expr {$xMAQ-0.15}] [expr {$xMAP+0.2}] 0.3
-via2 $xMAP 24.3
-m3v $xMAP 12.15 36.6
-rect metal3 $xMAP 36.2 133.8 36.6
-pin PGOOD metal3 133.4 36.2 133.8 36.6
-# OUTOK: MON's and MOP's drains, up to its pin below PGOOD's
+# OUTOK: MON's, MOP's and MOD's drains, up to its pin at the right edge
 set xOK [expr {$xMON-0.395}]
 via12 $xOK 11.0
-via1 [expr {$xMOP-0.395}] 23.6
-m2h 23.6 [expr {$xMOP-0.395-0.15}] [expr {$xOK+0.2}] 0.3
-via2 $xOK 23.6
+m2h 13.5 [expr {$xOK-0.2}] [expr {$xMOD+1.73}] 0.3
+via2 $xOK 13.5
+set xs [expr {[dcol $xMOP 8]-0.15}]
+land [expr {$xs-0.3}] [expr {[dcol $xMOP 8]+0.115}] $ymo; via1 $xs $ymo
+m2h $ymo [expr {$xs-0.15}] [expr {$xOK+0.2}] 0.3
+via2 $xOK $ymo
 m3v $xOK 10.8 34.6
 rect metal3 $xOK 34.2 133.8 34.6
 pin OUTOK metal3 133.4 34.2 133.8 34.6
+
+# ---- PGOOD's delay: DL = a quarter unit (MD1, MD2 in series, gates VBP) into MDC, emptied by MDR
+# ---- while PGOOD is low; MEP/MEN read it, MFP/MFN give DLD to MAP's gate ------------------------
+# MD1 and MD2 (W 1, L 20) stand turned in their own n-well left of the AND, in the 7 um between RF
+# and the AND's well, their gate pads facing each other on the VBP riser; D1 joins their lower
+# ends in m2, DL leaves MD2's upper end and VDD comes to MD1's on the n-tap strip above them.
+set cD2 107.0; set cD1 109.0; set yD 34.6
+place d_dp20 $cD2 $yD 90
+place d_dp20 $cD1 $yD 270
+set yDb [expr {$yD-10.145}]; set yDt [expr {$yD+10.145}]
+set yCAP 52.46                      ;# MDC's centre; its ring's bottom side (VDD, m1) at yCAP - 6.835
+set yVt [expr {$yCAP-6.835}]
+# (an n-tap strip at each end: no p-diffusion more than 15 um from a tap)
+rect nwell 105.95 23.15 110.05 46.1
+ntapstrip 106.4 109.6 $yVt
+ntapstrip 106.4 109.6 23.6
+land [expr {$cD2-0.68}] [expr {$cD2+0.32}] $yDb; via1 [expr {$cD2-0.18}] $yDb
+land [expr {$cD1-0.32}] [expr {$cD1+0.68}] $yDb; via1 [expr {$cD1+0.18}] $yDb
+m2h $yDb [expr {$cD2-0.33}] [expr {$cD1+0.33}] 0.3
+rect metal1 [expr {$cD2+0.525}] 24.9 [expr {$cD1-0.525}] 25.5
+via12 108.0 25.2
+land [expr {$cD2-0.68}] [expr {$cD2+0.32}] $yDt; via1 [expr {$cD2-0.18}] $yDt
+rect metal1 [expr {$cD1-0.32}] [expr {$yDt-0.205}] [expr {$cD1+0.68}] $yVt
+# MDC: gate DL (pad on top), source and drain down to its ring (VDD); the ring joined in m1 to the
+# pair's n-tap strip, and to the VDD riser at the right edge
+set xCAP 124.45
+place d_dmc $xCAP $yCAP
+foreach dx {-8.145 8.145} {
+  rect metal1 [expr {$xCAP+$dx-0.115}] [expr {$yCAP-6.95}] [expr {$xCAP+$dx+0.115}] [expr {$yCAP-6.18}] }
+rect metal1 109.6 [expr {$yVt-0.165}] [expr {$xCAP-8.0}] [expr {$yVt+0.165}]
+rect metal1 [expr {$xCAP+8.0}] [expr {$yVt-0.115}] 133.5 [expr {$yVt+0.115}]
+set xVDDe 133.3
+via1 $xVDDe $yntap; via1 $xVDDe 27.0; via1 $xVDDe $yVt
+rect metal2 [expr {$xVDDe-0.2}] [expr {$yntap-0.2}] [expr {$xVDDe+0.2}] [expr {$yVt+0.2}]
+# the pfet row (y 29.5): MEP (L 10), MFP (mirrored, drain right), MBP; sources down into the n-tap
+# strip at y 27; the n row (y 34.21, MEN at 34.5) under its tie strip at y 35.5, each device under
+# its pfet, gate pads facing the pfets' so that one m1 stub makes each inverter's input
+set yP 29.5; set ypt 27.0; set yNs 35.5; set yN [expr {$yNs-1.29}]; set yNE [expr {$yNs-1.0}]
+set xE 118.3; set xF 125.6; set xB 131.2; set xR 128.4
+ntapstrip 112.9 133.1 $ypt
+rect metal1 133.1 [expr {$ypt-0.165}] 133.45 [expr {$ypt+0.165}]
+place d_dp10 $xE $yP
+place d_dp1 $xF $yP h
+place d_dp1 $xB $yP
+foreach xs [list [scol $xE 10] [dcol $xF 1] [scol $xB 1]] {
+  rect locali [expr {$xs-0.085}] $ypt [expr {$xs+0.085}] [expr {$yP-0.58}] }
+tapstrip 112.6 $yNs 132.4 $yNs
+rect mcon 112.9 [expr {$yNs-0.085}] 132.1 [expr {$yNs+0.085}]
+rect metal1 110.85 [expr {$yNs-0.165}] 132.565 [expr {$yNs+0.165}]
+m1v 111.0 [expr {$yrf-13.3}] $yNs
+place d_den $xE $yNE
+place d_dn1 $xF $yN h
+place d_dn1 $xR $yN
+place d_dn1 $xB $yN
+foreach xs [list [scol $xE 10] [dcol $xF 1] [scol $xR 1] [scol $xB 1]] yd [list $yNE $yN $yN $yN] {
+  rect locali [expr {$xs-0.085}] [expr {$yd+0.3}] [expr {$xs+0.085}] $yNs }
+foreach xg [list $xE $xF $xB] yg [list [expr {$yNE-0.3}] [expr {$yN-0.505}] [expr {$yN-0.505}]] {
+  m1v $xg [expr {$yP+0.5}] $yg }
+# each inverter's output: its two drains joined in m2 (DLB, DLD, PGB)
+# (MEN's via higher on its narrow column, clear of its gate pad)
+foreach xd [list [dcol $xE 10] [scol $xF 1] [dcol $xB 1]] yd [list [expr {$yNE+0.2}] [expr {$yN+0.1}] [expr {$yN+0.1}]] {
+  via1 $xd [expr {$yP-0.2}]
+  cbox $xd $yd 0.2 0.22; paint metal1; via1 $xd $yd
+  rect metal2 [expr {$xd-0.15}] [expr {$yP-0.2}] [expr {$xd+0.15}] $yd
+}
+# DLB to MFP's and MFN's gates
+m2h 32.0 [expr {[dcol $xE 10]-0.15}] [expr {$xF+0.15}] 0.3
+via1 $xF 32.0
+# DLD down the m3 riser to MAP's gate
+m2h [expr {$yP-0.2}] [expr {$xMAP-0.2}] [scol $xF 1] 0.3
+via2 $xMAP [expr {$yP-0.2}]
+m1v $xMAP [padc $y1 1] 12.35
+via12 $xMAP 12.35
+m3v $xMAP 12.15 [expr {$yP}]
+# PGB to MDR's gate
+rect metal1 [expr {$xR-0.22}] 32.9 [expr {$xR+0.22}] [expr {$yN-0.505}]
+via1 $xR 33.1
+m2h 33.1 [expr {$xR-0.15}] [expr {[dcol $xB 1]+0.15}] 0.3
+# DL: MD2's upper end, MEP's and MEN's gates, MDR's drain, MDC's gate pad (m2 at y yDt)
+m2h $yDt [expr {$cD2-0.33}] [expr {[dcol $xR 1]+0.15}] 0.3
+via1 $xE 33.0
+rect metal2 [expr {$xE-0.15}] 33.0 [expr {$xE+0.15}] $yDt
+set xd [dcol $xR 1]
+cbox $xd [expr {$yN+0.1}] 0.2 0.22; paint metal1; via1 $xd [expr {$yN+0.1}]
+rect metal2 [expr {$xd-0.15}] [expr {$yN+0.1}] [expr {$xd+0.15}] $yDt
+set yg [expr {$yCAP+6.12}]
+cbox 120.0 [expr {$yg+0.1}] 0.2 0.22; paint metal1; via1 120.0 [expr {$yg+0.1}]
+rect metal2 119.85 $yDt 120.15 [expr {$yg+0.1}]
+# PGOOD: from its pin at the right edge (m3) to MBP's and MBN's gates, and down at x 115 to MAQ's
+via1 $xB 31.2
+m2h 31.2 [expr {$xB-0.15}] 132.65 0.3
+rect metal2 132.35 31.05 132.65 36.55
+via2 132.5 36.4
+via1 $xMAQ 23.95
+rect metal2 [expr {$xMAQ-0.15}] 23.95 [expr {$xMAQ+0.15}] 24.45
+via2 $xMAQ 24.3
+m3v $xMAQ 24.1 36.6
+rect metal3 [expr {$xMAQ-0.2}] 36.2 133.8 36.6
+pin PGOOD metal3 133.4 36.2 133.8 36.6
 
 # ---- write ------------------------------------------------------------------------------------
 select top cell

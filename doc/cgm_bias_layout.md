@@ -19,8 +19,8 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 ## Floor plan
 
 286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04 and in the
-run with the diagnostic mode below), against the plan's 72,000 um^2: the mode kept the outline.
-The picture is of commit 0d488f9.
+run with the diagnostic mode below), against the plan's 72,000 um^2: the mode kept the outline,
+and so did PGOOD's delay and MOD in out_core. The picture is `make layout-png` on commit 73722e4.
 
 ```
  y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
@@ -42,6 +42,10 @@ The picture is of commit 0d488f9.
   right VDD riser (x 284) and west in m3 at y 94.97, between the capacitor and the start-up;
   OUTOK runs east in m3 at y 92.97 to its pin on the macro's right edge, under PGOOD's run, so
   the two never cross.
+- out_core's PGOOD delay and MOD (commit ec72372) lie inside out_core's box as it was: above the
+  AND up to out_core's top edge (y 118.4), and beside RF; out_core's box, its pins and its place are
+  unchanged, so this script is too. MOD's gate reaches PD inside out_core; PD's run under the AND
+  lies at y 66.6, 3.2 um above trim_dac's top edge.
 - The spine (x 197 to 206) holds four m4 risers, VBPC, VBP, VBN and PD, each from bm_core's port
   down to the blocks it feeds: pgood's ports and startup's (m3 stubs), the mid channel's PD and VBP
   runs, the capacitor's gate line, and trim_dac's VBP and VBPC buses (vias from m4 straight onto
@@ -147,9 +151,23 @@ and 58.09, IREF 1.18 and 7.92 (its run now crosses the AND's VDD and VBP risers)
 4.90 and 17.34 fF (pgood to out_core's AND; OUTOK, which joins no two blocks, is not listed). The
 schematic's wire-load section still holds the figures of a92ddf4 above and none for PGOOD.
 
+With PGOOD's delay and MOD drawn in out_core (`make wire-loads` on commit 73722e4), to VDD and to
+VSS and all else: VBP 21.60 and 65.67 fF, VBPC 0.83 and 19.47, VBN 0.04 and 17.47, VBNC 0.00 and
+0.03, PD 4.35 and 57.98 (PD's new m3 run inside out_core passes 3.6 um above trim_dac's n-tap
+ring, VDD, at y 63), IREF 1.16 and 8.02, PGOOD 4.91 and 17.33 fF.
+
 ## Checks
 
-With the diagnostic mode (out_core's AND and the macro's PGOOD and OUTOK runs, commit 0d488f9):
+With PGOOD's delay and MOD drawn in out_core (commit 73722e4): `signoff run -j 2
+signoff/cgm_bias_macro.toml --out build/signoff-layout/cgm_bias_macro` says SIGNOFF PASS (DRC,
+LVS of the whole macro, extraction, the LEF check, the committed LEF, the row, the layout fault;
+area 63,107 um^2). psrr_macro read 0.048 (tt, at the trimmed code 30), 0.043 (slow, code 32 only)
+and 0.050 uA (fast, code 32; 0.039 at the trimmed code 7), limit 0.2 uA pk-pk; at code 32 0.045
+at tt. At slow the production procedure refused the part on the whole macro extracted (the summed
+current read 64.757 and 64.799 uA at 40 and 55 us, 0.065 % apart, against 0.05 %: not settled),
+so the row ran at code 32 alone; in the run on 0d488f9 it trimmed to code 54 there.
+
+With the diagnostic mode, before the delay (out_core's AND and the macro's PGOOD and OUTOK runs, commit 0d488f9):
 `signoff run -j 2 signoff/cgm_bias_macro.toml --out build/signoff-layout/macro` says SIGNOFF PASS
 (DRC, LVS of the whole macro, extraction, the LEF check, the committed LEF, the row, the layout
 fault). psrr_macro read 0.047 (tt, at the trimmed code 30), 0.055 (slow, code 54) and 0.049 uA

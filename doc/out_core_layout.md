@@ -1,7 +1,8 @@
 # out_core layout
 
 The output core (`netlist/out_core.spice` with its four `rc_cell` instances, each with its window
-detector, and the AND that makes OUTOK) is drawn by
+detector, the AND that makes OUTOK, PGOOD's delay into it and MOD, which pulls OUTOK low on PD) is
+drawn by
 `layout/out_core.tcl`, a Magic script that takes every device from the kit's generators and writes
 the placement and the wires itself. `make layout` runs it into `build/layout/out_core.gds`; the
 configuration `signoff/out_core.toml` checks that GDS (DRC in KLayout and Magic, LVS against the
@@ -18,7 +19,8 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 against the plan's "about 120 x 120 um". The diagnostic mode added 22.5 um of width: the AND sits
 right of the right column, x 112 to 134 um, y 10 to 37 um, where the macro leaves room above
 trim_dac, so the box grew by 2,608 um^2 for a region of about 22 x 27 um; the window detectors fit in the
-cells' own area. Before the mode (commit f23019c) the core was 119.6 x
+cells' own area. PGOOD's delay and MOD added nothing to the box: they fill what it already held
+free, x 105 to 134 um above the AND and beside RF, up to the array's top edge. Before the mode (commit f23019c) the core was 119.6 x
 115.9 um, 13,868 um^2. The two dummy rows of the mirror array cost 17.7 um of height (2,113
 um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
 
@@ -32,11 +34,13 @@ um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
 - Bottom: each cell's M7, eleven W 1, L 10 units stacked with their gates joined in poly, in its
   own n-well with an n+ ring on VDD, and beside it the cell's detector pfets; the VBP bus (m1)
   above them and the VDD bus (m2) below, both run on past cell 4 to the AND's risers.
-- Right of the right column, x 112 to 134 um: the AND (below), with PGOOD and OUTOK on the right
-  edge.
+- Right of the right column, x 112 to 134 um: the AND and MOD (below), with PGOOD and OUTOK on
+  the right edge; above them PGOOD's delay, its capacitor MDC on top, y 45 to 60 um, and its two
+  L 20 pfets standing between RF and the AND, x 106 to 110 um.
 
 Wiring: m1 for device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 for the
-four X jogs under the array and the four flags F1..F4 to the AND. Ports are labelled in the top
+four X jogs under the array, the four flags F1..F4 to the AND, and VDD, VBP and PD where they rise
+past the macro's IREF run. Ports are labelled in the top
 cell: VSS (m1, the array ring), IREF (m3), PD (m2), VBP (m1), VDD (m2), IOUT1..4 (m3, bottom
 edge), PGOOD (m3, right edge, y 36.4 um) and OUTOK (m3, right edge, y 34.4 um). Only VSS taps the
 substrate.
@@ -63,7 +67,33 @@ VSS up to NO, each mirrored so that its drain meets the next one's source in m1;
 and above it an n-well on an n-tap strip with MAR (W 1, L 20, lying), MAQ and MOP. F1..F4 come up
 in m4 and turn onto the stack's gates, the leftmost device on the highest track; VDD and VBP come
 up in m4 past the macro's IREF run (m3, y -5 um) and then in m3 under the F tracks. NO, PGOOD and
-OUTOK are wired in m2 and m3 inside the AND; PGOOD and OUTOK leave in m3 at the right edge.
+OUTOK are wired in m2 and m3 inside the AND; PGOOD and OUTOK leave in m3 at the right edge. MOP
+(W 0.42, L 8) lies right of MAQ, its drain 0.8 um from OUTOK's riser.
+
+MOD (W 30, L 0.5) is six fingers of W 5 beside MON on the NMOS row's strip: the outer columns and
+every second one go into the strip (VSS), the three between them join OUTOK's riser in m2, 5 um
+away, so its drain adds little to OUTOK. Its gate pads are joined in m1 at the top, where PD
+arrives: PD leaves the end of its m2 track (beside MPDG) in m4 up past the macro's IREF run, as
+VDD and VBP do, and crosses under the NMOS row in m3 at y 8 um.
+
+PGOOD's delay lies above the AND:
+
+- MD1 and MD2 (W 1, L 20, in series: a quarter unit) stand turned 90 degrees in their own n-well
+  in the 7 um between RF and the AND's well, with their gate pads facing each other on the VBP
+  riser, which goes on up from MAR's gate. D1 joins their lower ends in m2; DL leaves MD2's upper
+  end, and VDD reaches MD1's on an n-tap strip above them (a second strip under their lower ends
+  keeps every p-diffusion within 15 um of a tap).
+- The AND's n-well grows 3.6 um up over a second n-tap strip (VDD, y 27 um) for MEP (W 1, L 10),
+  MFP (mirrored) and MBP, their gate pads up; over them, under a tie strip of their own at y 35.5
+  um (VSS from the right column), hang MEN (W 0.42, L 10), MFN, MDR and MBN with their gate pads
+  down, each n-device under its pfet, so that one m1 stub makes each inverter's input and one m2
+  riser joins its drains: DLB to MFP's and MFN's gates, DLD down the old PGOOD riser to MAP's
+  gate, PGB to MDR's gate.
+- MDC (W 12, L 16, 192 um^2 of gate), a pfet in its own n-tap ring (VDD, m1 on its bottom side,
+  which meets the n-tap strip of MD1 and MD2 and the VDD riser at the right edge): drain and
+  source down to the ring, its gate pad (DL) on top. DL runs in m2 at y 44.7 um from MD2 to MEP's
+  and MEN's gates, MDR's drain and MDC's gate.
+- PGOOD comes from its pin in m3 to MBP's and MBN's gates and down at x 115 um to MAQ's.
 
 ## The mirror array
 
@@ -106,7 +136,21 @@ bottom side, to its cell.
 
 ## Figures
 
-The drawing with the diagnostic mode (commit 66c677f): `signoff run -j 2 signoff/out_core.toml
+The drawing with PGOOD's delay and MOD (commit ec72372): `signoff run -j 2
+signoff/out_core.toml --out build/signoff-layout/out_core`, verdict SIGNOFF PASS (DRC, LVS,
+extraction, the row out_error, the layout fault); the picture above is `make layout-png` on commit
+73722e4.
+
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 84 devices and 11 ports
+  match. Area 16,476 um^2, unchanged.
+- Wire capacitance (the same run's extracted netlist, summed as below): X 43.7, 40.5, 43.5 and
+  49.3 fF and G 18.7 to 19.0 fF, F1..F4 25.1, 24.9, 19.2 and 12.1 fF, as before; DL 21.1 fF (its
+  m2 run from MD2 to MDC's gate, against about 500 fF of MDC), DLB 3.7, DLD 4.4, PGB 2.0, D1 1.0
+  fF; PGOOD 6.7 fF, OUTOK 9.7 fF (MOD's drains and their m2), NO 9.2 fF, PD 39.8 fF; all wiring
+  1,040 fF.
+- out_error: 0.090 % at tt, 0.062 % at slow, 0.168 % at fast, as before.
+
+The drawing with the diagnostic mode, before the delay (commit 66c677f): `signoff run -j 2 signoff/out_core.toml
 --out build/signoff-layout/out_core`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row
 out_error, the layout fault); the picture above is `make layout-png` on commit 0d488f9, whose
 out_core is the same drawing.
@@ -164,7 +208,8 @@ verdict SIGNOFF PASS; the wire capacitances are read from the extracted netlist 
 2's flag in the AND's stack) tied to VDD instead of F2, drawn so in this script (its gate stub
 runs up to the n-tap strip, F2's track ends unjoined) and written so in the schematic; LVS still
 matches (`signoff extract signoff/out_core.toml out_core` with the patch applied to a copy of
-commit 982e6b5), so only a bench that takes output 2 out of its window can see it. The
+commit 982e6b5, and again, its hunks at their new lines, on a copy of commit 73722e4, with the
+delay drawn), so only a bench that takes output 2 out of its window can see it. The
 diagnostic mode's detection bench does: `signoff sim signoff/cgm_bias.toml outok_detect --corner
 tt` on that patched copy (all five blocks drawn and extracted) reported for both of output 2's
 events "OUTOK did not fall within its 15 us" and printed no detection time, so its row is not

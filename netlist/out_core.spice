@@ -56,14 +56,17 @@ XMA3 A2  F3    A3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4
 XMA4 A3  F4    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- PGOOD's rise reaches the stack (XMAP) only through a delay: the outputs settle within 2 % up
 * --- to 3.4 us after PGOOD rises (power-up and EN edge, tt), so OUTOK waits. DL charges from a
-* --- quarter unit (two half units in series) and is emptied at once while PGOOD is low (PGB
+* --- narrow unit (XMD1) and is emptied at once while PGOOD is low (PGB
 * --- high); a long inverter reads it at about VDD/2 (the delay then spreads less than at a
 * --- threshold voltage), a second one gives DLD. Its fall needs no delay: PGOOD low pulls NO
 * --- high at once through XMAQ.
 XMBP PGB PGOOD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN PGB PGOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1 D1  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2 DL  VBP   D1  VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMD1: the delay's source, a narrow unit (about 0.05 uA at tt). Its channel charge goes into VBP
+*       as DL reaches VDD and XMD1 leaves saturation: two W 1 L 20 units in series moved the
+*       outputs by 0.05 % at ss 27 C some 40 us into a power-up, where the trim procedure reads
+*       (design notes); W 0.42 carries a fifth of that charge (0.006 %).
+XMD1 DL  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDR DL  PGB   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMDC: the delay's capacitor, a pfet inverted while DL is below VDD - |Vth| (the whole rise to
 *       the inverter's threshold): about 0.5 pF, W 12 L 16.

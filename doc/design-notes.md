@@ -326,3 +326,47 @@ the block's layout key set.
     ends, where VDD arrives; their lower ends (D1) were 21 um from it. Fix: a second n-tap strip
     under their lower ends; MEN's drain via also moved up 0.1 um, off its gate pad (m1.2); DRC
     clean.
+
+## The diagnostic mode's circuit (rc_cell's window, out_core's AND and delay) and its benches
+
+58. **A narrow low-side replica put the window's low edge above X** (trial runs with X forced
+    through a copy of the window, whole macro schematic, tt / slow / fast, before 0eafa1b). MDL at
+    W 0.42 L 5 against one unit placed the low edge 30 mV below X at tt but 5 mV above it at slow
+    and 90 mV below at fast: a false flag at slow. W 0.42 lies in another width bin of the kit's
+    model than M4's W 3.5, and its threshold moves differently over the corners. Fix: MDL at
+    W 0.7 L 10 against a half unit (edges 82 / 43 / 160 mV below X); MDH at W 0.42 L 10 against
+    one unit (85 / 80 / 97 mV above), the same bin's device on each side of the window, none
+    close to X at any corner.
+59. **OUTOK high while the outputs were still settling** (`signoff sim signoff/cgm_bias.toml
+    startup --corner tt,slow,fast --schematic` on ebc51a3: outok_dev_pct 100 %). The flags read
+    each cell's regulation, not its current: at tt OUTOK rose 8.3 us into the ramp, with PGOOD,
+    while the outputs carried 16.5 of their 20.5 uA (the core and the gate line still settling).
+    The outputs reach 2 % of their settled value up to 3.4 us after PGOOD rises (tt, EN edge).
+    Fix: PGOOD's rise reaches the AND through a delay (DL charged by a narrow VBP unit into a
+    0.5 pF pfet capacitor, read at about VDD/2 by a long inverter), 4.5 / 10.4 / 21.6 us after
+    PGOOD at fast / tt / slow; PGOOD's fall acts at once.
+60. **OUTOK fell after the outputs at EN's falling edge** (same bench, schematic, after the
+    delay). PD lifts each cell's X through MPX and the outputs fall within about 1 ns of PD
+    crossing a threshold, while PGOOD, and so NO, follow PD only some 100 ns later. Three
+    attempts, each recorded by the same command at slow (the worst corner): a clamp XMOD (OUTOK
+    to VSS, gate PD) at W 4 L 0.5 against the output pfet at W 1 L 1: 3.0 to 3.9 % while OUTOK
+    was still high; XMOD at W 10 with the pfet weakened to W 0.42 L 8: 5.2 % (the weaker pfet
+    alone did not help; XMOD could not empty OUTOK's 50 fF in the nanosecond); XMOD at W 30:
+    1.35 % (1.51 % with the delay's source below), under the row's 2 %. Kept: XMOD W 30, the
+    pfet W 0.42 L 8.
+61. **OUTOK read as high at a supply of microvolts** (the same runs: outok_vdd_v 9 nV to 40 uV,
+    and outok_dev_pct 100 % from samples in the first nanoseconds and while VDD was held at 0 V
+    at fast). In the record's first nanoseconds, and with VDD held at 0 V through the bench's
+    1 Ohm and 5 nH, VDD rings at tens of microvolts while OUTOK keeps a few tens of microvolts on
+    its 50 fF: no device conducts there, and a node's "level" is a ratio of capacitances (as
+    note 41 found for PGOOD). Fix: OUTOK's figures read its level only where VDD is above 10 mV
+    (cgmbias/post.py OUTOK_VDD_MIN); PGOOD's rule (pgood_floor, pg_dev_pct) is unchanged.
+62. **The delay's source moved the outputs 40 us into a power-up** (`signoff sim
+    signoff/cgm_bias.toml trim --corner slow` on df1abde, every leaf extracted: the production
+    procedure refused the part, its two readings 64.753 and 64.799 uA apart by 0.07 %, against
+    its 0.05 %; psrr_macro ran at code 32 alone at slow in `signoff run
+    signoff/cgm_bias_macro.toml` on 73722e4). Two W 1 L 20 pfets in series from VBP charged DL;
+    as DL reached VDD they left saturation, and their channel charge went into VBP: the outputs
+    dipped by 0.05 uA around 40 us (ss, 27 C), where the procedure's first reading lies. Fix: one
+    W 0.42 L 20 pfet (a fifth of the gate area): 0.006 % between the readings (trial run, the
+    same corner, schematic); the delay moved by less than 10 %.

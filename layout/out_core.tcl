@@ -2,7 +2,7 @@
 # common-centroid array), gate-line filter RF + MCF, PD clamp MPDG, and the four regulated-cascode
 # cells (M5, M4, M7 x 11, MCC, MPD, MPX), each with its window detector on X (MDL, MDH, MLS, MHS,
 # MFS, MSL, MSH, MFD), the AND that makes OUTOK (MA1..MA4, MAP, MAQ, MAR, MOP, MON, and MOD on
-# PD), and PGOOD's delay into the AND (MBP, MBN, MD1, MD2, MDR, MDC, MEP, MEN, MFP, MFN). Every
+# PD), and PGOOD's delay into the AND (MBP, MBN, MD1, MDR, MDC, MEP, MEN, MFP, MFN). Every
 # device comes from the kit's generators; this script
 # places them and writes the wires. Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/out_core.tcl
@@ -17,7 +17,7 @@
 #                 detector's pfets beside it; VBP and VDD buses
 #   x 112 .. 134, y 10 .. 37   the AND and MOD, where the macro leaves room above trim_dac; PGOOD,
 #                 OUTOK at the right edge
-#   x 106 .. 134, y 23 .. 60   PGOOD's delay: MD1 and MD2 standing between RF and the AND, its two
+#   x 106 .. 134, y 23 .. 60   PGOOD's delay: MD1 standing between RF and the AND, its two
 #                 inverters and MDR above the AND, the capacitor MDC on top (out_core's outline holds)
 # The cells' y are counted from the array ring's bottom side (ayb).
 # Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
@@ -140,9 +140,10 @@ mkdev d_aa    $mos {w 2 l 1 nf 1 guard 0 botc 0}
 mkdev d_aon   $mos {w 1 l 0.5 nf 1 guard 0 botc 0}
 mkdev d_aop   pfet_g5v0d10v5 {w 0.42 l 8 nf 1 guard 0 botc 0}
 mkdev d_aod   $mos {w 5 l 0.5 nf 6 guard 0 botc 0}
-# PGOOD's delay: MD1 and MD2 (d_dp20, turned), MBP, MFP (d_dp1), MEP (d_dp10); the n-row with its
+# PGOOD's delay: MD1 (W 0.42, L 20, turned), MBP, MFP (d_dp1), MEP (d_dp10); the n-row with its
 # gate pads below (it hangs under its tie strip): MBN, MFN, MDR (W 1, L 1), MEN (W 0.42, L 10); MDC,
 # the delay's capacitor, W 12 L 16 in its own n-tap ring (m1 on the ring's bottom side)
+mkdev d_dmd   pfet_g5v0d10v5 {w 0.42 l 20 nf 1 guard 0 botc 0}
 mkdev d_dn1   $mos {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
 mkdev d_den   $mos {w 0.42 l 10 nf 1 guard 0 topc 0 botc 1}
 mkdev d_dmc   pfet_g5v0d10v5 {w 12 l 16 nf 1 guard 1 botc 0 viagb 100}
@@ -557,7 +558,7 @@ cbox $xVDDr $yup 0.16 0.16; sky130::via3_draw
 m3v $xVDDr [expr {$yup-0.25}] [expr {$yntap+0.2}]
 rect metal3 [expr {$xVDDr-0.2}] [expr {$yntap-0.2}] 113.9 [expr {$yntap+0.2}]
 via12 113.7 $yntap
-# VBP: MAR's gate pad from the VBP bus; the riser goes on up to MD1's and MD2's gates
+# VBP: MAR's gate pad from the VBP bus; the riser goes on up to MD1's gate
 via123 $xVBPr $yVBP
 m4v $xVBPr $yVBP $yup
 cbox $xVBPr $yup 0.16 0.16; sky130::via3_draw
@@ -592,14 +593,15 @@ m3v $xOK 10.8 34.6
 rect metal3 $xOK 34.2 133.8 34.6
 pin OUTOK metal3 133.4 34.2 133.8 34.6
 
-# ---- PGOOD's delay: DL = a quarter unit (MD1, MD2 in series, gates VBP) into MDC, emptied by MDR
-# ---- while PGOOD is low; MEP/MEN read it, MFP/MFN give DLD to MAP's gate ------------------------
-# MD1 and MD2 (W 1, L 20) stand turned in their own n-well left of the AND, in the 7 um between RF
-# and the AND's well, their gate pads facing each other on the VBP riser; D1 joins their lower
-# ends in m2, DL leaves MD2's upper end and VDD comes to MD1's on the n-tap strip above them.
-set cD2 107.0; set cD1 109.0; set yD 34.6
-place d_dp20 $cD2 $yD 90
-place d_dp20 $cD1 $yD 270
+# ---- PGOOD's delay: DL = a narrow unit (MD1, gate VBP) into MDC, emptied by MDR while PGOOD is
+# ---- low; MEP/MEN read it, MFP/MFN give DLD to MAP's gate -----------------------------------------
+# MD1 (W 0.42, L 20: narrow, so that little channel charge goes into VBP as DL reaches VDD) stands
+# turned in its own n-well left of the AND, in the 7 um between RF and the AND's well, its gate pad
+# on the left, on the VBP riser; VDD comes to its upper end (source) on the n-tap strip above it,
+# DL leaves its lower end (drain) up in m2 beside it. Its contact columns are only 0.42 wide, so
+# each via lands on an m1 pad that reaches right, away from the gate pad.
+set cD1 109.0; set yD 34.6
+place d_dmd $cD1 $yD 270
 set yDb [expr {$yD-10.145}]; set yDt [expr {$yD+10.145}]
 set yCAP 52.46                      ;# MDC's centre; its ring's bottom side (VDD, m1) at yCAP - 6.835
 set yVt [expr {$yCAP-6.835}]
@@ -607,15 +609,13 @@ set yVt [expr {$yCAP-6.835}]
 rect nwell 105.95 23.15 110.05 46.1
 ntapstrip 106.4 109.6 $yVt
 ntapstrip 106.4 109.6 23.6
-land [expr {$cD2-0.68}] [expr {$cD2+0.32}] $yDb; via1 [expr {$cD2-0.18}] $yDb
-land [expr {$cD1-0.32}] [expr {$cD1+0.68}] $yDb; via1 [expr {$cD1+0.18}] $yDb
-m2h $yDb [expr {$cD2-0.33}] [expr {$cD1+0.33}] 0.3
-rect metal1 [expr {$cD2+0.525}] 24.9 [expr {$cD1-0.525}] 25.5
+land [expr {$cD1-0.03}] [expr {$cD1+0.97}] $yDb; via1 [expr {$cD1+0.5}] $yDb
+rect metal2 [expr {$cD1+0.35}] $yDb [expr {$cD1+0.65}] $yDt
+rect metal1 107.8 24.9 [expr {$cD1-0.25}] 25.5
 via12 108.0 25.2
-land [expr {$cD2-0.68}] [expr {$cD2+0.32}] $yDt; via1 [expr {$cD2-0.18}] $yDt
-rect metal1 [expr {$cD1-0.32}] [expr {$yDt-0.205}] [expr {$cD1+0.68}] $yVt
+rect metal1 [expr {$cD1-0.03}] [expr {$yDt-0.205}] [expr {$cD1+0.97}] $yVt
 # MDC: gate DL (pad on top), source and drain down to its ring (VDD); the ring joined in m1 to the
-# pair's n-tap strip, and to the VDD riser at the right edge
+# n-tap strip of MD1, and to the VDD riser at the right edge
 set xCAP 124.45
 place d_dmc $xCAP $yCAP
 foreach dx {-8.145 8.145} {
@@ -669,8 +669,8 @@ m3v $xMAP 12.15 [expr {$yP}]
 rect metal1 [expr {$xR-0.22}] 32.9 [expr {$xR+0.22}] [expr {$yN-0.505}]
 via1 $xR 33.1
 m2h 33.1 [expr {$xR-0.15}] [expr {[dcol $xB 1]+0.15}] 0.3
-# DL: MD2's upper end, MEP's and MEN's gates, MDR's drain, MDC's gate pad (m2 at y yDt)
-m2h $yDt [expr {$cD2-0.33}] [expr {[dcol $xR 1]+0.15}] 0.3
+# DL: MD1's m2 from its lower end, MEP's and MEN's gates, MDR's drain, MDC's gate pad (m2 at y yDt)
+m2h $yDt [expr {$cD1+0.35}] [expr {[dcol $xR 1]+0.15}] 0.3
 via1 $xE 33.0
 rect metal2 [expr {$xE-0.15}] 33.0 [expr {$xE+0.15}] $yDt
 set xd [dcol $xR 1]

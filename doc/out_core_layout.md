@@ -35,8 +35,8 @@ um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
   own n-well with an n+ ring on VDD, and beside it the cell's detector pfets; the VBP bus (m1)
   above them and the VDD bus (m2) below, both run on past cell 4 to the AND's risers.
 - Right of the right column, x 112 to 134 um: the AND and MOD (below), with PGOOD and OUTOK on
-  the right edge; above them PGOOD's delay, its capacitor MDC on top, y 45 to 60 um, and its two
-  L 20 pfets standing between RF and the AND, x 106 to 110 um.
+  the right edge; above them PGOOD's delay, its capacitor MDC on top, y 45 to 60 um, and its
+  L 20 pfet MD1 standing between RF and the AND in an n-well of x 106 to 110 um.
 
 Wiring: m1 for device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 for the
 four X jogs under the array, the four flags F1..F4 to the AND, and VDD, VBP and PD where they rise
@@ -78,11 +78,14 @@ VDD and VBP do, and crosses under the NMOS row in m3 at y 8 um.
 
 PGOOD's delay lies above the AND:
 
-- MD1 and MD2 (W 1, L 20, in series: a quarter unit) stand turned 90 degrees in their own n-well
-  in the 7 um between RF and the AND's well, with their gate pads facing each other on the VBP
-  riser, which goes on up from MAR's gate. D1 joins their lower ends in m2; DL leaves MD2's upper
-  end, and VDD reaches MD1's on an n-tap strip above them (a second strip under their lower ends
-  keeps every p-diffusion within 15 um of a tap).
+- MD1, the delay's source, is one narrow unit (W 0.42, L 20: little channel charge to give back
+  into VBP as DL reaches VDD, see the schematic and the design notes). It stands turned 90
+  degrees in its own n-well in the 7 um between RF and the AND's well, its gate pad on the VBP
+  riser, which goes on up from MAR's gate. VDD reaches its upper end (source) on an n-tap strip
+  above it; DL leaves its lower end (drain) in m2 up beside it. Its contact columns are 0.42 um
+  wide, so each via lands on an m1 pad that reaches away from the gate pad. A second n-tap strip
+  under its lower end keeps every p-diffusion within 15 um of a tap. (Until commit 6ef1c2a two W 1,
+  L 20 units in series stood there, their gate pads facing each other, joined by D1.)
 - The AND's n-well grows 3.6 um up over a second n-tap strip (VDD, y 27 um) for MEP (W 1, L 10),
   MFP (mirrored) and MBP, their gate pads up; over them, under a tie strip of their own at y 35.5
   um (VSS from the right column), hang MEN (W 0.42, L 10), MFN, MDR and MBN with their gate pads
@@ -90,9 +93,9 @@ PGOOD's delay lies above the AND:
   riser joins its drains: DLB to MFP's and MFN's gates, DLD down the old PGOOD riser to MAP's
   gate, PGB to MDR's gate.
 - MDC (W 12, L 16, 192 um^2 of gate), a pfet in its own n-tap ring (VDD, m1 on its bottom side,
-  which meets the n-tap strip of MD1 and MD2 and the VDD riser at the right edge): drain and
-  source down to the ring, its gate pad (DL) on top. DL runs in m2 at y 44.7 um from MD2 to MEP's
-  and MEN's gates, MDR's drain and MDC's gate.
+  which meets MD1's n-tap strip and the VDD riser at the right edge): drain and source down to
+  the ring, its gate pad (DL) on top. DL runs in m2 from MD1's drain up to y 44.7 um and there to
+  MEP's and MEN's gates, MDR's drain and MDC's gate.
 - PGOOD comes from its pin in m3 to MBP's and MBN's gates and down at x 115 um to MAQ's.
 
 ## The mirror array
@@ -136,9 +139,20 @@ bottom side, to its cell.
 
 ## Figures
 
+The drawing with PGOOD's delay from one unit, MD1 at W 0.42 L 20 (commit 6ef1c2a): `signoff run
+-j 2 signoff/out_core.toml`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row out_error, the
+layout fault); the picture above is `make layout-png` on commit 6ef1c2a.
+
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS matches uniquely (netgen
+  counts 94 devices, one fewer than on commit 3a7f87d), 11 ports. Area 16,476 um^2, unchanged.
+- Wire capacitance (the same run's extracted netlist, summed as below): DL 22.7 fF (21.1 before:
+  its new m2 riser beside MD1, against about 500 fF of MDC), D1 gone; DLB 3.7, DLD 4.4, PGB 2.0,
+  PGOOD 6.6 (6.7), OUTOK 9.7, NO 9.2, PD 39.8 fF; all wiring 1,039 fF (1,040).
+- out_error: 0.090 % at tt, 0.062 % at slow, 0.168 % at fast, as before.
+
 The drawing with PGOOD's delay and MOD (commit ec72372): `signoff run -j 2
 signoff/out_core.toml --out build/signoff-layout/out_core`, verdict SIGNOFF PASS (DRC, LVS,
-extraction, the row out_error, the layout fault); the picture above is `make layout-png` on commit
+extraction, the row out_error, the layout fault); the picture was then `make layout-png` on commit
 73722e4.
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 84 devices and 11 ports
@@ -152,7 +166,7 @@ extraction, the row out_error, the layout fault); the picture above is `make lay
 
 The drawing with the diagnostic mode, before the delay (commit 66c677f): `signoff run -j 2 signoff/out_core.toml
 --out build/signoff-layout/out_core`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row
-out_error, the layout fault); the picture above is `make layout-png` on commit 0d488f9, whose
+out_error, the layout fault); the picture was then `make layout-png` on commit 0d488f9, whose
 out_core is the same drawing.
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 73 devices and 11 ports
@@ -208,8 +222,9 @@ verdict SIGNOFF PASS; the wire capacitances are read from the extracted netlist 
 2's flag in the AND's stack) tied to VDD instead of F2, drawn so in this script (its gate stub
 runs up to the n-tap strip, F2's track ends unjoined) and written so in the schematic; LVS still
 matches (`signoff extract signoff/out_core.toml out_core` with the patch applied to a copy of
-commit 982e6b5, and again, its hunks at their new lines, on a copy of commit 73722e4, with the
-delay drawn), so only a bench that takes output 2 out of its window can see it. The
+commit 982e6b5, and again, its hunks at their new lines, on copies of commit 73722e4, with the
+delay drawn, and of commit 6ef1c2a, with its one unit), so only a bench that takes output 2 out of
+its window can see it. The
 diagnostic mode's detection bench does: `signoff sim signoff/cgm_bias.toml outok_detect --corner
 tt` on that patched copy (all five blocks drawn and extracted) reported for both of output 2's
 events "OUTOK did not fall within its 15 us" and printed no detection time, so its row is not

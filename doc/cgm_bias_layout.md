@@ -20,7 +20,7 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04 and in the
 run with the diagnostic mode below), against the plan's 72,000 um^2: the mode kept the outline,
-and so did PGOOD's delay and MOD in out_core. The picture is `make layout-png` on commit 73722e4.
+and so did PGOOD's delay and MOD in out_core. The picture is `make layout-png` on commit 6ef1c2a.
 
 ```
  y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
@@ -149,14 +149,23 @@ With the diagnostic mode drawn (`make wire-loads` on commit 0d488f9) the top's s
 and to VSS and all else: VBP 21.53 and 65.55 fF, VBPC 0.83 and 19.47, VBN 0.03 and 17.48, PD 3.43
 and 58.09, IREF 1.18 and 7.92 (its run now crosses the AND's VDD and VBP risers), and PGOOD, new,
 4.90 and 17.34 fF (pgood to out_core's AND; OUTOK, which joins no two blocks, is not listed). The
-schematic's wire-load section still holds the figures of a92ddf4 above and none for PGOOD.
+schematic's wire-load section held the figures of a92ddf4 above until the next run's figures
+replaced them.
 
 With PGOOD's delay and MOD drawn in out_core (`make wire-loads` on commit 73722e4), to VDD and to
 VSS and all else: VBP 21.60 and 65.67 fF, VBPC 0.83 and 19.47, VBN 0.04 and 17.47, VBNC 0.00 and
 0.03, PD 4.35 and 57.98 (PD's new m3 run inside out_core passes 3.6 um above trim_dac's n-tap
-ring, VDD, at y 63), IREF 1.16 and 8.02, PGOOD 4.91 and 17.33 fF.
+ring, VDD, at y 63), IREF 1.16 and 8.02, PGOOD 4.91 and 17.33 fF. These are the figures of the
+schematic's wire-load section (netlist/cgm_bias.spice), rounded to three digits.
 
 ## Checks
+
+With PGOOD's delay drawn as one narrow source (MD1, W 0.42 L 20; design note 62; commit
+6ef1c2a): `signoff run -j 2 signoff/cgm_bias_macro.toml` says SIGNOFF PASS (DRC, LVS, extraction,
+the LEF check, the committed LEF, the row, the layout fault); the LEF built equals the committed
+one. psrr_macro read 0.048 (tt, at the trimmed code 30; 0.045 at code 32), 0.057 (slow, at the
+trimmed code 54; 0.044 at code 32) and 0.049 uA (fast, at code 32; 0.039 at the trimmed code 7),
+limit 0.2 uA pk-pk: the part trims at slow again.
 
 With PGOOD's delay and MOD drawn in out_core (commit 73722e4): `signoff run -j 2
 signoff/cgm_bias_macro.toml --out build/signoff-layout/cgm_bias_macro` says SIGNOFF PASS (DRC,

@@ -14,7 +14,7 @@
 *        IOUT1..4  sink outputs, each = I(IREF); regulate from about 1.3 V (slow)
 *        PGOOD     in, from pgood: high when the supply and the core are in regulation
 *        OUTOK     out (drives 50 fF): the diagnostic flag, high only while PGOOD has been high for
-*                  a delay (about 5 to 25 us) and every cell's flag F says that its X is inside its
+*                  a delay (6 to 15 us) and every cell's flag F says that its X is inside its
 *                  window (every output regulating); low at once with PD high or PGOOD low, and
 *                  within 1 us of an output leaving compliance (open, shorted, pulled below it)
 * Currents  IREF (20.5 uA at tt) + 4 x 2.5 uA feedback branches from VDD; the diagnostic mode
@@ -55,11 +55,11 @@ XMA2 A1  F2    A2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4
 XMA3 A2  F3    A3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA4 A3  F4    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- PGOOD's rise reaches the stack (XMAP) only through a delay: the outputs settle within 2 % up
-* --- to 3.4 us after PGOOD rises (power-up and EN edge, tt), so OUTOK waits. DL charges from a
-* --- narrow unit (XMD1) and is emptied at once while PGOOD is low (PGB
-* --- high); a long inverter reads it at about VDD/2 (the delay then spreads less than at a
-* --- threshold voltage), a second one gives DLD. Its fall needs no delay: PGOOD low pulls NO
-* --- high at once through XMAQ.
+* --- to 3.4 us after PGOOD rises (power-up and EN edge, tt), so OUTOK waits: 6.2 / 10.1 / 14.8 us
+* --- after PGOOD on the power-up, fast / tt / slow (startup bench, schematic). DL charges from a
+* --- narrow unit (XMD1) and is emptied at once while PGOOD is low (PGB high); a long inverter
+* --- reads it at about VDD/2 (the delay then spreads less than at a threshold voltage), a second
+* --- one gives DLD. Its fall needs no delay: PGOOD low pulls NO high at once through XMAQ.
 XMBP PGB PGOOD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN PGB PGOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMD1: the delay's source, a narrow unit (about 0.05 uA at tt). Its channel charge goes into VBP
@@ -68,9 +68,11 @@ XMBN PGB PGOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2
 *       (design notes); W 0.42 carries a fifth of that charge (0.006 %).
 XMD1 DL  VBP   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDR DL  PGB   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* XMDC: the delay's capacitor, a pfet inverted while DL is below VDD - |Vth| (the whole rise to
-*       the inverter's threshold): about 0.5 pF, W 12 L 16.
-XMDC VDD DL  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* XMDC: the delay's capacitor, an nfet on VSS (about 0.4 pF once DL passes its threshold). A pfet
+*       on VDD (W 12 L 16) dragged DL below VSS as VDD fell to 0 V, and DL's slow return then
+*       lifted PGOOD above VDD/2 at a supply of nanovolts, through their wiring (fast, every leaf
+*       extracted: pgood_floor read 10 nV; design notes). Referred to VSS, DL stays at 0 V there.
+XMDC VSS DL  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * XMEP, XMEN: long, so that the microseconds DL spends near the threshold draw about 1 uA at most
 XMEP DLB DL  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEN DLB DL  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -370,3 +370,14 @@ the block's layout key set.
     dipped by 0.05 uA around 40 us (ss, 27 C), where the procedure's first reading lies. Fix: one
     W 0.42 L 20 pfet (a fifth of the gate area): 0.006 % between the readings (trial run, the
     same corner, schematic); the delay moved by less than 10 %.
+63. **PGOOD read high at a supply of nanovolts after the power-down** (`signoff run
+    signoff/cgm_bias.toml` on df1abde, every leaf extracted: pgood_floor 10 nV and pgood_dropout
+    100 % at fast; the same bench on bf6ff63, before the mode, kept PGOOD below -8.6 uV there).
+    The delay's capacitor was a pfet on VDD: on the bench's slow fall VDD dragged DL below VSS,
+    where a junction caught it, and DL's slow return over the 40 us that VDD is held at 0 V lifted
+    PGOOD, through their wiring in out_core, to +13 uV, above half a supply of 20 nV. A bleeder
+    on PGOOD (an nfet with its gate on VSS, W 4 or W 20, tried on the bench's pin) changed
+    nothing: the charge comes through capacitance. Fix: the capacitor an nfet on VSS (W 10
+    L 14): PGOOD stays below -12.6 uV over the hold (trial run on the extracted netlist of that
+    run with the device replaced), and the delay after PGOOD became 6.2 / 10.1 / 14.8 us (fast /
+    tt / slow, schematic) from 4.5 / 10.4 / 21.6 us.

@@ -6,12 +6,16 @@ cascoded beta-multiplier core sets a current that is constant-gm by design (it r
 temperature; only its 27 C value is trimmed), a 6-bit binary-weighted trim mirror set by six static
 pins scales it by (60 + code)/92, and four regulated-cascode cells sink 20 uA each: in every cell a
 feedback device senses the mirror drain and drives the cascode gate, so the output resistance is
-tens of gigaohms. An enable pin powers the macro down, and a power-good flag says that the supply
-and the core are in regulation. Every block is a hand-written ngspice subcircuit in `netlist/`,
+tens of gigaohms. An enable pin powers the macro down, a power-good flag says that the supply
+and the core are in regulation, and a diagnostic flag, OUTOK, says that every output regulates:
+in each cell a window on the mirror drain X (two replicas of the feedback device against core
+units) flags an output left open, shorted to ground or pulled out of its compliance, and OUTOK is
+PGOOD (after a settling delay) AND the four cells' flags. Every block is a hand-written ngspice subcircuit in `netlist/`,
 and every block is also drawn, each by a short Magic script from the kit's device generators with
 the matching it needs (`layout/NAME.tcl`, `doc/NAME_layout.md`): the core with M1 between its four
 M2, the trim DAC's 123 units in one common-centroid array, the output core (the input mirror and
-the four cells) in another, the power-good comparator's pair in a centroid row, and the start-up.
+the four cells) in another, each cell's window replicas over its feedback device, the AND and its
+delay beside the array, the power-good comparator's pair in a centroid row, and the start-up.
 A sixth script, `layout/cgm_bias.tcl`, places the five into the macro, 286.2 x 220.5 um, and draws
 the top by hand (straps, straight runs on named layers, the VBP capacitor, the pins at the edges);
 its LEF is in `lef/` (`doc/cgm_bias_layout.md`). Each drawn block is checked alone (DRC, LVS,
@@ -27,6 +31,8 @@ It is for the designer who places it on a chip: the pins, their levels and their
           gated kick)   R = res_high_po)         TRIM0..5 pins)      RC, 4 x rc_cell)
                              └──VBN,VBP──► pgood (VDD divider against a core-made reference,
                                                   core-in-regulation, hold-low) ─► PGOOD
+                                                  PGOOD ─► out_core: OUTOK = PGOOD (delayed rise)
+                                                  AND the four cells' windows on X ─► OUTOK
    PD (EN low) powers down bm_core, trim_dac, out_core and pgood; the kick acts only with EN high.
 ```
 
@@ -35,6 +41,7 @@ It is for the designer who places it on a chip: the pins, their levels and their
          │ bm_core (ports on its right edge) ─────────────►│spine│ pgood       PGOOD ─┤ m3, y 180.0
      123 ├─ mid channel: VSS, PD, VBP to the left channel ─┤     ├────────────────────┤
          │ out_core           │ VBP capacitor              │     │ startup        EN ─┤ m3, y 109.3
+         │ out_core: AND to x 149 ── PGOOD in (y 95), OUTOK out (y 93), m3 ─── OUTOK ─┤ m3, y 93.0
       63 │                    ├──────────────────────────────────────────────────────┤
          │                    │ trim_dac                                             │
          │ IOUT1..4 at x 8-89 │ TRIM2 1 5 0 4 3 at x 161-247 (m2)                    │
@@ -196,8 +203,8 @@ that everything that failed stands in `signoff/pending`.
 | path | what |
 |---|---|
 | `netlist/` | one block a file: bm_core, startup, trim_dac, out_core (with rc_cell), pgood, and the top cgm_bias |
-| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code); each drawn block's own deck: out_core.sp, core_start.sp (bm_core started by the start-up block), trim_dac.sp (dac_law over the 64 codes), en_threshold.sp (startup), pgood_rise.sp; short.sp (one output shorted: the others' crosstalk), gm.sp (the gm a pair keeps over temperature) and levels.sp (VIH and VIL of the trim pins, EN's levels), for the datasheet; model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins, trim_supply and pgood_ok_trip (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
-| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets; the output cells, the core's devices and the start-up kick found by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas), wireload.py (the top's share of each net's capacitance, `make wire-loads`) |
+| `benches/` | function, rout, psrr, match, startup (ngspice decks), trim, loop and model (commands), deck.py (a deck with the bench rule's saves, found by nets), at_codes.py (a deck at code 32 and at the part's trimmed code); each drawn block's own deck: out_core.sp, core_start.sp (bm_core started by the start-up block), trim_dac.sp (dac_law over the 64 codes), en_threshold.sp (startup), pgood_rise.sp; the diagnostic mode's decks: outok_false.sp (outputs swept over 1.6 to 3.0 V: no false flag, and OUTOK's compliance edge), outok_detect.sp (each output stepped to 0.8 V and left open, then released: OUTOK's response, the others' shift), outok_order.sp (each output pulled down slowly: M3's current when OUTOK falls), outok_dead.sp (the core held at zero current); short.sp (one output shorted: the others' crosstalk), gm.sp (the gm a pair keeps over temperature) and levels.sp (VIH and VIL of the trim pins, EN's levels), for the datasheet; model_core.sp and model_out.sp (the model bench's block decks); core_margins, cell_margins, trim_supply and pgood_ok_trip (decks of the crossing cases and the crossings record), crossings_record.py (writes that record), model_records.py (`make model-records`), plots.py (`make plots`: runs the benches through `signoff sim` and draws doc/plots/) |
+| `cgmbias/` | trim.py (production procedure), model.py (the behavioural model), measure.py and post.py (figures from waveforms), loopcut.py (Tian's probe cut by nets; the output cells, the core's devices, the start-up kick and the diagnostic mode's pfets found by nets), spice.py and bench.py (command benches; the bench rule's devices found by nets), noise.py (IOUT1's noise current from .noise on the transistors: density, rms over 10 Hz to 1 MHz, spectrum; for the behavioural model), area.py (block device areas), wireload.py (the top's share of each net's capacitance, `make wire-loads`) |
 | `layout/` | out_core.tcl, bm_core.tcl, trim_dac.tcl, startup.tcl, pgood.tcl (the drawn blocks: Magic, the kit's generators, `make layout`), cgm_bias.tcl (the macro: the five placed, the top drawn, its GDS and LEF), plot_layout.py (the layout pictures, `make layout-png`) |
 | `lef/` | cgm_bias.lef, the macro's LEF: generated by layout/cgm_bias.tcl (`make layout`, then `make lef`), held equal to the one just built by the macro's configuration |
 | `signoff/` | cgm_bias.toml (the specification's rows, the top over the extracted blocks), cgm_bias.limits.toml (lock copy), cgm_bias_macro.toml (the whole macro drawn: DRC, LVS, flat extraction, LEF, the committed LEF, psrr on the whole macro, a layout fault of the top), out_core.toml, bm_core.toml, trim_dac.toml, startup.toml, pgood.toml (each drawn block alone: DRC, LVS, extraction, one row; out_core's and bm_core's layout faults), crossing_cases.toml (the crossing cases that were mended, in CI), crossings/crossings.toml (the whole crossings run, outside CI: `make crossings`), pending |

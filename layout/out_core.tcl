@@ -18,7 +18,7 @@
 #   x 112 .. 134, y 10 .. 37   the AND and MOD, where the macro leaves room above trim_dac; PGOOD,
 #                 OUTOK at the right edge
 #   x 106 .. 134, y 23 .. 60   PGOOD's delay: MD1 standing between RF and the AND, its two
-#                 inverters and MDR above the AND, the capacitor MDC on top (out_core's outline holds)
+#                 inverters and MDR above the AND, the capacitor MDC (an nfet on VSS) on top
 # The cells' y are counted from the array ring's bottom side (ayb).
 # Layers: m1 device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 the four X
 # jogs under the array, the flags F1..F4 to the AND, and VDD, VBP and PD past the macro's IREF run.
@@ -142,11 +142,11 @@ mkdev d_aop   pfet_g5v0d10v5 {w 0.42 l 8 nf 1 guard 0 botc 0}
 mkdev d_aod   $mos {w 5 l 0.5 nf 6 guard 0 botc 0}
 # PGOOD's delay: MD1 (W 0.42, L 20, turned), MBP, MFP (d_dp1), MEP (d_dp10); the n-row with its
 # gate pads below (it hangs under its tie strip): MBN, MFN, MDR (W 1, L 1), MEN (W 0.42, L 10); MDC,
-# the delay's capacitor, W 12 L 16 in its own n-tap ring (m1 on the ring's bottom side)
+# the delay's capacitor, an nfet W 10 L 14 in its own tap ring (VSS, m1 on the ring's bottom side)
 mkdev d_dmd   pfet_g5v0d10v5 {w 0.42 l 20 nf 1 guard 0 botc 0}
 mkdev d_dn1   $mos {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
 mkdev d_den   $mos {w 0.42 l 10 nf 1 guard 0 topc 0 botc 1}
-mkdev d_dmc   pfet_g5v0d10v5 {w 12 l 16 nf 1 guard 1 botc 0 viagb 100}
+mkdev d_dmc   $mos {w 10 l 14 nf 1 guard 1 botc 0 viagb 100}
 
 load out_core -force
 
@@ -603,8 +603,8 @@ pin OUTOK metal3 133.4 34.2 133.8 34.6
 set cD1 109.0; set yD 34.6
 place d_dmd $cD1 $yD 270
 set yDb [expr {$yD-10.145}]; set yDt [expr {$yD+10.145}]
-set yCAP 52.46                      ;# MDC's centre; its ring's bottom side (VDD, m1) at yCAP - 6.835
-set yVt [expr {$yCAP-6.835}]
+set yVt 45.625                      ;# MD1's upper n-tap strip, and VDD's m1 run east from it
+set yCAP 52.2                       ;# MDC's centre, above that run; its ring's bottom side at yCAP - 5.81
 # (an n-tap strip at each end: no p-diffusion more than 15 um from a tap)
 rect nwell 105.95 23.15 110.05 46.1
 ntapstrip 106.4 109.6 $yVt
@@ -614,14 +614,15 @@ rect metal2 [expr {$cD1+0.35}] $yDb [expr {$cD1+0.65}] $yDt
 rect metal1 107.8 24.9 [expr {$cD1-0.25}] 25.5
 via12 108.0 25.2
 rect metal1 [expr {$cD1-0.03}] [expr {$yDt-0.205}] [expr {$cD1+0.97}] $yVt
-# MDC: gate DL (pad on top), source and drain down to its ring (VDD); the ring joined in m1 to the
-# n-tap strip of MD1, and to the VDD riser at the right edge
+# MDC, an nfet on VSS (a pfet on VDD dragged DL below VSS as VDD fell: see the schematic): gate DL
+# (pad on top), source and drain down to its substrate tap ring (VSS), which reaches the n row's
+# tie strip below in m2. Under it VDD runs in m1 from MD1's n-tap strip to the VDD riser at the
+# right edge, which joins it to the AND's n-tap strips.
 set xCAP 124.45
 place d_dmc $xCAP $yCAP
-foreach dx {-8.145 8.145} {
-  rect metal1 [expr {$xCAP+$dx-0.115}] [expr {$yCAP-6.95}] [expr {$xCAP+$dx+0.115}] [expr {$yCAP-6.18}] }
-rect metal1 109.6 [expr {$yVt-0.165}] [expr {$xCAP-8.0}] [expr {$yVt+0.165}]
-rect metal1 [expr {$xCAP+8.0}] [expr {$yVt-0.115}] 133.5 [expr {$yVt+0.115}]
+foreach xc [list [dcol $xCAP 14] [scol $xCAP 14]] {
+  rect metal1 [expr {$xc-0.115}] [expr {$yCAP-5.8}] [expr {$xc+0.115}] [expr {$yCAP-5.1}] }
+rect metal1 109.6 [expr {$yVt-0.165}] 133.5 [expr {$yVt+0.165}]
 set xVDDe 133.3
 via1 $xVDDe $yntap; via1 $xVDDe 27.0; via1 $xVDDe $yVt
 rect metal2 [expr {$xVDDe-0.2}] [expr {$yntap-0.2}] [expr {$xVDDe+0.2}] [expr {$yVt+0.2}]
@@ -641,6 +642,9 @@ tapstrip 112.6 $yNs 132.4 $yNs
 rect mcon 112.9 [expr {$yNs-0.085}] 132.1 [expr {$yNs+0.085}]
 rect metal1 110.85 [expr {$yNs-0.165}] 132.565 [expr {$yNs+0.165}]
 m1v 111.0 [expr {$yrf-13.3}] $yNs
+# MDC's ring (VSS) down to this strip in m2, right of DL's track
+via1 131.6 $yNs; via1 131.6 [expr {$yCAP-5.81}]
+rect metal2 131.45 $yNs 131.75 [expr {$yCAP-5.81}]
 place d_den $xE $yNE
 place d_dn1 $xF $yN h
 place d_dn1 $xR $yN
@@ -676,7 +680,7 @@ rect metal2 [expr {$xE-0.15}] 33.0 [expr {$xE+0.15}] $yDt
 set xd [dcol $xR 1]
 cbox $xd [expr {$yN+0.1}] 0.2 0.22; paint metal1; via1 $xd [expr {$yN+0.1}]
 rect metal2 [expr {$xd-0.15}] [expr {$yN+0.1}] [expr {$xd+0.15}] $yDt
-set yg [expr {$yCAP+6.12}]
+set yg [padc $yCAP 10]
 cbox 120.0 [expr {$yg+0.1}] 0.2 0.22; paint metal1; via1 120.0 [expr {$yg+0.1}]
 rect metal2 119.85 $yDt 120.15 [expr {$yg+0.1}]
 # PGOOD: from its pin at the right edge (m3) to MBP's and MBN's gates, and down at x 115 to MAQ's

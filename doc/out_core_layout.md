@@ -35,7 +35,7 @@ um^2): the drawing without them (commit 294ca2a) was 11,755 um^2.
   own n-well with an n+ ring on VDD, and beside it the cell's detector pfets; the VBP bus (m1)
   above them and the VDD bus (m2) below, both run on past cell 4 to the AND's risers.
 - Right of the right column, x 112 to 134 um: the AND and MOD (below), with PGOOD and OUTOK on
-  the right edge; above them PGOOD's delay, its capacitor MDC on top, y 45 to 60 um, and its
+  the right edge; above them PGOOD's delay, its capacitor MDC on top, y 46 to 58 um, and its
   L 20 pfet MD1 standing between RF and the AND in an n-well of x 106 to 110 um.
 
 Wiring: m1 for device stubs and VSS ties, m2 horizontal tracks, m3 vertical risers, m4 for the
@@ -92,10 +92,14 @@ PGOOD's delay lies above the AND:
   down, each n-device under its pfet, so that one m1 stub makes each inverter's input and one m2
   riser joins its drains: DLB to MFP's and MFN's gates, DLD down the old PGOOD riser to MAP's
   gate, PGB to MDR's gate.
-- MDC (W 12, L 16, 192 um^2 of gate), a pfet in its own n-tap ring (VDD, m1 on its bottom side,
-  which meets MD1's n-tap strip and the VDD riser at the right edge): drain and source down to
-  the ring, its gate pad (DL) on top. DL runs in m2 from MD1's drain up to y 44.7 um and there to
-  MEP's and MEN's gates, MDR's drain and MDC's gate.
+- MDC (W 10, L 14, 140 um^2 of gate), an nfet on VSS in its own substrate tap ring (m1 on its
+  bottom side, and from there an m2 drop at x 131.6 um to the n row's tie strip, VSS): drain and
+  source down to the ring, its gate pad (DL) on top. DL runs in m2 from MD1's drain up to y 44.7
+  um and there to MEP's and MEN's gates, MDR's drain and MDC's gate. Under MDC, at y 45.6 um, one
+  m1 run takes VDD from MD1's upper n-tap strip (MD1's source) to the VDD riser at the right
+  edge, which also joins the AND's two n-tap strips. (Until commit fec22cd MDC was a pfet on VDD,
+  W 12 L 16, in an n-tap ring whose bottom side carried that run: referred to VDD it dragged DL
+  below VSS as VDD fell; see the schematic and design note 63.)
 - PGOOD comes from its pin in m3 to MBP's and MBN's gates and down at x 115 um to MAQ's.
 
 ## The mirror array
@@ -139,9 +143,22 @@ bottom side, to its cell.
 
 ## Figures
 
+The drawing with MDC an nfet on VSS, W 10 L 14 (commit fec22cd): `signoff run -j 2
+signoff/out_core.toml`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row out_error, the layout
+fault); the picture above is `make layout-png` on commit fec22cd.
+
+- DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 83 devices and 11 ports
+  match (netgen counts 94 devices, as before, and matches uniquely). Area 16,476 um^2, unchanged
+  (MDC's tap ring lies inside the old n-well's place).
+- Wire capacitance (the same run's extracted netlist, summed as below): DL 21.4 fF (22.7 before),
+  against about 400 fF of MDC; PGOOD 6.7 fF (6.6: MDC's m2 drop to VSS passes 0.6 um from its
+  m2), DLB 3.7, DLD 4.4, PGB 2.0, OUTOK 9.7, NO 9.2, PD 39.8 fF, as before; all wiring 1,006 fF
+  (1,039: VDD and VSS lose the old ring's coupling).
+- out_error: 0.090 % at tt, 0.062 % at slow, 0.168 % at fast, as before.
+
 The drawing with PGOOD's delay from one unit, MD1 at W 0.42 L 20 (commit 6ef1c2a): `signoff run
 -j 2 signoff/out_core.toml`, verdict SIGNOFF PASS (DRC, LVS, extraction, the row out_error, the
-layout fault); the picture above is `make layout-png` on commit 6ef1c2a.
+layout fault); its picture was `make layout-png` on commit 6ef1c2a.
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS matches uniquely (netgen
   counts 94 devices, one fewer than on commit 3a7f87d), 11 ports. Area 16,476 um^2, unchanged.
@@ -223,7 +240,8 @@ verdict SIGNOFF PASS; the wire capacitances are read from the extracted netlist 
 runs up to the n-tap strip, F2's track ends unjoined) and written so in the schematic; LVS still
 matches (`signoff extract signoff/out_core.toml out_core` with the patch applied to a copy of
 commit 982e6b5, and again, its hunks at their new lines, on copies of commit 73722e4, with the
-delay drawn, and of commit 6ef1c2a, with its one unit), so only a bench that takes output 2 out of
+delay drawn, of commit 6ef1c2a, with its one unit, and of commit fec22cd, with MDC an nfet on
+VSS, where its hunks did not move), so only a bench that takes output 2 out of
 its window can see it. The
 diagnostic mode's detection bench does: `signoff sim signoff/cgm_bias.toml outok_detect --corner
 tt` on that patched copy (all five blocks drawn and extracted) reported for both of output 2's

@@ -5,7 +5,8 @@
 *   160 .. 1160 us  VDD falls slowly to 0; held at 0 until 1200 us
 *   1200 .. 2200 us VDD rises slowly to {vdd}; held until 2300 us
 * Outputs held at 2.0 V. cgmbias/post.py prints t_settle_us and t_pgood_us (from the start of the
-* ramp), vdd_pg_v (the lowest VDD at which PGOOD > VDD/2 over the whole record), t_en_us,
+* ramp), vdd_pg_v (the lowest VDD at which PGOOD > VDD/2 over the whole record, read where VDD is
+* above 0.1 V, below every device's threshold: cgmbias/post.py LOGIC_VDD_MIN), t_en_us,
 * idd_off_ua, iout_off_na, kick_ua (the kick's current once the core runs) and pg_dev_pct (the
 * largest deviation of any output from its value settled at 150..160 us, while PGOOD is high
 * over the slow fall and rise, 160..2200 us); for the diagnostic mode outok_vdd_v (the lowest VDD

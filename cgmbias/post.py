@@ -37,7 +37,13 @@ MATCH_AVG = (50e-6, 60e-6)
 SU = dict(ramp_settled=(50e-6, 60e-6), en_off=60e-6, off_avg=(90e-6, 100e-6), en_on=100e-6,
           en_settled=(150e-6, 160e-6), fall_rise=(160e-6, 2200e-6),
           end_settled=(2250e-6, 2300e-6), outok_off_after=2e-6)
-OUTOK_VDD_MIN = 0.01            # V: OUTOK's level is read only where VDD is above 10 mV
+# V: PGOOD's and OUTOK's levels are read only where VDD is above 0.1 V. Below it no device of the
+# macro conducts (the lowest threshold, ff at 125 C, is about 0.45 V), so no output is driven
+# either way, while the record's VDD rings through zero by some mV in its first nanoseconds (the
+# ramp's corner on the bench's 5 nH) and sits at nanovolts while it is held at 0 V: there a level
+# is a lagging ratio of capacitances, and "above VDD/2" a matter of where a sample falls (design
+# notes 41, 61, 64).
+LOGIC_VDD_MIN = 0.1
 
 
 def outputs(data) -> list:
@@ -199,7 +205,7 @@ def startup(folder):
     figure("t_settle_us", 1e6 * max(m.settle_time(t[ramp], i[ramp], f, 0.1)
                                     for i, f in zip(outs, final)))
     figure("t_pgood_us", 1e6 * m.time_high(t[ramp], pg[ramp], vdd[ramp] / 2))
-    figure("vdd_pg_v", m.lowest_high_supply(vdd, pg))
+    figure("vdd_pg_v", m.lowest_high_supply(vdd, pg, LOGIC_VDD_MIN))
     figure("idd_off_ua", -1e6 * m.window_mean(t, m.column(d, "i(vsup)"), *SU["off_avg"]))
     figure("iout_off_na", 1e9 * max(abs(m.window_mean(t, i, *SU["off_avg"])) for i in outs))
     on = (t >= SU["en_on"]) & (t <= SU["en_settled"][1])
@@ -219,21 +225,19 @@ def startup(folder):
         figure(f"idd_2x_{what}_us", 1e6 * m.time_above(t, idd, 2 * idd_run, *win))
     # PGOOD's drop-out figure (design review L3): while PGOOD is high over the slow fall and rise,
     # every output within 2 % of its value settled before the fall
-    figure("pg_dev_pct", m.deviation_while_high(t, outs, final_en, vdd, pg, *SU["fall_rise"]))
+    figure("pg_dev_pct", m.deviation_while_high(t, outs, final_en, vdd, pg, *SU["fall_rise"],
+                                                LOGIC_VDD_MIN))
     # the diagnostic mode (design review B1): OUTOK never high below 2.2 V, low with EN low, and
     # every output within 2 % of its settled value while OUTOK is high, over the whole record
-    # (the ramp, the EN toggles, the slow fall and rise). OUTOK is read where VDD is above
-    # OUTOK_VDD_MIN: with VDD held at 0 V, and in the record's first nanoseconds, VDD rings at
-    # tens of microvolts, where no device of the macro conducts and a node's "level" is a ratio
-    # of capacitances (design notes)
+    # (the ramp, the EN toggles, the slow fall and rise); read where VDD is above LOGIC_VDD_MIN
     ok = m.column(d, "v(outok)")
-    figure("outok_vdd_v", m.lowest_high_supply(vdd, ok, OUTOK_VDD_MIN))
+    figure("outok_vdd_v", m.lowest_high_supply(vdd, ok, LOGIC_VDD_MIN))
     off = (t >= SU["en_off"] + SU["outok_off_after"]) & (t <= SU["en_on"])
     figure("outok_off_v", float(np.max(ok[off])))
     ramp_dev = m.deviation_while_high(t, outs, final, vdd, ok, float(t[0]), SU["en_off"],
-                                      OUTOK_VDD_MIN)
+                                      LOGIC_VDD_MIN)
     rest_dev = m.deviation_while_high(t, outs, final_en, vdd, ok, SU["en_off"],
-                                      SU["fall_rise"][1], OUTOK_VDD_MIN)
+                                      SU["fall_rise"][1], LOGIC_VDD_MIN)
     figure("outok_dev_pct", max(ramp_dev, rest_dev))
 
 

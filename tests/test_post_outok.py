@@ -229,3 +229,15 @@ def test_mode_pfets_refuses_a_core_without_the_mode():
             if "pfet" not in ln or ln.split()[0].lower() == "xm7"]
     with pytest.raises(loopcut.CutError, match="no diagnostic mode"):
         loopcut.mode_pfets("\n".join(kept))
+
+
+def test_logic_floor_hides_no_level_a_device_can_drive():
+    # ringing through zero in the first nanoseconds (PGOOD lagging VDD) is below the floor; a
+    # PGOOD driven high at 0.5 V of supply (above the floor, below any real trip) still counts
+    vdd = np.concatenate([[7e-3, -3e-3, 7e-7, 2e-5], np.linspace(0.2, 3.6, 341)])
+    pg = np.where(vdd > 2.5, vdd, 0.0)
+    pg[:4] = [1e-3, -4e-4, 1.5e-5, 1.8e-5]
+    assert m.lowest_high_supply(vdd, pg, post.LOGIC_VDD_MIN) == pytest.approx(vdd[vdd > 2.5].min())
+    pg[4 + 30] = vdd[4 + 30]          # high at 0.5 V
+    assert m.lowest_high_supply(vdd, pg, post.LOGIC_VDD_MIN) == pytest.approx(0.5)
+    assert 0.0 < post.LOGIC_VDD_MIN < 0.45     # below every device's threshold

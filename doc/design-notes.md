@@ -359,8 +359,8 @@ the block's layout key set.
     at fast). In the record's first nanoseconds, and with VDD held at 0 V through the bench's
     1 Ohm and 5 nH, VDD rings at tens of microvolts while OUTOK keeps a few tens of microvolts on
     its 50 fF: no device conducts there, and a node's "level" is a ratio of capacitances (as
-    note 41 found for PGOOD). Fix: OUTOK's figures read its level only where VDD is above 10 mV
-    (cgmbias/post.py OUTOK_VDD_MIN); PGOOD's rule (pgood_floor, pg_dev_pct) is unchanged.
+    note 41 found for PGOOD). Fix: OUTOK's figures read its level only where VDD is above 10 mV;
+    raised to 0.1 V for PGOOD's and OUTOK's figures alike by note 64.
 62. **The delay's source moved the outputs 40 us into a power-up** (`signoff sim
     signoff/cgm_bias.toml trim --corner slow` on df1abde, every leaf extracted: the production
     procedure refused the part, its two readings 64.753 and 64.799 uA apart by 0.07 %, against
@@ -381,3 +381,15 @@ the block's layout key set.
     L 14): PGOOD stays below -12.6 uV over the hold (trial run on the extracted netlist of that
     run with the device replaced), and the delay after PGOOD became 6.2 / 10.1 / 14.8 us (fast /
     tt / slow, schematic) from 4.5 / 10.4 / 21.6 us.
+64. **PGOOD read high at a supply of 0.7 uV in the first nanoseconds of the power-up** (the
+    whole `.ci/run` on a clean clone of 5470d2d: pgood_floor 7.4e-7 V at fast, at the trimmed
+    code 7; at code 32 the first sample past 1 ns read VDD 20 uV, PGOOD 18 uV). The bench's ramp
+    starts with a corner on the supply's 5 nH: VDD rings through zero by up to 7 mV in the first
+    nanoseconds (a rerun of that deck at a 0.1 ns step: -2.8 to +7.3 mV over 0 to 4 ns), and
+    PGOOD, coupled to VDD at about 0.14 of it, lags it; where a time step lands just after a
+    zero crossing, PGOOD reads above half of a supply of microvolts. No device conducts there,
+    and the circuit cannot change it (any coupling that lags trips it at some crossing); the
+    run before it passed because no sample fell there. Fix: PGOOD's and OUTOK's levels are read
+    where VDD is above 0.1 V (cgmbias/post.py LOGIC_VDD_MIN), below every device's threshold
+    (0.45 V at the lowest, ff at 125 C), so no level that a device can drive is left out; the
+    same record then reads 2.533 V at fast, code 7. The rows' limits are unchanged.

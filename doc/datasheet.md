@@ -44,6 +44,7 @@ floor plan). Input levels from the levels bench (below).
 | TRIM0..TRIM5 | inputs, static | bottom, met2, x 207.055 (TRIM0), 183.855 (1), 160.655 (2), 247.455 (3), 224.255 (4), 201.055 (5) | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on), 0 to 63; 32 untrimmed. Each pin sinks one unit current (about 0.22 uA) when held high. VIH 2.89 V, VIL 1.79 V (below): drive them from logic on VDD |
 | IOUT1..IOUT4 | analog outputs (sinks) | bottom, met3, x 8.31, 35.31, 62.31, 89.31 | 20 uA each at the trimmed code, 27 C, 3.3 V; regulated from 1.6 to 3.0 V |
 | PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low; drives 50 fF |
+| OUTOK | output | right, met3, y 92.97 | the diagnostic flag: high while PGOOD has been high for its settling delay (6.6 to 15.9 us) and every output regulates; low within 1.8 us of an output left open, shorted to ground or pulled below its compliance (below about 0.9 V), at once with EN low, and from VDD = 0; drives 50 fF ("Diagnostic mode: OUTOK", below) |
 
 ## Operating conditions
 
@@ -103,7 +104,7 @@ between 2.0 and 2.15 V. A slow EN edge delays the start (at tt the outputs came 
 
 Corners: tt is typical MOS, res and cap, 27 C, 3.3 V; slow is ss with res and cap high, -40 C,
 3.0 V; fast is ff with res and cap low, 125 C, 3.6 V. Unless named otherwise, every figure is from
-the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 9842c04, in which every bench
+the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 0fe49c5, in which every bench
 simulated all five blocks drawn and extracted (capacitance only) under the top, which is a
 schematic whose wire loads between the blocks are set from the drawn macro's extraction (the
 top's share of each net: doc/cgm_bias_layout.md): the view "extracted" below. "whole macro" is the
@@ -116,22 +117,22 @@ stated.
 | output current, untrimmed | code 32, 27 C, 3.3 V | | 20.46 | | uA | extracted, CI (row function_tt: 18 to 22) |
 | output current, untrimmed | code 32, each corner's T and VDD | 11.42 (slow) | 20.46 | 40.12 (fast) | uA | extracted, CI (row function: 8 to 48) |
 | output error after trim | 27 C, 3.3 V, each process corner | 0.09 (tt) | 0.09 | 0.59 (fast) | % | extracted, CI (row trim: at most 2); codes 30 (tt), 54 (slow), 7 (fast) |
-| output error after trim | 20 mismatch samples, tt | 0.14 | | 0.95 | % | extracted, CI (row trim_mismatch: at most 2); codes 28 to 32 |
+| output error after trim | 20 mismatch samples, tt | 0.18 | | 1.09 | % | extracted, CI (row trim_mismatch: at most 2); codes 29 to 31 |
 | output current after trim | tt, code 30, -40 / 27 / 125 C | 14.02 | 20.01 | 28.76 | uA | model, `make model-records` (doc/model_records.md, which names its commit), within 0.110 % of the transistors at its check points |
-| output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.5 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
-| output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.046 (tt) | 0.046 | 0.055 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
-| output ripple | the same, whole macro | 0.044 (tt) | 0.044 | 0.052 (slow) | uA pk-pk | whole macro, CI (row psrr_macro: at most 0.2) |
-| output-to-output mismatch | sigma of (I1 - I2)/mean, 40 samples | | 0.345 (0.28 to 0.44) | | % | extracted, CI (row match: at most 1); 95 % interval from the sample count (below) |
-| phase margin, each cell | 2 pF, 1.6 / 2.0 / 3.0 V out | 85.1 (slow) | 85.3 | 85.7 (fast) | deg | extracted, CI (row phase_margin: at least 50) |
+| output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.9 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
+| output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.051 (tt) | 0.051 | 0.060 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
+| output ripple | the same, whole macro | 0.049 (tt) | 0.049 | 0.057 (slow) | uA pk-pk | whole macro, CI (row psrr_macro: at most 0.2) |
+| output-to-output mismatch | sigma of (I1 - I2)/mean, 40 samples | | 0.322 (0.26 to 0.41) | | % | extracted, CI (row match: at most 1); 95 % interval from the sample count (below) |
+| phase margin, each cell | 2 pF, 1.6 / 2.0 / 3.0 V out | 85.0 (slow) | 85.2 | 85.6 (fast) | deg | extracted, CI (row phase_margin: at least 50) |
 | loop crossover, cell 1 | 2.0 V, 2 pF, tt | | 12.8 | | MHz | extracted, `make plots` (doc/plots/loop.png, the run its index names) |
-| supply current, outputs excluded | settled | 37.0 (slow) | 64.4 | 123.3 (fast) | uA | extracted, CI (row idd, judged at tt: at most 200) |
-| supply current, EN low | settled | 0.0044 (slow) | 0.0051 | 0.0062 (fast) | uA | extracted, CI (project row idd_off: at most 1) |
-| output current, EN low | settled | 0.005 (tt) | 0.005 | 0.083 (fast) | nA | extracted, CI (project row iout_off: at most 10) |
-| settling after a 10 us VDD ramp | every output within 10 % | 8.78 (fast) | 8.83 | 9.67 (slow) | us | extracted, CI (row settle: at most 20) |
-| PGOOD after a 10 us VDD ramp | | 7.62 (fast) | 8.42 | 9.76 (slow) | us | extracted, CI (row pgood_time: at most 20) |
-| lowest VDD with PGOOD high | over the ramp and a 1 ms fall and rise | 2.50 (tt) | 2.50 | 2.57 (slow) | V | extracted, CI (row pgood_floor: at least 2.2) |
-| output deviation while PGOOD is high | over the 1 ms fall and rise | 0.14 (slow) | 0.15 | 0.83 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
-| EN rising to outputs within 10 % | at full VDD | 1.73 (tt) | 1.73 | 2.41 (slow) | us | extracted, CI (project row t_en: at most 20) |
+| supply current, outputs excluded | settled, the diagnostic mode's 1.1 / 2.0 / 4.2 uA included | 37.9 (slow) | 66.0 | 126.6 (fast) | uA | extracted, CI (row idd, judged at tt: at most 200) |
+| supply current, EN low | settled | 0.0046 (slow) | 0.0053 | 0.0067 (fast) | uA | extracted, CI (project row idd_off: at most 1) |
+| output current, EN low | settled | 0.0056 (tt) | 0.0056 | 0.082 (fast) | nA | extracted, CI (project row iout_off: at most 10) |
+| settling after a 10 us VDD ramp | every output within 10 % | 8.76 (fast) | 8.78 | 9.61 (slow) | us | extracted, CI (row settle: at most 20) |
+| PGOOD after a 10 us VDD ramp | | 7.63 (fast) | 8.44 | 9.65 (slow) | us | extracted, CI (row pgood_time: at most 20) |
+| lowest VDD with PGOOD high | over the ramp and a 1 ms fall and rise, read where VDD is above 0.1 V | 2.50 (tt) | 2.50 | 2.57 (slow) | V | extracted, CI (row pgood_floor: at least 2.2) |
+| output deviation while PGOOD is high | over the 1 ms fall and rise, read where VDD is above 0.1 V | 0.15 (slow) | 0.15 | 0.83 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
+| EN rising to outputs within 10 % | at full VDD | 1.65 (tt) | 1.65 | 2.27 (slow) | us | extracted, CI (project row t_en: at most 20) |
 | start-up kick current once running | | | 3e-7 | 9e-5 (fast) | uA | extracted, CI (project row kick: at most 0.1) |
 | model against transistors | trimmed current, each corner's T and VDD, the core's law fitted with no point at that temperature | 0.020 (tt) | 0.020 | 0.109 (fast) | % | model against extracted, CI (row model: at most 0.5) |
 
@@ -145,8 +146,9 @@ is of the schematic before the leaves were drawn; it has not been run again on t
 
 **Output-to-output mismatch, and what 40 samples say of it.** The row's sigma is an estimate from
 40 samples: its 95 % confidence interval is 0.819 to 1.284 times the estimate (chi-square with 39
-degrees of freedom), 0.28 to 0.44 % here. The same bench read 0.24 % with only out_core drawn (CI
-run on 8423998) and 0.31 % with the trim DAC drawn too (commit 1cfd0f5): each extracted netlist
+degrees of freedom), 0.26 to 0.41 % here. The same bench read 0.24 % with only out_core drawn (CI
+run on 8423998), 0.31 % with the trim DAC drawn too (commit 1cfd0f5) and 0.345 % with every leaf
+drawn, before the diagnostic mode (CI run on 9842c04): each extracted netlist
 gives every unit and finger its own mismatch draw, so each view draws other samples; all three lie
 within one another's intervals. The model's estimate from the kit's coefficients is 0.29 % at tt.
 
@@ -154,7 +156,7 @@ within one another's intervals. The model's estimate from the kit's coefficients
 
 Each drawn block has its own configuration (signoff/NAME.toml: DRC in KLayout and Magic, LVS,
 capacitance-only extraction) and one row on the block alone, extracted, with any other block as a
-schematic fixture (CI run on commit 9842c04):
+schematic fixture (CI run on commit 0fe49c5; the same figures as on 9842c04, before the mode):
 
 | block | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|---|
@@ -166,25 +168,89 @@ schematic fixture (CI run on commit 9842c04):
 
 The pgood bench also prints the falling trip on the slow fall (no row): 2.50, 2.57 and 2.54 V.
 
+### Diagnostic mode: OUTOK
+
+OUTOK tells the chip that its bias is in place: it is high only while the macro is powered and
+enabled, PGOOD has been high for a settling delay, and every output regulates. It is a static
+output (no clock), drives 50 fF, and reads low from VDD = 0, with EN low and with the core out of
+regulation (PGOOD's states), so a flag alone never reads OK there (design review B1).
+
+How it works. In each output cell a window watches the mirror drain X, which the cell's loop
+holds at Vgs of the feedback device M4. Two replicas of M4 with their gates on X, one narrower
+against half a core unit (the low side) and one narrower still against a core unit (the high
+side), flag X once it leaves its regulated value; a half unit then reaches the cell's flag diode
+only while X is inside the window, so a cell with no current (core off, VBP at VDD) reads not OK.
+out_core's AND mirrors the four flags in a series stack with PGOOD's delayed copy, against a
+half unit; PGOOD low, or PD high, pulls OUTOK low at once. When an output is left open, shorted to
+VSS or pulled out of its compliance, its cascode M5 leaves saturation, the loop lifts the cascode
+gate to VDD and X follows the output down: the low side trips while the mirror device M3 is
+still saturated, so OUTOK falls before that output's current has moved by 1 %.
+
+It covers: an output left open, an output shorted to VSS, an output pulled below its compliance
+by a faulty load, EN low, and the supply or the core out of regulation (through PGOOD). It does
+not cover: an output shorted to VDD (above 3.0 V the cell still regulates, and X stays in its
+window), nor a current error that leaves X inside its window (a trim or mirror error, a shifted
+core current; the production test and PGOOD's core-in-regulation check bear on those).
+
+Figures from the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 0fe49c5, every
+leaf extracted under the top (rows of signoff/cgm_bias.toml; the figures that no row bounds are
+printed by the same benches); tt / slow / fast as in "Electrical characteristics" below.
+
+| parameter | conditions | tt | slow | fast | unit | row, limit |
+|---|---|---|---|---|---|---|
+| OUTOK high with every output anywhere in 1.6 to 3.0 V | lowest OUTOK / VDD over the sweep | 1.000 | 1.000 | 0.999 | | outok_false, at least 0.9 (and over 20 mismatch samples at tt: 1.000 in each) |
+| output voltage at which OUTOK falls | the four outputs swept down together, 20 mV/us | 0.942 | 0.980 | 0.926 | V | none (over the 20 mismatch samples at tt: 0.939 to 0.950 V, sigma 2.7 mV) |
+| output voltage at which OUTOK falls | one output pulled down at 50 mV/us | 0.90 | 0.91 to 0.92 | 0.89 | V | none |
+| that output's M3 current when OUTOK falls | below its regulated value | 0.54 to 0.57 | 0.64 to 0.69 | 0.71 to 0.73 | % | outok_order, at most 1 |
+| event to OUTOK low | an output stepped to 0.8 V (10 ns) | 0.89 to 0.98 | 1.38 to 1.56 | 0.56 to 0.60 | us | outok_detect, at most 5 |
+| event to OUTOK low | an output left open, 2 pF on it | 0.99 to 1.08 | 1.58 to 1.76 | 0.58 to 0.62 | us | outok_detect, at most 5 |
+| release to OUTOK high again | either event | 0.31 to 0.32 | 0.44 to 0.46 | 0.21 to 0.23 | us | outok_detect_release, at most 20 |
+| the others' settled shift | 10 us after each event and its release | 0.008 | 0.010 | 0.0007 | % | outok_shift, at most 0.1 |
+| the others' dip / overshoot | an output stepped to 0.8 V | -3.7 / +5.3 | -6.6 / +6.5 | -1.7 / +3.1 | % | none; back within 1 % in 0.03 / 1.1 / 0.03 us |
+| the others' dip / overshoot | an output left open, then reconnected | -93 / +28 | -95 / +38 | -90 / +19 | % | none; back within 1 % in 3.1 / 3.7 / 2.6 us |
+| OUTOK high after PGOOD | 10 us VDD ramp | 10.7 | 15.9 | 6.6 | us | none (the settling delay) |
+| OUTOK high after EN rises | at full VDD (PGOOD after 0.76 / 0.90 / 0.88 us) | 11.3 | 16.4 | 7.3 | us | none |
+| output deviation while OUTOK is high | the ramp, the EN toggles, a 1 ms fall and rise | 1.45 | 1.92 | 0.83 | % | outok_power, at most 2 |
+| lowest VDD with OUTOK high | the same record | 2.50 | 2.57 | 2.53 | V | outok_power_vdd, at least 2.2 |
+| OUTOK with EN low | from 2 us after EN falls | 2e-10 | 2e-10 | 3e-10 | V | outok_power_off, at most 0.3 |
+| OUTOK with the core held at zero current | VBN held at 0 V by a bench source | 2e-6 | 2e-6 | 3e-6 | V | outok_power_dead, at most 0.3 |
+| supply current of the mode | settled, part of the supply current | 2.04 | 1.09 | 4.17 | uA | outok_idd, at most 4, judged at tt |
+
+The window's edges, from trial runs with X forced through a copy of the window (the schematic,
+whole macro): 82 / 43 / 160 mV below X and 85 / 80 / 97 mV above it (tt / slow / fast), where X
+is 1.06 / 1.06 / 1.11 V. OUTOK's delay after PGOOD (a narrow core unit charging 0.4 pF, read at
+about VDD/2) lets the outputs settle within 2 % first: they do so up to 3.4 us after PGOOD.
+
+Two of these figures sit close to their limits. While EN falls, every output turns off within
+about a nanosecond of the power-down line crossing its threshold, and OUTOK must fall in that
+nanosecond: its clamp is a W 30 device on the power-down line, and the sampled record's worst
+deviation while OUTOK still read high is 1.92 % at slow (design note 60 gives the three
+attempts). The others' dip when an output is left open and reconnected is that of a hard short
+(below): the open cell's mirror device leaves saturation and draws its channel charge from the
+shared gate line; OUTOK is low through it, and the row that bounds the others (outok_shift) is
+their settled shift.
+
 ### One output shorted to ground: what the others see
 
-No row bounds this yet (the diagnostic mode, a later step, bounds the settled shift). IOUT1 is
-shorted to ground in 10 ns, held there 30 us and released in 10 ns, with the other three held at
-2.0 V (benches/short.sp, `signoff sim -j 3 --out build/short signoff/cgm_bias.toml short --corner
-tt,slow,fast` on commit abd8f00, view extracted). The shorted cell's M3 leaves saturation and its
-channel charge comes from the gate line that the four share, so the others dip and overshoot for
-a few microseconds; in % of each one's settled value, the worst of the three:
+IOUT1 is shorted to ground in 10 ns, held there 30 us and released in 10 ns, with the other three
+held at 2.0 V (benches/short.sp, `signoff sim -j 1 --out build/short signoff/cgm_bias.toml short
+--corner tt,slow,fast` on commit 5470d2d, view extracted, with the diagnostic mode; the figures of
+the run on abd8f00, before it, were within 4.5 points of these). The shorted cell's M3 leaves
+saturation and its channel charge comes from the gate line that the four share, so the others dip
+and overshoot for a few microseconds; in % of each one's settled value, the worst of the three:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lowest / highest after the short | -20.6 / +16.7 % | -27.6 / +35.1 % | -15.8 / +6.8 % |
-| back within 1 %, from the short | 2.79 us | 3.24 us | 2.41 us |
-| lowest / highest after the release | -22.7 / +26.1 % | -34.7 / +34.6 % | -11.4 / +17.5 % |
-| back within 1 %, from the release | 2.69 us | 3.12 us | 2.33 us |
-| settled shift 10 us after the short / the release | 0.0004 / 0.0002 % | 0.0010 / 0.0006 % | 0.0002 / 0.0001 % |
+| lowest / highest after the short | -20.2 / +16.8 % | -25.8 / +33.8 % | -15.7 / +6.7 % |
+| back within 1 %, from the short | 2.93 us | 3.39 us | 2.52 us |
+| lowest / highest after the release | -21.2 / +26.3 % | -30.2 / +34.7 % | -13.5 / +17.7 % |
+| back within 1 %, from the release | 2.78 us | 3.21 us | 2.41 us |
+| settled shift 10 us after the short / the release | 0.0001 / 0.0005 % | 0.0051 / 0.0073 % | 0.00002 / 0.0002 % |
 
 A front end on another output sees a transient of tens of % for about 3 us, then its bias back to
-within 0.001 %.
+within 0.01 %. The short bench does not read OUTOK; the diagnostic mode's outok_detect row
+(above) steps an output to 0.8 V, a shallower event, and reads OUTOK low within 1.8 us at every
+corner, and its outok_shift row bounds the others' settled shift at 0.1 %.
 
 ### The gm it holds
 
@@ -213,18 +279,18 @@ trim brings to 20 uA at 27 C; the spread over temperature is the same at each.
 
 No row bounds these; they are printed by the startup bench (project figures idd_peak_ramp_ua,
 idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us: the worse of code 32 and the trimmed code) in the
-CI run on 9842c04, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
+CI run on 0fe49c5, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
 and 5 nH, outputs held at 2.0 V.
 
 | event | tt | slow | fast |
 |---|---|---|---|
-| peak during the 10 us ramp (0 to 60 us) | 142 uA | 156 uA | 125 uA |
-| time above twice the settled supply current there | 0.14 us | 0.45 us | 0 us |
-| peak at the EN edges (EN falls at 60 us, rises at 100 us; 100 ns edges) | 579 uA | 544 uA | 679 uA |
-| time above twice the settled supply current there | 0.70 us | 0.85 us | 0.31 us |
+| peak during the 10 us ramp (0 to 60 us) | 147 uA | 155 uA | 149 uA |
+| time above twice the settled supply current there | 0.13 us | 0.47 us | 0 us |
+| peak at the EN edges (EN falls at 60 us, rises at 100 us; 100 ns edges) | 592 uA | 559 uA | 689 uA |
+| time above twice the settled supply current there | 0.75 us | 0.89 us | 0.32 us |
 
 A supply that must hold them needs about 0.7 mA for under 1 us at the EN edges; the settled
-supply current is 37 to 123 uA (above).
+supply current is 38 to 127 uA (above).
 
 ### Output noise
 
@@ -297,43 +363,49 @@ not correct, is set by M3 alone.
 ## Area
 
 Each part's area is its drawing's bounding box: a block's is the area figure of its own sign-off,
-the macro's that of signoff/cgm_bias_macro.toml (CI run on 9842c04), against the plan's budgets
-("Beyond the specification", steps 4 and 5):
+the macro's that of signoff/cgm_bias_macro.toml (CI run on 0fe49c5), against the plan's budgets
+("Beyond the specification", steps 4 and 5; doc/cgm_bias_layout.md gives the same table):
 
 | part | area | size | plan's budget |
 |---|---|---|---|
 | bm_core | 18,341 um^2 | 189.8 x 96.6 um | 28,000 um^2 |
-| out_core | 13,868 um^2 | 119.6 x 115.9 um | 13,868 um^2 (as drawn then) |
+| out_core, with the diagnostic mode | 16,476 um^2 | 142.1 x 115.9 um | 13,868 um^2 (as drawn before the mode; step 6 set none) |
 | trim_dac | 9,450.5 um^2 | 155.2 x 60.9 um | 11,000 um^2 |
 | pgood | 7,839.2 um^2 | 76.9 x 101.9 um | 10,000 um^2 |
 | startup | 755.4 um^2 | 41.0 x 18.4 um | 1,000 um^2 |
-| the five blocks | 50,254 um^2 | | 63,868 um^2 |
-| the top: straps, channels, the spine, the VBP capacitor (two W 20, L 18 pfets in n-tap rings, about 930 um^2), space left unused | 12,853 um^2 | | about 8,000 um^2 |
+| the five blocks | 52,862 um^2 | | 63,868 um^2 |
+| the top: straps, channels, the spine, the VBP capacitor (two W 20, L 18 pfets in n-tap rings, about 930 um^2), space left unused (the outline less the blocks' boxes, their overlap counted once) | 11,348 um^2 | | about 8,000 um^2 |
 | the macro | 63,107 um^2 | 286.2 x 220.5 um | 72,000 um^2 |
 
-The top takes 4,853 um^2 more than its budget: trim_dac is half as tall as out_core beside it, and
-the space this leaves above it (about 155 x 55 um) holds only the start-up, the VBP capacitor and
-the spine's runs. The macro is within its 72,000 um^2 because the blocks came in 13,614 um^2 under
-theirs. The VBP capacitor is the schematic's MOS capacitor, drawn in that space: a MIM capacitor
-over the arrays would have saved no area of this floor plan, so the circuit keeps its MOS
-capacitor and its figures.
+The diagnostic mode kept the macro's outline: out_core's AND and its delay stand in the space
+above trim_dac, so out_core's box reaches over trim_dac's corner (1,103 um^2 of the two boxes
+overlap, doc/cgm_bias_layout.md). Before the mode out_core was 13,868 um^2 (119.6 x 115.9 um)
+and the top 12,853 um^2. The top still takes more than its budget: trim_dac is half as tall as
+out_core beside it, and the space this leaves above it holds only the start-up, the VBP
+capacitor, the spine's runs and now the AND. The macro is within its 72,000 um^2 because the
+blocks came in under theirs. The VBP capacitor is the schematic's MOS capacitor, drawn in that
+space: a MIM capacitor over the arrays would have saved no area of this floor plan, so the
+circuit keeps its MOS capacitor and its figures.
 
 ## Rows met and not met
 
-Every row of the specification is met at tt, slow and fast in the CI run on 9842c04, and the
-sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (18 of 18
-rows, and three planted faults caught: the trim procedure's inverted step; the trim DAC's fixed
-group of 59 units, drawn so, caught by the model row; the start-up's sense device on VBP, drawn
-so, caught by the settle row), signoff/cgm_bias_macro.toml (the whole macro: DRC, LVS, flat
-extraction, the LEF check, the committed LEF equal to the one built, the psrr row on the whole
-macro extracted, and a layout fault of the top, VBPC's riser landing on trim_dac's VBP bus, which
-LVS refuses), one configuration for each drawn block (out_core, bm_core, trim_dac, startup,
-pgood: DRC, LVS, extraction and the block's own row; out_core and bm_core each with a layout fault
-that LVS refuses) and signoff/crossing_cases.toml (the crossing cases that were mended). Nothing
-stands in signoff/pending. Every row of signoff/cgm_bias.toml ran with all five blocks extracted
-under the top, the rows that the specification marks schematic too; the top's own wiring there is
-its wire-load section, set from the drawn macro's extraction. The sign-off's own table marks each
-locked row with the view that the specification names for it.
+Every row of the specification is met at tt, slow and fast in the CI run on 0fe49c5, and the
+sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (29 of 29
+rows: the specification's and the project's, the diagnostic mode's eleven among them; and four
+planted faults caught: the trim procedure's inverted step; the trim DAC's fixed group of 59
+units, drawn so, caught by the model row; the start-up's sense device on VBP, drawn so, caught by
+the settle row; one cell's flag tied to OK in the diagnostic AND, drawn so, caught by the
+outok_detect row), signoff/cgm_bias_macro.toml (the whole macro: DRC, LVS, flat extraction, the
+LEF check, the committed LEF equal to the one built, the psrr row on the whole macro extracted,
+and a layout fault of the top, VBPC's riser landing on trim_dac's VBP bus, which LVS refuses), one
+configuration for each drawn block (out_core, bm_core, trim_dac, startup, pgood: DRC, LVS,
+extraction and the block's own row; out_core and bm_core each with a layout fault that LVS
+refuses) and signoff/crossing_cases.toml (the crossing cases that were mended). Nothing stands in
+signoff/pending. Every row of signoff/cgm_bias.toml ran with all five blocks extracted under the
+top, the rows that the specification marks schematic too; the top's own wiring there is its
+wire-load section, set from the drawn macro's extraction. The sign-off's own table marks each
+locked row with the view that the specification names for it. PGOOD's and OUTOK's levels are
+read where VDD is above 0.1 V (design note 64).
 
 ## No logic
 

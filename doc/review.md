@@ -42,7 +42,7 @@ cases of the second reading of the plan are in the document "Design review: seco
 
 The review of steps 2 and 3 as landed (R1 to R5) and the findings of the review of the work beyond
 the specification that bear on drawing the leaves (B3, B5; B4 belongs to the macro's drawing,
-below; B1 and B2 to the diagnostic mode, not built yet). Unless another run is named, figures are from
+below; B1 and B2 to the diagnostic mode, at the end). Unless another run is named, figures are from
 the whole CI run (`.ci/run`, a clean clone) on commit 0a749cd, in which every bench simulated all
 five leaf blocks extracted (capacitance only) under the schematic top.
 

@@ -121,36 +121,35 @@ def rule_probes(netlist: Path, top_text: str | None = None) -> RuleProbes:
                        for k, c in enumerate(cells, start=1)})
 
 
-def kick_probes(netlist: Path, top_text: str | None = None) -> list:
-    """The start-up kick's devices (cgmbias/loopcut.py kick_devices) in the netlist's startup
-    block, as seen from the bench's instance xdut: ngspice names, for their [id]."""
+def block_probes(netlist: Path, block: str, finder, what: str,
+                 top_text: str | None = None) -> list:
+    """The devices that `finder` (a cgmbias/loopcut.py function of a netlist's text and a
+    subcircuit's name) finds in the netlist's instance of `block` under the top, as seen from the
+    bench's instance xdut: ngspice names, for their [id]. The whole macro as one flat subcircuit
+    has no such block: an error, as is a finder's."""
     if top_text is None and has_own_top(netlist):
-        raise SpiceError("the start-up kick's devices: the sign-off's netlist is the whole macro "
-                         "(it defines cgm_bias), which has no startup block to find them in")
+        raise SpiceError(f"{what}: the sign-off's netlist is the whole macro (it defines "
+                         f"cgm_bias), which has no {block} block to find them in")
     top = top_text if top_text is not None else TOP.read_text()
     try:
         text = loopcut.read_expanded(netlist) + "\n" + top
-        xsu = loopcut.instance_of(text, "cgm_bias", "startup")
-        fets = loopcut.kick_devices(text, "startup")
+        inst = loopcut.instance_of(text, "cgm_bias", block)
+        fets = finder(text, block)
     except loopcut.CutError as e:
-        raise SpiceError(f"the start-up kick's devices: {e}") from None
-    return [f.spice_name(f"{DUT}.{xsu}") for f in fets]
+        raise SpiceError(f"{what}: {e}") from None
+    return [f.spice_name(f"{DUT}.{inst}") for f in fets]
+
+
+def kick_probes(netlist: Path, top_text: str | None = None) -> list:
+    """The start-up kick's devices (cgmbias/loopcut.py kick_devices) in the startup block."""
+    return block_probes(netlist, "startup", loopcut.kick_devices, "the start-up kick's devices",
+                        top_text)
 
 
 def mode_probes(netlist: Path, top_text: str | None = None) -> list:
-    """The diagnostic mode's pfets (cgmbias/loopcut.py mode_pfets) in the netlist's out_core, as
-    seen from the bench's instance xdut: ngspice names, for their [id]."""
-    if top_text is None and has_own_top(netlist):
-        raise SpiceError("the diagnostic mode's devices: the sign-off's netlist is the whole "
-                         "macro (it defines cgm_bias), which has no out_core block to find them in")
-    top = top_text if top_text is not None else TOP.read_text()
-    try:
-        text = loopcut.read_expanded(netlist) + "\n" + top
-        xout = loopcut.instance_of(text, "cgm_bias", "out_core")
-        fets = loopcut.mode_pfets(text, "out_core")
-    except loopcut.CutError as e:
-        raise SpiceError(f"the diagnostic mode's devices: {e}") from None
-    return [f.spice_name(f"{DUT}.{xout}") for f in fets]
+    """The diagnostic mode's pfets (cgmbias/loopcut.py mode_pfets) in the out_core block."""
+    return block_probes(netlist, "out_core", loopcut.mode_pfets,
+                        "the diagnostic mode's devices", top_text)
 
 
 def deck(header: Path, netlist: Path | None, sources: str, title: str, probes: RuleProbes,

@@ -15,8 +15,9 @@
 *                  0.1 uA at tt) only while X is inside its window, about 80 mV either side of its
 *                  regulated value; at 0 V (no current) when X leaves it or the core is off
 * Currents  OUT = I(GATE line diode) x 1 (M3 same size as the input diode);
-*           VDD: 2.5 uA through M7/M4 (11 units of I_C/44); the window and flag about 0.45 uA
-*           (a unit and two half units).
+*           VDD: 2.5 uA through M7/M4 (11 units of I_C/44); the window and flag 0.37 uA at tt:
+*           MLS 0.12, MFS 0.11, and MHS 0.14 (its unit held below 0.23 uA by MDH, NH near VDD);
+*           a power-up at tt, code 32, schematic, read at 59 us (trial run on e6e28be).
 * Internal nets  X (M3 drain, M5 source, M4 gate), G (M5 gate); NL, NH (the window's low and high
 *           sides), S1, S2 (the flag's current path).
 * Window: an output left open, shorted to VSS or pulled below its compliance lets X fall (M5

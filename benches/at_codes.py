@@ -1,7 +1,8 @@
-"""Runs one plain bench deck (rout, psrr or startup) at code 32 and at the code that the
-production procedure picks for this part at 27 C and 3.3 V, and prints each figure's worse value
-of the two (a command bench). Shipped parts carry the trimmed code, while the untrimmed code 32
-is the default; the output cells' current, and so their headroom, gain and settling, follow it.
+"""Runs one plain bench deck (rout, psrr, startup or powercycle) at code 32 and at the code
+that the production procedure picks for this part at 27 C and 3.3 V, and prints each figure's
+worse value of the two (a command bench). Shipped parts carry the trimmed code, while the
+untrimmed code 32 is the default; the output cells' current, and so their headroom, gain and
+settling, follow it.
 
     python3 benches/at_codes.py BENCH          (run by the sign-off: $SIGNOFF_* set)
 
@@ -22,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from cgmbias import bench, post                     # noqa: E402
 from cgmbias.spice import env_paths                 # noqa: E402
 
-DECKS = ("rout", "psrr", "startup")
+DECKS = ("rout", "psrr", "startup", "powercycle")
 
 
 def main(argv) -> int:

@@ -239,7 +239,7 @@ def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
                code: int | None = None, extra_saves: str = "") -> str:
     """A plain bench deck of benches/ made ready to run on the sign-off's header and netlist:
     absolute includes, the bench rule's saves (and extra_saves) written after its `.include
-    drive.inc`, and the given trim code (None: the deck's own). Its `.include` of the top becomes
+    drive.inc` (or `.include dut.inc`, for a deck that drives the trim pins itself), and the given trim code (None: the deck's own). Its `.include` of the top becomes
     netlist/cgm_bias.spice's absolute path, or a comment when the netlist defines cgm_bias."""
     text = deck_file.read_text()
     title, rest = text.split("\n", 1)
@@ -249,10 +249,11 @@ def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
         raise SpiceError(f"{deck_file}: expected one '.include ../netlist/cgm_bias.spice' line")
     if re.search(r"(?im)^\.include\s+probes\.inc", rest):
         raise SpiceError(f"{deck_file}: the bench rule's saves are generated; no probes.inc")
-    rest, n = re.subn(r"(?m)^\.include drive\.inc$",
-                      lambda mt: f".include {DRIVE}\n{probes.save_lines()}{extra_saves}", rest)
+    rest, n = re.subn(r"(?m)^\.include (drive|dut)\.inc$",
+                      lambda mt: f".include {DRIVE.with_name(mt[1] + '.inc')}\n"
+                                 f"{probes.save_lines()}{extra_saves}", rest)
     if n != 1:
-        raise SpiceError(f"{deck_file}: expected one '.include drive.inc' line")
+        raise SpiceError(f"{deck_file}: expected one '.include drive.inc' (or dut.inc) line")
     if code is not None:
         rest, n = re.subn(r"(?m)^\.param code=\d+", f".param code={code}", rest)
         if n != 1:

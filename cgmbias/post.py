@@ -241,12 +241,46 @@ def startup(folder):
     figure("outok_dev_pct", max(ramp_dev, rest_dev))
 
 
+
+# the power-cycle bench (benches/powercycle.sp): (fall, start of the return, settled window, True
+# for a return on the 10 us ramp) of each event, the window the last 10 us before the next fall
+# or the record's end: a 1 us fall, off 2 us; the same off 200 us; a dip to 0.5 V with 1 us
+# edges; a 3 us fall, off 2 us
+PC_EVENTS = [(60e-6, 63e-6, (120e-6, 130e-6), True), (130e-6, 331e-6, (390e-6, 400e-6), True),
+             (400e-6, 403e-6, (450e-6, 460e-6), False), (460e-6, 465e-6, (520e-6, 530e-6), True)]
+PC_FIRST_SETTLED = (50e-6, 60e-6)
+
+
+def powercycle(folder):
+    d = m.read_wrdata(folder / "powercycle.dat")
+    t = m.column(d, "time")
+    vdd, pg, ok = m.column(d, "v(vdd)"), m.column(d, "v(pgood)"), m.column(d, "v(outok)")
+    outs = outputs(d)
+    margins = m.role_margins(d, roles(folder))
+    for w in (PC_FIRST_SETTLED, PC_EVENTS[-1][2]):
+        if invalid([1e6 * m.window_mean(t, i, *w) for i in outs], margins):
+            return
+    for fall, _, settled, _ in PC_EVENTS:
+        span = (t >= fall) & (t <= settled[1])
+        figure("pc_pg_v", m.lowest_high_supply(vdd[span], pg[span], LOGIC_VDD_MIN))
+        figure("pc_outok_v", m.lowest_high_supply(vdd[span], ok[span], LOGIC_VDD_MIN))
+    for _, back, settled, ramp in PC_EVENTS:
+        if not ramp:
+            continue
+        span = (t >= back) & (t <= settled[1])
+        figure("pc_pgood_us", 1e6 * m.time_high(t[span], pg[span], vdd[span] / 2, t_from=back))
+        final = [m.window_mean(t, i, *settled) for i in outs]
+        figure("pc_settle_us", 1e6 * max(m.settle_time(t[span], i[span], f, 0.1, t_from=back)
+                                         for i, f in zip(outs, final)))
+
+
 # which way is worse for each figure of the benches run at two codes (the row's limit side)
 WORSE = {"rout_gohm": min, "ripple_uapp": max, "t_settle_us": max, "t_pgood_us": max,
          "vdd_pg_v": min, "t_en_us": max, "idd_off_ua": max, "iout_off_na": max, "kick_ua": max,
          "pg_dev_pct": max, "idd_peak_ramp_ua": max, "idd_peak_en_ua": max,
          "idd_2x_ramp_us": max, "idd_2x_en_us": max, "outok_vdd_v": min, "outok_off_v": max,
-         "outok_dev_pct": max}
+         "outok_dev_pct": max, "pc_pg_v": min, "pc_outok_v": min, "pc_pgood_us": max,
+         "pc_settle_us": max}
 FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
@@ -399,7 +433,8 @@ def outok_order(folder):
 
 BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup,
            "short": short, "gm": gm, "outok_false": outok_false, "outok_detect": outok_detect,
-           "outok_order": outok_order}
+           "outok_order": outok_order,
+           "powercycle": powercycle}
 
 
 def main(argv=None) -> int:

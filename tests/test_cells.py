@@ -148,12 +148,14 @@ def probes_of_case(tmp_path):
     return net, bench.rule_probes(net)
 
 
-@pytest.mark.parametrize("deck", ["function", "match", "rout", "psrr", "startup"])
+@pytest.mark.parametrize("deck", ["function", "match", "rout", "psrr", "startup", "powercycle"])
 def test_every_deck_gets_the_generated_saves(tmp_path, deck):
     net, probes = probes_of_case(tmp_path)
     text = bench.plain_deck(ROOT / "benches" / f"{deck}.sp", tmp_path / "h.spice", net, probes, 6)
     lines = text.splitlines()
-    at = lines.index(f".include {bench.DRIVE}")
+    # the power-cycle deck drives the trim pins itself, on the macro of benches/dut.inc
+    drive = bench.DRIVE.with_name("dut.inc") if deck == "powercycle" else bench.DRIVE
+    at = lines.index(f".include {drive}")
     saves = probes.save_lines().splitlines()
     assert lines[at + 1:at + 1 + len(saves)] == saves
     assert sum(ln.startswith(".param code=6 tramp=10u") for ln in lines) == 1
@@ -169,6 +171,7 @@ def test_a_deck_with_a_static_probe_file_or_no_drive_fails(tmp_path):
     text = (ROOT / "benches" / "match.sp").read_text()
     for bad in (text.replace(".include drive.inc", ".include drive.inc\n.include probes.inc"),
                 text.replace(".include drive.inc\n", ""),
+                text.replace(".include drive.inc", ".include drive.inc\n.include dut.inc"),
                 text.replace(".param code=32", ".param kode=32")):
         deck = tmp_path / "bad.sp"
         deck.write_text(bad)

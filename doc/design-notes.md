@@ -393,3 +393,25 @@ the block's layout key set.
     where VDD is above 0.1 V (cgmbias/post.py LOGIC_VDD_MIN), below every device's threshold
     (0.45 V at the lowest, ff at 125 C), so no level that a device can drive is left out; the
     same record then reads 2.533 V at fast, code 7. The rows' limits are unchanged.
+
+## PGOOD and OUTOK after a fast collapse of the supply (benches/powercycle.sp)
+
+65. **PGOOD and OUTOK read high at VDD 0.1 V after the supply collapsed in 1 us** (`signoff sim
+    signoff/cgm_bias.toml powercycle --corner tt,slow,fast` on f49a9ce with the bench added, every
+    leaf extracted, EN and the trim pins on VDD through 1 kOhm). The lowest VDD with PGOOD above
+    VDD/2 (read where VDD is above 0.1 V) over each event, tt / slow / fast: a 1 us fall, off 2 us,
+    the 10 us ramp: 0.103 / 0.102 / 0.107 V; the same off 200 us: 0.101 / 0.113 / 0.134 V; a dip to
+    0.5 V with 1 us edges: 0.500 V at each (PGOOD follows VDD through the dip); a 3 us fall, off 2
+    us: 0.109 / 0.106 / 1.575 V. OUTOK reads the same, 1.06 and 1.54 V for the 3 us fall at tt and
+    fast. At tt PGOOD still holds 0.47 V as VDD reaches 0 V and 0.33 V as the ramp starts, OUTOK
+    0.76 and 0.58 V. Settling and PGOOD's time after each ramp were met (14.7 and 14.3 us at most).
+    Cause: PGOOD's only pull-down is the output inverter's nfet XON2, gated by NG, and on a fall NG
+    did not rise: the 70 fF capacitor XCNG from NG to VDD (note 19) dragged NG below VSS as VDD fell
+    (to -0.59 V at tt, -0.71 V at slow: trial runs of this deck on the schematic of f49a9ce), so
+    XON2 stayed off and the output pfet XOP2 stayed on, and PGOOD followed VDD down until XOP2
+    stopped conducting at 0.3 to 0.6 V; its drain junction then holds that level for hundreds of
+    microseconds, and XON2 turns on again only once VDD passes its threshold on the next ramp. The
+    comparator itself took about 0.1 us from NDIV crossing VREF to CO at half its swing (the same
+    trial runs), too late for 2.2 V on a fall of 3 V/us even with NG free. OUTOK's stage in out_core
+    is an inverter of the same kind, whose input NO rises as PGOOD falls: with PGOOD following VDD
+    down, OUTOK kept its charge likewise.

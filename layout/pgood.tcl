@@ -8,7 +8,7 @@
 # Floor plan (x right, y up), rows of devices facing two routing channels:
 #   y 101        VDD n-tap strip (m1 rail)
 #   y  91 .. 100 P row 1 (n-well on VDD), gates down: the NM/OK mirror XPM, XPO side by side, the
-#                pull-up stack XU2 over XU1, XPDS; the MIM capacitor XCNG over the pull-up stack
+#                pull-up stack XU2 over XU1, XPDS
 #   y  86 .. 91  channel 1: m3 tracks VBN, OK, NM, PD, DTOP, NG, VSS
 #   y  80 .. 85  N row 1, gates up: XON, XOM1, XOM2 under XPM, XPO and the stack; XCB
 #   y  79        VSS tie strip
@@ -146,7 +146,7 @@ set nch nfet_g5v0d10v5
 set pch pfet_g5v0d10v5
 # P row 1, gates down
 mkdev d_pm   $pch {w 8 l 20 nf 1 guard 0 topc 0 botc 1}
-mkdev d_pu   $pch {w 0.42 l 20 nf 1 guard 0 topc 0 botc 1}
+mkdev d_pu   $pch {w 0.84 l 20 nf 1 guard 0 topc 0 botc 1}
 mkdev d_pds  $pch {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1}
 # N row 1, gates up
 mkdev d_om   $nch {w 5 l 20 nf 1 guard 0 botc 0}
@@ -172,8 +172,8 @@ mkdev d_rb   res_high_po_0p35 [list l $LD nx 15 snake 1 guard 0]
 mkdev d_rc   res_high_po_0p35 [list l $LD nx 1 snake 1 guard 0]
 set LK 38.92
 mkdev d_rok  res_high_po_1p41 [list l $LK nx 21 snake 1 guard 0]
-# XCNG: MIM, 6 x 6 um
-mkdev d_cng  cap_mim_m3_1 {w 6 l 6}
+# XCFF: MIM, 18 x 22.2 um (0.81 pF), over the divider's top part XRA
+mkdev d_cff  cap_mim_m3_1 {w 18 l 22.2}
 
 load pgood -force
 
@@ -205,9 +205,9 @@ dev XPM d_pm p 11.5 $fP1 -1 8 20 p1
 dev XPO d_pm p 34.5 $fP1 -1 8 20 p1
 r XPM L -0.6 NM;   rail XPM R;  g XPM NM 16.0
 r XPO L -0.6 OK;   rail XPO R;  g XPO NM 30.0
-# pull-up stack: XU2 (NU | VDD) at the far end, XU1 (NU | NG) 1.6 um below, gates on VSS
-dev XU2 d_pu p 57.5 $fP1 -1 0.42 20 p1
-dev XU1 d_pu p 57.5 [expr {$fP1-1.6}] -1 0.42 20 p1
+# pull-up stack: XU2 (NU | VDD) at the far end, XU1 (NU | NG) 2.0 um below, gates on VSS
+dev XU2 d_pu p 57.5 $fP1 -1 0.84 20 p1
+dev XU1 d_pu p 57.5 [expr {$fP1-2.0}] -1 0.84 20 p1
 rail XU2 R
 foreach n {XU1 XU2} { rect metal1 46.45 [expr {$D($n,near)}] [expr {$D($n,L)+0.115}] [expr {$D($n,far)}] }
 m1v 46.6 $D(XU1,near) $D(XU2,far)
@@ -216,11 +216,6 @@ m1v 68.5 $T(c1,NG) $D(XU1,far); via12 68.5 $T(c1,NG)
 m1v 57.5 $T(c1,VSS) $D(XU2,pad); via12 57.5 $T(c1,VSS)
 dev XPDS d_pds p 71.0 $fP1 -1 4 0.5 p1
 r XPDS L -0.6 DTOP; rail XPDS R; g XPDS PD
-# XCNG over the pull-up stack: top plate (m4) to NG, bottom plate (m3, and its m4 strip) to VDD
-set xc 53.0; set yc 95.4
-place d_cng $xc $yc
-m4v 52.0 $T(c1,NG) [expr {$yc-2.0}]; via3 52.0 $T(c1,NG)
-m4v [expr {$xc+3.67}] [expr {$yc+2.5}] $yVDDt; via123 [expr {$xc+3.67}] $yVDDt
 
 # ---- N row 1: XON, XOM1, XOM2, XCB (gates up to channel 1) --------------------------------------
 dev XON  d_om n 11.5 $fN1 1 5 20 n1
@@ -364,6 +359,12 @@ foreach {n x} {PD 26.6 OK 36.6 VBN 48.6 NG 52.0} {
 m4v $x0 [expr {$lb+1.0}] $T(c1,DTOP); via3 $x0 $T(c1,DTOP)
 set xn [expr {($x23+$x24)/2.0}]
 m4v $xn [expr {$lb+1.0}] $T(c2,NDIV); via3 $xn $T(c2,NDIV)
+# XCFF between those two runs, over XRA's legs (poly only there): its bottom plate's m4 strip
+# (the generator's, 9.67 um right of the centre) lies on the NDIV run, its top plate (m4, from
+# 9.535 um left of the centre) is joined to the DTOP run beside it
+set xf [expr {$xn - 9.67}]
+place d_cff $xf $yr
+rect metal4 [expr {$x0-0.2}] [expr {$yr-11.3}] [expr {$xf-9.4}] [expr {$yr+11.3}]
 set xh [expr {($x38+$x39)/2.0}]
 m4v $xh [expr {$lt-0.6}] $T(c2,NHY); via3 $xh $T(c2,NHY)
 

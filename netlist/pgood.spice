@@ -10,6 +10,15 @@
 *      fixtures, `signoff sim signoff/pgood.toml pgood_rise --corner tt,slow,fast --at
 *      temp=-40,27,125` on commit 02ca47c): rising 2.49 to 2.67 V, falling 2.40 to 2.57 V;
 *      tt, 27 C 2.59/2.50 V; hysteresis 0.08 to 0.10 V.
+*      Fast falls: a capacitor XCFF across the divider's top (0.81 pF, several times NDIV's own
+*      capacitance to VSS and the pair) makes NDIV follow a fall at about 0.83 of it (ss, 125 C, 3.0
+*      V), not k, so on a supply collapse NDIV crosses VREF early, ahead of the pair's and NG's
+*      delay (0.08 us from the crossing to PGOOD low there): on a 1 us fall to 0 V PGOOD is low by
+*      VDD = 2.41 V at the worst (trial runs of benches/powercycle.sp on the schematic at slow, tt
+*      and fast, at ss, tt and ff at 125 C, 3.0 V and at ff, -40 C, 3.0 V), where without it, and
+*      with NG coupled to VDD, PGOOD read high down to VDD = 0.1 V (design notes 65, 66). On a slow
+*      ramp the lead is small: under 0.05 V at NDIV on the 10 us ramp (an estimate, R C times the
+*      slope).
 *  (b) core in regulation: a copy of M1's own current (two M1/8 strips on VBN, mirrored onto OK)
 *      against an M1/8 strip on VBN with a res_high_po resistor in its source. The degenerated
 *      strip grows more slowly with VBN, so OK is high while the core current is near its
@@ -36,14 +45,18 @@
 *      and the running checks tied to VDD).
 *  VREF and VBN also gate the stack, so a core at zero current (VBP = VDD or VBN = 0, where CO
 *  and OK float) reads not-good.
-* NG: pulled up by two long pfets with their gates at VSS (0.8 uA at tt when NG is low), tied to
-* VDD by 70 fF so it follows a fast VDD ramp; the stack's top devices are long so their leakage
-* (125 C, VDD 0.5 V) stays below the pull-up's. PGOOD is low from VDD = 0, in the zero-current
-* state and with PD high (PD clamps CO and OK).
-* Ports: VDD VSS PD VBN VBP PGOOD (drives 50 fF). Supply current 6.2 uA at tt, 3.3 V (9.5 uA
-* at ff, 125 C, 3.6 V); with PD high the divider is opened and nothing else is biased. The (b)
-* strips are sized from bm_core's M1 (W=40 L=20); XROK's width is above. Drawn by layout/pgood.tcl:
-* the resistors' lengths are as extracted (doc/pgood_layout.md).
+* NG: pulled up by two long pfets with their gates at VSS (1.4 uA at tt when NG is low), and
+* nothing else: a capacitor from NG to VDD would drag NG below VSS on a fall and hold the output
+* pfet on (design note 65). On a power-up the pull-up keeps NG at VDD from |Vtp| up, before the
+* output pfet can conduct; the stack's top devices are long so their leakage (125 C, VDD 0.5 V)
+* stays below the pull-up's. PGOOD is low from VDD = 0 (after a fall to 0 V in 0.3 us or
+* slower: its node is emptied on the way down), in the zero-current state and with PD high (PD
+* clamps CO and OK).
+* Ports: VDD VSS PD VBN VBP PGOOD (drives 50 fF). Supply current 6.8 uA at tt, 3.3 V (10.1 uA
+* at ff, 125 C, 3.6 V; trial runs, the function bench's power-up, schematic); with PD high the
+* divider is opened and nothing else is biased. The (b) strips are sized from bm_core's M1 (W=40
+* L=20); XROK's width is above. Drawn by layout/pgood.tcl: the resistors' lengths are as
+* extracted (doc/pgood_layout.md).
 *
 .subckt pgood VDD VSS PD VBN VBP PGOOD
 * --- VDD divider (res_high_po W=0.35, about 1.3 Mohm: 2.5 uA at 3.3 V; drawn as one serpentine of
@@ -51,6 +64,7 @@
 * --- opened by PD, so a disabled macro draws no divider current (EN low: < 1 uA, review DR5) ---
 XPDS DTOP PD   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on (Vsg = VDD) while running: a few kOhm against the 1.3 Mohm string, under 10 mV on the thresholds
 XRA  DTOP NDIV VSS sky130_fd_pr__res_high_po W=0.35 L=788.19 $ top: k = (RB+RC)/(RA+RB+RC) = VREF/2.5 V when PGOOD is high
+XCFF DTOP NDIV sky130_fd_pr__cap_mim_m3_1 W=18 L=22.2 $ 0.81 pF: NDIV follows a fast fall at about 0.83 of it, not k = 0.4 (header, (a)); in trial runs a 14 x 14 um one (0.40 pF) left 0.06 V less margin to 2.2 V, 10 x 10 um 0.17 V less; 18 x 22.2 um to lie between the DTOP and NDIV runs
 XRB  NDIV NHY  VSS sky130_fd_pr__res_high_po W=0.35 L=491.01 $ k = RB/(RA+RB) = VREF/2.6 V when RC is shorted (PGOOD low)
 XRC  NHY  VSS  VSS sky130_fd_pr__res_high_po W=0.35 L=32.89 $ hysteresis segment, 2.5 % of the string: 0.09 V at tt
 XHY  NHY  NG   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts RC while NG is high (not good); under 0.1 % of RC on
@@ -74,14 +88,13 @@ XON  OK   VBN  NRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=20 ad=1.45 as=1.45 pd=
 XROK NRS  VSS  VSS sky130_fd_pr__res_high_po W=1.41 L=799.92 $ about 184 kOhm, 21 legs; W 1.41, not the core R's 2.85: at 2.85 it would draw about 5,700 um^2 against 1,740 and take pgood over its 10,000 um^2, while the trip fraction moves by at most 0.005 (header, (b)). OK falls when I_1 < 0.50 (fast) to 0.74 (slow) of the corner's constant-gm current (0.61 tt); set low enough that mismatch (sigma about 5 %) never trips it at nominal
 XCB  OK   PD   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD clamp
 * --- NAND stack and its core-free pull-up ---
-XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ core-free pull-up, two long pfets in series: about 1 uA at 3.6 V
-XU2  NU   VSS  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XU1  NG   VSS  NU  VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ core-free pull-up, two long pfets in series: 1.4 uA at tt; W 0.84 lifts NG in a fall faster than W 0.42 did (0.17 V more margin to 2.2 V at ss, 125 C, 3.0 V, trial runs)
+XU2  NU   VSS  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSA  NG   CO   S1  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ (a); W/L 1/4: its leak with CO at 0 (125 C) stays 10x below the pull-up's at VDD 0.5 V
 XSB  S1   OK   S2  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ (b); long for the same reason
 XSH  S2   NDIV S3  VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ (c) hold-low: off while NDIV < Vth
 XSR  S3   VREF S4  VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP side running (VREF about 1 V; 0 V with VBP at VDD, where CO floats)
 XSV  S4   VBN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN side running (about 1.2 V; 0 V at zero current, where OK floats)
-XCNG NG   VDD sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ about 70 fF: NG follows VDD up from 0 (PGOOD's pfet stays off) while the pull-up is still below threshold
 * --- output inverter ---
 XOP2 PGOOD NG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak on purpose (W/L 1/19): 50 fF in under 0.1 us, but loses to XON2 by decades below threshold
 XON2 PGOOD NG  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stronger than the pfet: low wins where NG is undecided

@@ -415,3 +415,38 @@ the block's layout key set.
     trial runs), too late for 2.2 V on a fall of 3 V/us even with NG free. OUTOK's stage in out_core
     is an inverter of the same kind, whose input NO rises as PGOOD falls: with PGOOD following VDD
     down, OUTOK kept its charge likewise.
+66. **The fix: NG free, the divider led by a capacitor, a stronger pull-up** (trial runs of
+    benches/powercycle.sp on the schematic at code 32, the lowest VDD with PGOOD high over the first
+    three events, tt / slow / fast). Attempt 1 kept XCNG and added a pull-down fed from a node held
+    at the old supply (a store charged through a pfet diode, a pfet that conducts once VDD falls
+    |Vtp| below it, an nfet on PGOOD): PGOOD was emptied on every fall, but on the way down it
+    stayed high to VDD = 1.97 / 1.32 / 2.70 V (OUTOK 1.27 V at slow), since the comparator switches
+    too late for 2.2 V whatever empties the node afterwards. Attempt 2, with no store: XCNG removed
+    and a 0.2 pF MIM capacitor across the divider's top XRA, so that NDIV follows a fall at a larger
+    share than k and crosses VREF early: 2.24 / 2.26 / 2.34 V; the same with XCNG kept read 0.11 /
+    0.10 / 0.10 V, so XCNG was what held NG down. Attempt 3: 0.4 pF gave 2.42 / 2.37 / 2.56 V and
+    0.81 pF 2.53 / 2.44 / 2.72 V, but 2.25 V (OUTOK) at ss, 125 C, 3.0 V, where NG's pull-up (two W
+    0.42 L 20 pfets, 0.8 uA) rose slowly. Fix: 0.81 pF (XCFF, 18 x 22.2 um over XRA, between the
+    DTOP and NDIV runs) and the pull-up at W 0.84 (1.4 uA at tt): 2.67 / 2.62 / 2.73 V (OUTOK 2.66 /
+    2.61 / 2.81 V), 2.42 V (OUTOK 2.41 V) at ss, 125 C, 3.0 V and 2.58 V (OUTOK 2.57 V) at ff, -40
+    C, 3.0 V; a 3 us fall 2.69 / 2.71 / 2.76 V, a 10 us fall 2.56 / 2.64 / 2.58 V, a 0.3 us fall
+    2.29 / 2.22 / 2.48 V (OUTOK 2.19 V at slow). Once PGOOD falls while VDD is still above 2.2 V,
+    XON2 empties it at once and nothing refills it, so the store of attempt 1 was dropped. With
+    every leaf drawn and extracted (`signoff sim signoff/cgm_bias.toml powercycle --corner
+    tt,slow,fast` on the working tree of the fix) the four events read PGOOD 2.55 / 2.55 / 2.57 /
+    2.63 V at tt, 2.53 / 2.53 / 2.58 / 2.67 V at slow and 2.70 / 2.70 / 2.72 / 2.71 V at fast, OUTOK
+    2.51 V at the lowest (slow), PGOOD's time after the ramps 14.3 us and settling 14.7 us at most.
+    pgood's supply current went from 6.2 to 6.8 uA at tt (trial run, the function bench's power-up,
+    schematic); its area is unchanged, 7,839.2 um^2 (XCNG's MIM over the pull-up is gone). The
+    startup bench's rows hold (`signoff sim signoff/cgm_bias.toml startup --corner tt,slow,fast`,
+    the same tree) but one, note 67.
+67. **outok_power read 2.04 % at slow, a race that the samples decide** (the same startup run, code
+    32; limit 2 %). At EN's falling edge the outputs turn off within about 1 ns of OUTOK (note 60),
+    and the figure is the largest deviation at a sample where OUTOK is still above VDD/2. The same
+    circuit read 1.92 % on f49a9ce and 2.45 % on f9a171c, whose only change to that deck is the
+    bench drive's element order (benches/dut.inc split out of drive.inc): the matrix order moves the
+    time steps. That deck run to 60.4 us at a 1 ns maximum step (trial, the fix's extracted netlist)
+    puts the last sample above VDD/2 at 1.93 % and OUTOK's crossing, interpolated, at 4.1 %: in
+    continuous time the row is missed at slow, before this fix as after it. Not mended here: the
+    margin needs OUTOK's clamp on a signal earlier than PD (EN itself, routed to out_core), as note
+    60 found; the row stands in signoff/pending with these figures.

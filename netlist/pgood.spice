@@ -8,8 +8,8 @@
 *      Hysteresis: while NG is high (not good) a switch shorts the divider's bottom segment RC.
 *      Thresholds (1 ms ramp up and down, pgood extracted with the core and start-up as schematic
 *      fixtures, `signoff sim signoff/pgood.toml pgood_rise --corner tt,slow,fast --at
-*      temp=-40,27,125` on commit 02ca47c): rising 2.49 to 2.67 V, falling 2.40 to 2.57 V;
-*      tt, 27 C 2.59/2.50 V; hysteresis 0.08 to 0.10 V.
+*      temp=-40,27,125` on the drawing of commit 8351962): rising 2.49 to 2.67 V, falling 2.41 to
+*      2.57 V; tt, 27 C 2.60/2.51 V; hysteresis 0.08 to 0.10 V.
 *      Fast falls: a capacitor XCFF across the divider's top (0.81 pF, several times NDIV's own
 *      capacitance to VSS and the pair) makes NDIV follow a fall at about 0.83 of it (ss, 125 C, 3.0
 *      V), not k, so on a supply collapse NDIV crosses VREF early, ahead of the pair's and NG's
@@ -49,9 +49,9 @@
 * nothing else: a capacitor from NG to VDD would drag NG below VSS on a fall and hold the output
 * pfet on (design note 65). On a power-up the pull-up keeps NG at VDD from |Vtp| up, before the
 * output pfet can conduct; the stack's top devices are long so their leakage (125 C, VDD 0.5 V)
-* stays below the pull-up's. PGOOD is low from VDD = 0 (after a fall to 0 V in 0.3 us or
-* slower: its node is emptied on the way down), in the zero-current state and with PD high (PD
-* clamps CO and OK).
+* stays below the pull-up's. PGOOD is low from VDD = 0, also on the power-up after a collapse of
+* the supply to 0 V in 1 us (benches/powercycle.sp) or 0.3 us (trial runs): its node is emptied on
+* the way down. It is low in the zero-current state and with PD high (PD clamps CO and OK).
 * Ports: VDD VSS PD VBN VBP PGOOD (drives 50 fF). Supply current 6.8 uA at tt, 3.3 V (10.1 uA
 * at ff, 125 C, 3.6 V; trial runs, the function bench's power-up, schematic); with PD high the
 * divider is opened and nothing else is biased. The (b) strips are sized from bm_core's M1 (W=40

@@ -20,8 +20,8 @@ The picture is generated: `make layout-png` draws it from the GDS with `layout/p
 
 286.2 x 220.5 um (63,107 um^2, the sign-off's area figure in the CI run on 9842c04 and in the
 run with the diagnostic mode below), against the plan's 72,000 um^2: the mode kept the outline,
-and so did PGOOD's delay and MOD in out_core. The picture is `make layout-png` on commit fec22cd
-(out_core's delay capacitor MDC an nfet on VSS).
+and so did PGOOD's delay and MOD in out_core, and pgood's capacitor across its divider (its box
+unchanged, the macro's LEF unchanged). The picture is `make layout-png` on commit 8351962.
 
 ```
  y 220.5 ┌──────────────────── VDD strap (m3), pin VDD ─────────────────────────────┐
@@ -160,6 +160,13 @@ ring, VDD, at y 63), IREF 1.16 and 8.02, PGOOD 4.91 and 17.33 fF. These are the 
 schematic's wire-load section (netlist/cgm_bias.spice), rounded to three digits.
 
 ## Checks
+
+With pgood's capacitor across its divider, no capacitor on NG and its wider pull-up (commit
+8351962, pgood's box unchanged), in the whole CI run (`.ci/run` on a clean clone): `signoff run
+signoff/cgm_bias_macro.toml` says SIGNOFF PASS (DRC, LVS, extraction, the LEF check, the committed
+LEF, the row, the layout fault; area 63,107 um^2); the LEF built equals the committed one,
+unchanged. psrr_macro read 0.049 / 0.057 / 0.050 uA (tt / slow / fast, the worse of code 32 and the
+trimmed code), limit 0.2 uA pk-pk.
 
 With out_core's delay capacitor MDC an nfet on VSS, W 10 L 14 (commit fec22cd): `signoff run -j 2
 signoff/cgm_bias_macro.toml` says SIGNOFF PASS (DRC, LVS, extraction, the LEF check, the

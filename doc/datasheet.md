@@ -23,7 +23,9 @@ A 6-bit binary-weighted trim mirror (trim_dac) copies 60 + code units of I_C/44 
 outputs scale by (60 + code)/92 (code 32 is untrimmed; -34.8 % to +33.7 % in all). The output core
 (out_core) mirrors IREF into four regulated-cascode cells through an RC-filtered gate line. A
 power-good comparator (pgood) flags PGOOD high when VDD is above its trip point and the core
-current is in regulation. EN low powers every block down. Each of the five blocks is drawn, by a
+current is in regulation; a capacitor across the top of its VDD divider makes it trip early on a
+fast fall of the supply, so that PGOOD is low before VDD reaches 2.2 V. EN low powers every block
+down. Each of the five blocks is drawn, by a
 Magic script from the kit's device generators (layout/NAME.tcl, doc/NAME_layout.md), and checked
 alone (DRC, LVS, extraction, one row). `layout/cgm_bias.tcl` places the five into the macro,
 286.2 x 220.5 um, and draws the top (doc/cgm_bias_layout.md); the whole macro is checked as one
@@ -43,8 +45,8 @@ floor plan). Input levels from the levels bench (below).
 | EN | input | right, met3, y 109.3 | high = on; a weak pull-down (1.6 uA at 3.3 V) reads an open pin as off; low powers every block down. VIH 2.21 V, VIL 1.35 V (below); below 0.51 V the supply current is under 1 uA |
 | TRIM0..TRIM5 | inputs, static | bottom, met2, x 207.055 (TRIM0), 183.855 (1), 160.655 (2), 247.455 (3), 224.255 (4), 201.055 (5) | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on), 0 to 63; 32 untrimmed. Each pin sinks one unit current (about 0.22 uA) when held high. VIH 2.89 V, VIL 1.79 V (below): drive them from logic on VDD |
 | IOUT1..IOUT4 | analog outputs (sinks) | bottom, met3, x 8.31, 35.31, 62.31, 89.31 | 20 uA each at the trimmed code, 27 C, 3.3 V; regulated from 1.6 to 3.0 V |
-| PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0 and with EN low; drives 50 fF |
-| OUTOK | output | right, met3, y 92.97 | the diagnostic flag: high while PGOOD has been high for its settling delay (6.6 to 15.9 us) and every output regulates; low within 1.8 us of an output left open, shorted to ground or pulled below its compliance (below about 0.9 V), at once with EN low, and from VDD = 0; drives 50 fF ("Diagnostic mode: OUTOK", below) |
+| PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0, also on the power-up that follows a collapse of the supply to 0 V in 1 us (on that fall it is low by VDD = 2.53 V: "PGOOD on a supply collapse", below), and with EN low; drives 50 fF |
+| OUTOK | output | right, met3, y 92.97 | the diagnostic flag: high while PGOOD has been high for its settling delay (6.5 to 15.8 us) and every output regulates; low within 1.8 us of an output left open, shorted to ground or pulled below its compliance (below about 0.9 V), at once with EN low, and from VDD = 0, also after a collapse of the supply to 0 V in 1 us; drives 50 fF ("Diagnostic mode: OUTOK", below) |
 
 ## Operating conditions
 
@@ -104,7 +106,7 @@ between 2.0 and 2.15 V. A slow EN edge delays the start (at tt the outputs came 
 
 Corners: tt is typical MOS, res and cap, 27 C, 3.3 V; slow is ss with res and cap high, -40 C,
 3.0 V; fast is ff with res and cap low, 125 C, 3.6 V. Unless named otherwise, every figure is from
-the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 0fe49c5, in which every bench
+the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 8351962, in which every bench
 simulated all five blocks drawn and extracted (capacitance only) under the top, which is a
 schematic whose wire loads between the blocks are set from the drawn macro's extraction (the
 top's share of each net: doc/cgm_bias_layout.md): the view "extracted" below. "whole macro" is the
@@ -119,20 +121,24 @@ stated.
 | output error after trim | 27 C, 3.3 V, each process corner | 0.09 (tt) | 0.09 | 0.59 (fast) | % | extracted, CI (row trim: at most 2); codes 30 (tt), 54 (slow), 7 (fast) |
 | output error after trim | 20 mismatch samples, tt | 0.18 | | 1.09 | % | extracted, CI (row trim_mismatch: at most 2); codes 29 to 31 |
 | output current after trim | tt, code 30, -40 / 27 / 125 C | 14.02 | 20.01 | 28.76 | uA | model, `make model-records` (doc/model_records.md, which names its commit), within 0.110 % of the transistors at its check points |
-| output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.9 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
-| output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.051 (tt) | 0.051 | 0.060 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
+| output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.5 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
+| output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.050 (tt) | 0.050 | 0.059 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
 | output ripple | the same, whole macro | 0.049 (tt) | 0.049 | 0.057 (slow) | uA pk-pk | whole macro, CI (row psrr_macro: at most 0.2) |
 | output-to-output mismatch | sigma of (I1 - I2)/mean, 40 samples | | 0.322 (0.26 to 0.41) | | % | extracted, CI (row match: at most 1); 95 % interval from the sample count (below) |
-| phase margin, each cell | 2 pF, 1.6 / 2.0 / 3.0 V out | 85.0 (slow) | 85.2 | 85.6 (fast) | deg | extracted, CI (row phase_margin: at least 50) |
+| phase margin, each cell | 2 pF, 1.6 / 2.0 / 3.0 V out | 84.95 (slow) | 85.2 | 85.6 (fast) | deg | extracted, CI (row phase_margin: at least 50) |
 | loop crossover, cell 1 | 2.0 V, 2 pF, tt | | 12.8 | | MHz | extracted, `make plots` (doc/plots/loop.png, the run its index names) |
-| supply current, outputs excluded | settled, the diagnostic mode's 1.1 / 2.0 / 4.2 uA included | 37.9 (slow) | 66.0 | 126.6 (fast) | uA | extracted, CI (row idd, judged at tt: at most 200) |
+| supply current, outputs excluded | settled, the diagnostic mode's 1.1 / 2.0 / 4.2 uA included | 38.4 (slow) | 66.7 | 127.3 (fast) | uA | extracted, CI (row idd, judged at tt: at most 200) |
 | supply current, EN low | settled | 0.0046 (slow) | 0.0053 | 0.0067 (fast) | uA | extracted, CI (project row idd_off: at most 1) |
 | output current, EN low | settled | 0.0056 (tt) | 0.0056 | 0.082 (fast) | nA | extracted, CI (project row iout_off: at most 10) |
-| settling after a 10 us VDD ramp | every output within 10 % | 8.76 (fast) | 8.78 | 9.61 (slow) | us | extracted, CI (row settle: at most 20) |
-| PGOOD after a 10 us VDD ramp | | 7.63 (fast) | 8.44 | 9.65 (slow) | us | extracted, CI (row pgood_time: at most 20) |
+| settling after a 10 us VDD ramp | every output within 10 % | 8.77 (fast) | 8.78 | 9.61 (slow) | us | extracted, CI (row settle: at most 20) |
+| PGOOD after a 10 us VDD ramp | | 7.57 (fast) | 8.17 | 9.50 (slow) | us | extracted, CI (row pgood_time: at most 20) |
 | lowest VDD with PGOOD high | over the ramp and a 1 ms fall and rise, read where VDD is above 0.1 V | 2.50 (tt) | 2.50 | 2.57 (slow) | V | extracted, CI (row pgood_floor: at least 2.2) |
-| output deviation while PGOOD is high | over the 1 ms fall and rise, read where VDD is above 0.1 V | 0.15 (slow) | 0.15 | 0.83 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
-| EN rising to outputs within 10 % | at full VDD | 1.65 (tt) | 1.65 | 2.27 (slow) | us | extracted, CI (project row t_en: at most 20) |
+| output deviation while PGOOD is high | over the 1 ms fall and rise, read where VDD is above 0.1 V | 0.15 (slow) | 0.15 | 0.81 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
+| lowest VDD with PGOOD high, supply collapsed and back | the least over four events at each corner: a 1 us fall to 0 V, off 2 us, the 10 us ramp; the same off 200 us; a dip to 0.5 V with 1 us edges; a 3 us fall, off 2 us; EN and the trim pins on VDD | 2.53 (slow) | 2.55 | 2.70 (fast) | V | extracted, CI (project row powercycle_floor: at least 2.2) |
+| lowest VDD with OUTOK high | the same four events | 2.51 (slow) | 2.53 | 2.70 (fast) | V | extracted, CI (project row powercycle_outok_vdd: at least 2.2) |
+| PGOOD after the 10 us ramp that follows a collapse | the worst of the three ramps at each corner | 11.9 (fast) | 14.3 | 14.3 (tt) | us | extracted, CI (project row powercycle_pgood_time: at most 20) |
+| settling after that ramp | every output within 10 %, the worst of the three | 11.1 (slow) | 14.7 | 14.7 (tt) | us | extracted, CI (project row powercycle_settle: at most 20) |
+| EN rising to outputs within 10 % | at full VDD | 1.64 (tt) | 1.64 | 2.26 (slow) | us | extracted, CI (project row t_en: at most 20) |
 | start-up kick current once running | | | 3e-7 | 9e-5 (fast) | uA | extracted, CI (project row kick: at most 0.1) |
 | model against transistors | trimmed current, each corner's T and VDD, the core's law fitted with no point at that temperature | 0.020 (tt) | 0.020 | 0.109 (fast) | % | model against extracted, CI (row model: at most 0.5) |
 
@@ -156,7 +162,7 @@ within one another's intervals. The model's estimate from the kit's coefficients
 
 Each drawn block has its own configuration (signoff/NAME.toml: DRC in KLayout and Magic, LVS,
 capacitance-only extraction) and one row on the block alone, extracted, with any other block as a
-schematic fixture (CI run on commit 0fe49c5; the same figures as on 9842c04, before the mode):
+schematic fixture (CI run on commit 8351962):
 
 | block | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|---|
@@ -164,16 +170,48 @@ schematic fixture (CI run on commit 0fe49c5; the same figures as on 9842c04, bef
 | bm_core | core_start: PD falling to M1's current within 1 % of final | at most 5 us | 2.45 | 2.33 | 2.04 us | benches/core_start.sp |
 | trim_dac | dac_law: IREF(code)/IREF(0) against (60 + code)/60, worst of 64 codes | at most 0.1 % | 0.0015 | 0.0015 | 0.0015 % | benches/trim_dac.sp |
 | startup | en_threshold: EN / VDD where PD switches, EN rising and falling | 0.3 to 0.7 | 0.457 / 0.457 | 0.451 / 0.450 | 0.472 / 0.472 | benches/en_threshold.sp |
-| pgood | pgood_rise: VDD where PGOOD rises on a 1 ms ramp | 2.3 to 2.9 V | 2.59 | 2.67 | 2.62 V | benches/pgood_rise.sp |
+| pgood | pgood_rise: VDD where PGOOD rises on a 1 ms ramp | 2.3 to 2.9 V | 2.60 | 2.67 | 2.62 V | benches/pgood_rise.sp |
 
 The pgood bench also prints the falling trip on the slow fall (no row): 2.50, 2.57 and 2.54 V.
+
+### PGOOD on a supply collapse
+
+The specification's "power-good stays low below 2.2 V" holds on a supply that collapses and
+returns, not only on slow ramps. The power-cycle bench (`benches/powercycle.sp`) drives the part as
+a chip does, EN and every trim pin from logic on VDD through 1 kOhm, outputs at 2.0 V, and after a
+power-up lets VDD fall to 0 V in 1 us, off for 2 us, back on the 10 us ramp; the same off for 200
+us; dip to 0.5 V with 1 us edges; and fall to 0 V in 3 us, off for 2 us. PGOOD and OUTOK are read
+as the startup bench reads them (above VDD/2 where VDD is above 0.1 V). Figures from the CI run on
+8351962, every leaf extracted, the worse of code 32 and the trimmed code:
+
+| event | PGOOD low by VDD (tt / slow / fast) | OUTOK low by VDD | PGOOD high after the ramp | outputs within 10 % |
+|---|---|---|---|---|
+| 1 us fall, off 2 us | 2.55 / 2.53 / 2.70 V | 2.53 / 2.53 / 2.70 V | 14.3 / 12.7 / 11.9 us | 14.7 / 11.1 / 13.2 us |
+| 1 us fall, off 200 us | 2.55 / 2.53 / 2.70 V | 2.55 / 2.51 / 2.70 V | 8.7 / 9.7 / 7.8 us | 9.1 / 9.6 / 9.0 us |
+| dip to 0.5 V, 1 us edges | 2.57 / 2.58 / 2.72 V | 2.57 / 2.56 / 2.72 V | | |
+| 3 us fall, off 2 us | 2.63 / 2.67 / 2.71 V | 2.63 / 2.67 / 2.71 V | 13.9 / 11.8 / 11.7 us | 14.3 / 10.5 / 13.0 us |
+
+PGOOD falls while VDD is still above 2.5 V, and its output nfet, with full gate drive then,
+empties the pin; nothing refills it, so it stays at 0 V through the time off and the next ramp,
+and OUTOK follows it. The trip moves up with the slope, since a 0.81 pF capacitor across the top
+of the VDD divider makes its tap follow a fall at about 0.83 of it rather than the divider's 0.4,
+against the comparator's and the output's delay of about 0.1 us (netlist/pgood.spice; design note
+66). After a 2 us break the core restarts more slowly than from 0 V (14.3 us against 8.2 us at
+tt), within the 20 us of the specification.
+
+Other fall times, in trial runs of the same deck on the schematic at code 32 (design note 66): a
+10 us fall, PGOOD low by 2.56 / 2.64 / 2.58 V; at ss, 125 C, 3.0 V, 2.42 V (OUTOK 2.41 V) and at
+ff, -40 C, 3.0 V, 2.58 V on the 1 us fall. A 0.3 us fall (11 V/us) is beyond what the bench holds:
+PGOOD was low by 2.29 / 2.22 / 2.48 V and OUTOK by 2.19 V at slow, below the 2.2 V the
+specification reads; neither read high on the next ramp.
 
 ### Diagnostic mode: OUTOK
 
 OUTOK tells the chip that its bias is in place: it is high only while the macro is powered and
 enabled, PGOOD has been high for a settling delay, and every output regulates. It is a static
-output (no clock), drives 50 fF, and reads low from VDD = 0, with EN low and with the core out of
-regulation (PGOOD's states), so a flag alone never reads OK there (design review B1).
+output (no clock), drives 50 fF, and reads low from VDD = 0 (also after a collapse of the supply to
+0 V in 1 us: "PGOOD on a supply collapse", above), with EN low and with the core out of regulation
+(PGOOD's states), so a flag alone never reads OK there (design review B1).
 
 How it works. In each output cell a window watches the mirror drain X, which the cell's loop
 holds at Vgs of the feedback device M4. Two replicas of M4 with their gates on X, one narrower
@@ -192,7 +230,7 @@ not cover: an output shorted to VDD (above 3.0 V the cell still regulates, and X
 window), nor a current error that leaves X inside its window (a trim or mirror error, a shifted
 core current; the production test and PGOOD's core-in-regulation check bear on those).
 
-Figures from the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 0fe49c5, every
+Figures from the whole CI run (`.ci/run` on a clean clone, `make test`) on commit 8351962, every
 leaf extracted under the top (rows of signoff/cgm_bias.toml; the figures that no row bounds are
 printed by the same benches); tt / slow / fast as in "Electrical characteristics" below.
 
@@ -205,13 +243,13 @@ printed by the same benches); tt / slow / fast as in "Electrical characteristics
 | event to OUTOK low | an output stepped to 0.8 V (10 ns) | 0.89 to 0.98 | 1.38 to 1.56 | 0.56 to 0.60 | us | outok_detect, at most 5 |
 | event to OUTOK low | an output left open, 2 pF on it | 0.99 to 1.08 | 1.58 to 1.76 | 0.58 to 0.62 | us | outok_detect, at most 5 |
 | release to OUTOK high again | either event | 0.31 to 0.32 | 0.44 to 0.46 | 0.21 to 0.23 | us | outok_detect_release, at most 20 |
-| the others' settled shift | 10 us after each event and its release | 0.008 | 0.010 | 0.0007 | % | outok_shift, at most 0.1 |
+| the others' settled shift | 10 us after each event and its release | 0.008 | 0.009 | 0.0007 | % | outok_shift, at most 0.1 |
 | the others' dip / overshoot | an output stepped to 0.8 V | -3.7 / +5.3 | -6.6 / +6.5 | -1.7 / +3.1 | % | none; back within 1 % in 0.03 / 1.1 / 0.03 us |
 | the others' dip / overshoot | an output left open, then reconnected | -93 / +28 | -95 / +38 | -90 / +19 | % | none; back within 1 % in 3.1 / 3.7 / 2.6 us |
-| OUTOK high after PGOOD | 10 us VDD ramp | 10.7 | 15.9 | 6.6 | us | none (the settling delay) |
-| OUTOK high after EN rises | at full VDD (PGOOD after 0.76 / 0.90 / 0.88 us) | 11.3 | 16.4 | 7.3 | us | none |
-| output deviation while OUTOK is high | the ramp, the EN toggles, a 1 ms fall and rise | 1.45 | 1.92 | 0.83 | % | outok_power, at most 2 |
-| lowest VDD with OUTOK high | the same record | 2.50 | 2.57 | 2.53 | V | outok_power_vdd, at least 2.2 |
+| OUTOK high after PGOOD | 10 us VDD ramp | 10.7 | 15.8 | 6.5 | us | none (the settling delay) |
+| OUTOK high after EN rises | at full VDD (PGOOD after 0.72 / 0.69 / 0.85 us) | 11.3 | 15.9 | 7.3 | us | none |
+| output deviation while OUTOK is high | the ramp, the EN toggles, a 1 ms fall and rise | 1.50 | 2.04 | 0.81 | % | outok_power, at most 2: missed at slow, in signoff/pending (below) |
+| lowest VDD with OUTOK high | the same record | 2.51 | 2.57 | 2.54 | V | outok_power_vdd, at least 2.2 |
 | OUTOK with EN low | from 2 us after EN falls | 2e-10 | 2e-10 | 3e-10 | V | outok_power_off, at most 0.3 |
 | OUTOK with the core held at zero current | VBN held at 0 V by a bench source | 2e-6 | 2e-6 | 3e-6 | V | outok_power_dead, at most 0.3 |
 | supply current of the mode | settled, part of the supply current | 2.04 | 1.09 | 4.17 | uA | outok_idd, at most 4, judged at tt |
@@ -221,14 +259,18 @@ whole macro): 82 / 43 / 160 mV below X and 85 / 80 / 97 mV above it (tt / slow /
 is 1.06 / 1.06 / 1.11 V. OUTOK's delay after PGOOD (a narrow core unit charging 0.4 pF, read at
 about VDD/2) lets the outputs settle within 2 % first: they do so up to 3.4 us after PGOOD.
 
-Two of these figures sit close to their limits. While EN falls, every output turns off within
-about a nanosecond of the power-down line crossing its threshold, and OUTOK must fall in that
-nanosecond: its clamp is a W 30 device on the power-down line, and the sampled record's worst
-deviation while OUTOK still read high is 1.92 % at slow (design note 60 gives the three
-attempts). The others' dip when an output is left open and reconnected is that of a hard short
-(below): the open cell's mirror device leaves saturation and draws its channel charge from the
-shared gate line; OUTOK is low through it, and the row that bounds the others (outok_shift) is
-their settled shift.
+Two of these figures need a word. While EN falls, every output turns off within about
+a nanosecond of the power-down line crossing its threshold, and OUTOK must fall in that nanosecond:
+its clamp is a W 30 device on the power-down line. The figure is the worst deviation at a sample
+where OUTOK still reads high, so where the time steps fall decides it: 2.04 % at slow in this run,
+1.92 % in the CI run on 0fe49c5 and 2.45 % for that circuit with only the bench drive's elements in
+another order; with a 1 ns maximum step the last sample above VDD/2 reads 1.93 % and OUTOK's
+crossing, interpolated, 4.1 % (design notes 60, with three attempts, and 67). The row is missed at
+slow and stands in signoff/pending; a margin needs OUTOK's clamp on a signal earlier than the
+power-down line (EN itself, routed to out_core), which is not built. The others' dip when an output
+is left open and reconnected is that of a hard short (below): the open cell's mirror device leaves
+saturation and draws its channel charge from the shared gate line; OUTOK is low through it, and the
+row that bounds the others (outok_shift) is their settled shift.
 
 ### One output shorted to ground: what the others see
 
@@ -279,15 +321,15 @@ trim brings to 20 uA at 27 C; the spread over temperature is the same at each.
 
 No row bounds these; they are printed by the startup bench (project figures idd_peak_ramp_ua,
 idd_2x_ramp_us, idd_peak_en_ua, idd_2x_en_us: the worse of code 32 and the trimmed code) in the
-CI run on 0fe49c5, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
+CI run on 8351962, view extracted. The supply is the VDD pin's current through the bench's 1 ohm
 and 5 nH, outputs held at 2.0 V.
 
 | event | tt | slow | fast |
 |---|---|---|---|
-| peak during the 10 us ramp (0 to 60 us) | 147 uA | 155 uA | 149 uA |
-| time above twice the settled supply current there | 0.13 us | 0.47 us | 0 us |
-| peak at the EN edges (EN falls at 60 us, rises at 100 us; 100 ns edges) | 592 uA | 559 uA | 689 uA |
-| time above twice the settled supply current there | 0.75 us | 0.89 us | 0.32 us |
+| peak during the 10 us ramp (0 to 60 us) | 147 uA | 156 uA | 152 uA |
+| time above twice the settled supply current there | 0.13 us | 0.46 us | 0 us |
+| peak at the EN edges (EN falls at 60 us, rises at 100 us; 100 ns edges) | 587 uA | 553 uA | 689 uA |
+| time above twice the settled supply current there | 0.72 us | 0.87 us | 0.32 us |
 
 A supply that must hold them needs about 0.7 mA for under 1 us at the EN edges; the settled
 supply current is 38 to 127 uA (above).
@@ -363,7 +405,7 @@ not correct, is set by M3 alone.
 ## Area
 
 Each part's area is its drawing's bounding box: a block's is the area figure of its own sign-off,
-the macro's that of signoff/cgm_bias_macro.toml (CI run on 0fe49c5), against the plan's budgets
+the macro's that of signoff/cgm_bias_macro.toml (CI run on 8351962), against the plan's budgets
 ("Beyond the specification", steps 4 and 5; doc/cgm_bias_layout.md gives the same table):
 
 | part | area | size | plan's budget |
@@ -389,19 +431,22 @@ circuit keeps its MOS capacitor and its figures.
 
 ## Rows met and not met
 
-Every row of the specification is met at tt, slow and fast in the CI run on 0fe49c5, and the
-sign-off says `SIGNOFF PASS` for each of its configurations: signoff/cgm_bias.toml (29 of 29
-rows: the specification's and the project's, the diagnostic mode's eleven among them; and four
-planted faults caught: the trim procedure's inverted step; the trim DAC's fixed group of 59
+In the CI run on 8351962 every row of the specification is met at tt, slow and fast, and so is
+every project row but one: outok_power, the outputs' largest deviation while OUTOK is high, reads
+2.04 % at slow against 2 %, a race at EN's falling edge that the samples decide (about 4 % at
+OUTOK's crossing at a 1 ns step; "Diagnostic mode: OUTOK" above, design note 67). It stands in
+signoff/pending, so signoff/cgm_bias.toml says `SIGNOFF OPEN` (32 of 33 rows: the specification's
+and the project's, the diagnostic mode's eleven and the power-cycle bench's four among them; and
+four planted faults caught: the trim procedure's inverted step; the trim DAC's fixed group of 59
 units, drawn so, caught by the model row; the start-up's sense device on VBP, drawn so, caught by
 the settle row; one cell's flag tied to OK in the diagnostic AND, drawn so, caught by the
-outok_detect row), signoff/cgm_bias_macro.toml (the whole macro: DRC, LVS, flat extraction, the
-LEF check, the committed LEF equal to the one built, the psrr row on the whole macro extracted,
-and a layout fault of the top, VBPC's riser landing on trim_dac's VBP bus, which LVS refuses), one
-configuration for each drawn block (out_core, bm_core, trim_dac, startup, pgood: DRC, LVS,
-extraction and the block's own row; out_core and bm_core each with a layout fault that LVS
-refuses) and signoff/crossing_cases.toml (the crossing cases that were mended). Nothing stands in
-signoff/pending. Every row of signoff/cgm_bias.toml ran with all five blocks extracted under the
+outok_detect row). Every other configuration says `SIGNOFF PASS`: signoff/cgm_bias_macro.toml (the
+whole macro: DRC, LVS, flat extraction, the LEF check, the committed LEF equal to the one built,
+the psrr row on the whole macro extracted, and a layout fault of the top, VBPC's riser landing on
+trim_dac's VBP bus, which LVS refuses), one configuration for each drawn block (out_core, bm_core,
+trim_dac, startup, pgood: DRC, LVS, extraction and the block's own row; out_core and bm_core each
+with a layout fault that LVS refuses) and signoff/crossing_cases.toml (the crossing cases that
+were mended). Every row of signoff/cgm_bias.toml ran with all five blocks extracted under the
 top, the rows that the specification marks schematic too; the top's own wiring there is its
 wire-load section, set from the drawn macro's extraction. The sign-off's own table marks each
 locked row with the view that the specification names for it. PGOOD's and OUTOK's levels are

@@ -21,8 +21,7 @@ sit in four rows that face two routing channels, and the resistors fill the lowe
 
 - y 101: the VDD n-tap strip (m1 rail).
 - P row 1, y 91 to 100, n-well on VDD, gates down: XPM and XPO (W 8, L 20) side by side, the
-  pull-up stack XU2 over XU1 (W 0.42, L 20), XPDS; the MIM capacitor XCNG (6 x 6 um, as the kit's
-  generator draws it) over the pull-up stack, its top plate (m4) on NG and its bottom plate on VDD.
+  pull-up stack XU2 over XU1 (W 0.84, L 20, their far ends 2.0 um apart), XPDS.
 - Channel 1, y 86 to 91: m3 tracks VBN, OK, NM, PD, DTOP, NG, VSS.
 - N row 1, y 80 to 85, gates up: XON, XOM1 and XOM2 (W 5, L 20) under XPM, XPO and the pull-up
   stack; XCB.
@@ -35,7 +34,10 @@ sit in four rows that face two routing channels, and the resistors fill the lowe
   n-well on VDD with the tail XT and the reference source XRFP, four W 1, L 10 units each with
   their gates joined in poly (as the kit's generator stacks them) and their drains and sources
   joined in m2, and XOP2. Each well has its n-tap strip under it (TS, VDD).
-- y 2 to 46: XROK (res_high_po at W 1.41, 21 legs of 38.92 um) and beside it the VDD divider.
+- y 2 to 46: XROK (res_high_po at W 1.41, 21 legs of 38.92 um) and beside it the VDD divider;
+  over the divider's top part XRA, between the DTOP and NDIV runs, the MIM capacitor XCFF (18 x
+  22.2 um, as the kit's generator draws it): its bottom plate's m4 strip lies on the NDIV run, its
+  top plate (m4) is joined to the DTOP run beside it. Under it lie only XRA's poly legs.
 - y 0: the VSS tie strip.
 
 Wiring: li into the tie strips, m1 device stubs and gate stubs, m2 from drains and sources to the
@@ -93,8 +95,8 @@ not simulated): about 1 % of the trip fraction, whose mismatch sigma is about 5 
 
 ## Figures
 
-From `signoff run signoff/pgood.toml` on commit 28337bc, verdict SIGNOFF PASS; the wire
-capacitances are read from the extracted netlist that run wrote
+From `signoff run signoff/pgood.toml` in the whole CI run on commit 8351962, verdict SIGNOFF
+PASS; the wire capacitances are read from the extracted netlist that run wrote
 (build/signoff/pgood/netlists/pgood.spice).
 
 - DRC: no violation in KLayout's deck or in Magic's full rules. LVS: 30 devices and 23 nets match
@@ -107,30 +109,31 @@ capacitances are read from the extracted netlist that run wrote
 
   | corner | rising | falling |
   |---|---|---|
-  | tt (27 C, 3.3 V) | 2.595 V | 2.502 V |
-  | slow (ss, res and cap high, -40 C, 3.0 V) | 2.672 V | 2.569 V |
-  | fast (ff, res and cap low, 125 C, 3.6 V) | 2.620 V | 2.535 V |
+  | tt (27 C, 3.3 V) | 2.596 V | 2.506 V |
+  | slow (ss, res and cap high, -40 C, 3.0 V) | 2.672 V | 2.573 V |
+  | fast (ff, res and cap low, 125 C, 3.6 V) | 2.621 V | 2.537 V |
 
   Over -40, 27 and 125 C at each of the three corners (`signoff sim signoff/pgood.toml pgood_rise
-  --corner tt,slow,fast --at temp=-40,27,125`, commit 02ca47c): rising 2.49 to 2.67 V, falling
-  2.40 to 2.57 V, hysteresis 0.08 to 0.10 V.
+  --corner tt,slow,fast --at temp=-40,27,125` on the same drawing): rising 2.49 to 2.67 V,
+  falling 2.41 to 2.57 V, hysteresis 0.08 to 0.10 V.
 - Wire capacitance from the extraction (Magic, capacitance only; each figure is the sum of the
   net's coupling capacitors to every other net), against the 5 fF that the schematic held on each
   internal net before the drawing:
 
   | net | wiring | where |
   |---|---|---|
-  | NG | 23.7 fF | besides the MIM's 70 fF by design; 7.7 fF of it to VDD |
-  | NDIV | 26.2 fF | the divider's tap: m4 from the resistors to channel 2, the pair's four gates |
+  | NG | 19.1 fF | 3.7 fF of it to VDD (NG has no capacitor to VDD: design note 65) |
+  | NDIV | 68.3 fF | the divider's tap: m4 from the resistors to channel 2, the pair's four gates, and XCFF's plates beyond its 0.81 pF, 36.5 fF of it to DTOP |
   | VREF | 27.0 fF | the pair's four B gates, XRFN, XSR and XRFP's drains |
   | CO | 17.5 fF | the pair's B drains, XNB, XCA, XSA's gate |
   | OK | 22.8 fF | from channel 1 to channel 2 in m4 |
   | PD | 17.7 fF | both channels and the left-edge pin; startup's side adds 7.5 fF |
   | PGOOD | 5.9 fF | from the drivers to the right edge; to NG 1.1 fF |
 
-  and TS 57.8 fF (the pair's sources, its n-well tap and XT's drains), NM 28.0 fF; all wiring
-  422.6 fF. NDIV sees about 0.3 MOhm from the divider, so its wiring adds a time constant of about
-  8 ns against the 1 ms ramps of the row.
+  and TS 57.8 fF (the pair's sources, its n-well tap and XT's drains), NM 27.9 fF; all wiring
+  457.6 fF. NDIV sees about 0.3 MOhm from the divider: with XCFF its time constant is about 0.3
+  us, which lets the tap lead a fast fall (netlist/pgood.spice) and is negligible against the row's
+  1 ms ramps.
 
 ## In the macro
 

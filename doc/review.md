@@ -71,9 +71,10 @@ on commit 9842c04.
 
 The findings of the review of the work beyond the specification that bear on the diagnostic mode
 (OUTOK, plan step 6). Unless another run is named, figures are from the whole CI run (`.ci/run`, a
-clean clone) on commit 0fe49c5, every leaf extracted under the top.
+clean clone) on commit 8351962, every leaf extracted under the top.
 
 | id | finding (short) | test or run here | status |
 |---|---|---|---|
-| B1 | a flag built from a replica of M4 against a VBP-biased load reads OK when the core is off (EN low, VDD rising from 0, an EN edge, a slow fall) | OUTOK = PGOOD (its rise delayed until the outputs settle) AND the four flags (netlist/out_core.spice); each flag is a current into a diode that needs no core, so a cell with no current reads not OK (netlist/rc_cell.spice); rows on the startup bench: outok_power (every output within 2 % of its settled value while OUTOK is high, over the ramp, the EN toggles and the slow fall and rise), outok_power_vdd (OUTOK never high below 2.2 V), outok_power_off (OUTOK low with EN low); outok_power_dead (benches/outok_dead.sp: the core held at zero current by a bench source on VBN); the figures' tests in tests/test_post_outok.py | met: deviation while OUTOK is high 1.45 / 1.92 / 0.83 % (tt / slow / fast), limit 2 %; lowest VDD with OUTOK high 2.50 V; OUTOK at most 3e-10 V with EN low and 3e-6 V with the core dead. Two failures on the way are design notes 59 and 60 (OUTOK high while the outputs settled; OUTOK behind the outputs at EN's falling edge, three attempts) |
-| B2 | "the others within 0.1 %" fails by about 100x in the transient (the faulty cell's M3 draws its channel charge from the shared gate line), and "OUTOK before the current falls 1 %" cannot hold for an open pin or a fast pull | outok_shift bounds the others' settled shift 10 us after each event and after its release (benches/outok_detect.sp: each output stepped to 0.8 V and left open with 2 pF, in turn); their transient dip and recovery are datasheet figures ("Diagnostic mode: OUTOK" and the crosstalk section, benches/short.sp re-run with the mode); outok_order judges a slow pull-down (40 us ramp, benches/outok_order.sp) on that cell's M3 drain current, not on the pin | met: settled shift 0.008 / 0.010 / 0.0007 %, limit 0.1 %; M3's current 0.57 / 0.69 / 0.73 % below regulated when OUTOK falls, limit 1 %. The others' dip: -3.7 to -6.6 % for a step to 0.8 V, -90 to -95 % for an open pin reconnected, back within 1 % in 3.7 us at most |
+| B1 | a flag built from a replica of M4 against a VBP-biased load reads OK when the core is off (EN low, VDD rising from 0, an EN edge, a slow fall) | OUTOK = PGOOD (its rise delayed until the outputs settle) AND the four flags (netlist/out_core.spice); each flag is a current into a diode that needs no core, so a cell with no current reads not OK (netlist/rc_cell.spice); rows on the startup bench: outok_power (every output within 2 % of its settled value while OUTOK is high, over the ramp, the EN toggles and the slow fall and rise), outok_power_vdd (OUTOK never high below 2.2 V), outok_power_off (OUTOK low with EN low); outok_power_dead (benches/outok_dead.sp: the core held at zero current by a bench source on VBN); the figures' tests in tests/test_post_outok.py | met but one row: deviation while OUTOK is high 1.50 / 2.04 / 0.81 % (tt / slow / fast), limit 2 %, missed at slow and pending (a race at EN's falling edge that the samples decide, design note 67); lowest VDD with OUTOK high 2.50 V; OUTOK at most 3e-10 V with EN low and 3e-6 V with the core dead. Two failures on the way are design notes 59 and 60 (OUTOK high while the outputs settled; OUTOK behind the outputs at EN's falling edge, three attempts) |
+| B2 | "the others within 0.1 %" fails by about 100x in the transient (the faulty cell's M3 draws its channel charge from the shared gate line), and "OUTOK before the current falls 1 %" cannot hold for an open pin or a fast pull | outok_shift bounds the others' settled shift 10 us after each event and after its release (benches/outok_detect.sp: each output stepped to 0.8 V and left open with 2 pF, in turn); their transient dip and recovery are datasheet figures ("Diagnostic mode: OUTOK" and the crosstalk section, benches/short.sp re-run with the mode); outok_order judges a slow pull-down (40 us ramp, benches/outok_order.sp) on that cell's M3 drain current, not on the pin | met: settled shift 0.008 / 0.009 / 0.0007 %, limit 0.1 %; M3's current 0.57 / 0.69 / 0.73 % below regulated when OUTOK falls, limit 1 %. The others' dip: -3.7 to -6.6 % for a step to 0.8 V, -90 to -95 % for an open pin reconnected, back within 1 % in 3.7 us at most |
+| P1 | PGOOD and OUTOK kept their charge after a 1 us supply collapse | benches/powercycle.sp, four project rows | met: low by 2.53 V (PGOOD) and 2.51 V (OUTOK) at worst; design notes 65 and 66 |

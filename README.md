@@ -74,7 +74,7 @@ table: `doc/datasheet.md`.
 |---|---|---|---|---|
 | each output after trim, 27 C, 3.3 V (error from 20 uA; 20 samples) | | 0.09 | 1.09 | % |
 | each output after trim, -40 / 27 / 125 C (tt, model, `make model-records`, doc/model_records.md) | 14.02 | 20.01 | 28.76 | uA |
-| output resistance, 1.6 to 3.0 V | 8.15 | 20.6 | 29.5 | GOhm |
+| output resistance, 1.6 to 3.0 V (least chord over 0.1 V steps; at tt and slow the resistance falls further within the last step to 3.0 V) | 8.15 | 20.6 | 29.5 | GOhm |
 | output ripple, 100 mV pk-pk at 1 MHz on VDD (the whole macro extracted flat) | 0.049 | 0.049 | 0.057 | uA pk-pk |
 | output-to-output mismatch (sigma, 40 samples, tt; 95 % interval 0.26 to 0.41) | | 0.322 | | % |
 | phase margin, 2 pF | 85.0 | 85.2 | 85.6 | deg |
@@ -112,7 +112,7 @@ max for each, and the figures that no row bounds.
 | idd: supply current, outputs excluded | at most 200 uA | 66.7 uA | tt | 66.7 | all extracted | met |
 | trim: worst output after production trim, 27 C, 3.3 V | at most 2 % | 0.59 % | fast | 0.09 .. 0.59 (codes 54 slow, 30 tt, 7 fast) | all extracted | met |
 | trim_mismatch: the same, 20 mismatch samples | at most 2 % | 1.09 % | tt, sample 7 | 0.18 .. 1.09 (codes 29 to 31) | all extracted | met |
-| rout: least output resistance, 1.6 to 3.0 V | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
+| rout: least output resistance, 1.6 to 3.0 V (least chord over 0.1 V steps; at tt and slow the resistance falls further within the last step to 3.0 V) | at least 1 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
 | rout_stretch (stretch, gates nothing) | at least 5 GOhm | 8.15 GOhm | fast | 8.15 .. 29.5 | all extracted | met |
 | psrr: output ripple, 100 mV pk-pk 1 MHz on VDD | at most 0.2 uA pk-pk | 0.059 uA | slow | 0.050 .. 0.059 | all extracted | met |
 | psrr_macro (the macro's configuration): the same on the whole macro extracted flat | at most 0.2 uA pk-pk | 0.057 uA | slow | 0.049 .. 0.057 | whole macro extracted | met |
@@ -125,7 +125,7 @@ max for each, and the figures that no row bounds.
 | t_en (project): EN edge to outputs within 10 % | at most 20 us | 2.26 us | slow | 1.64 .. 2.26 | all extracted | met |
 | idd_off (project): supply current with EN low | at most 1 uA | 0.0067 uA | fast | 0.0046 .. 0.0067 | all extracted | met |
 | iout_off (project): output current with EN low | at most 10 nA | 0.082 nA | fast | 0.006 .. 0.082 | all extracted | met |
-| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise | at most 2 % | 0.81 % | fast | 0.15 .. 0.81 | all extracted | met |
+| pgood_dropout (project): largest output deviation while PGOOD is high, slow fall and rise, trim pins held at the full supply while VDD falls; with the pins on VDD a bit drops out below its VIH (up to 2.88 V), above PGOOD's falling trip, and the outputs fall by 1.1 to 4.3 % while PGOOD and OUTOK are still high (trial runs, datasheet: "Trim pins on VDD while the supply falls") | at most 2 % | 0.81 % | fast | 0.15 .. 0.81 | all extracted | met |
 | kick (project): kick current once running | at most 0.1 uA | 0.0001 uA | fast | 4e-10 .. 9e-5 | all extracted | met |
 | powercycle_floor (project): lowest VDD with PGOOD high over four supply events: a 1 us fall to 0 V, off 2 us, the 10 us ramp; the same off 200 us; a dip to 0.5 V with 1 us edges; a 3 us fall, off 2 us; EN and the trim pins on VDD | at least 2.2 V | 2.53 V | slow | 2.53 .. 2.72 | all extracted | met |
 | powercycle_outok_vdd (project): the same for OUTOK | at least 2.2 V | 2.51 V | slow | 2.51 .. 2.72 | all extracted | met |
@@ -133,7 +133,7 @@ max for each, and the figures that no row bounds.
 | powercycle_settle (project): each such ramp to every output within 10 % | at most 20 us | 14.7 us | tt | 9.00 .. 14.7 | all extracted | met |
 | outok_false (project): lowest OUTOK / VDD, outputs swept over 1.6 to 3.0 V | at least 0.9 | 0.999 | fast | 0.999 .. 1.000 | all extracted | met |
 | outok_false_mismatch (project): the same, 20 mismatch samples at tt, every sample | at least 0.9 | 1.000 | tt | 1.000 (OUTOK's compliance edge 0.939 .. 0.950 V) | all extracted | met |
-| outok_power (project): largest output deviation while OUTOK is high: ramp, EN toggles, slow fall and rise | at most 2 % | 2.04 % | slow | 0.81 .. 2.04 | all extracted | missed, pending: at EN's falling edge a race that the samples decide (design note 67) |
+| outok_power (project): largest output deviation while OUTOK is high: ramp, EN toggles, slow fall and rise, trim pins held at the full supply while VDD falls (with the pins on VDD a bit drops out, as for pgood_dropout: 1.1 to 4.3 %) | at most 2 % | 2.04 % | slow | 0.81 .. 2.04 | all extracted | missed, pending: at EN's falling edge a race that the samples decide (design note 67) |
 | outok_power_vdd (project): lowest VDD with OUTOK high | at least 2.2 V | 2.50 V | tt | 2.50 .. 2.57 | all extracted | met |
 | outok_power_off (project): highest OUTOK with EN low | at most 0.3 V | 3e-10 V | fast | 2e-10 .. 3e-10 | all extracted | met |
 | outok_power_dead (project): highest OUTOK with the core held at zero current | at most 0.3 V | 3e-6 V | fast | 2e-6 .. 3e-6 | all extracted | met |

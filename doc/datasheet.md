@@ -121,7 +121,7 @@ stated.
 | output error after trim | 27 C, 3.3 V, each process corner | 0.09 (tt) | 0.09 | 0.59 (fast) | % | extracted, CI (row trim: at most 2); codes 30 (tt), 54 (slow), 7 (fast) |
 | output error after trim | 20 mismatch samples, tt | 0.18 | | 1.09 | % | extracted, CI (row trim_mismatch: at most 2); codes 29 to 31 |
 | output current after trim | tt, code 30, -40 / 27 / 125 C | 14.02 | 20.01 | 28.76 | uA | model, `make model-records` (doc/model_records.md, which names its commit), within 0.110 % of the transistors at its check points |
-| output resistance | 1.6 to 3.0 V, least over the range | 8.15 (fast) | 20.6 | 29.5 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
+| output resistance | 1.6 to 3.0 V, least chord over 0.1 V steps; at tt and slow the resistance falls further within the last step to 3.0 V | 8.15 (fast) | 20.6 | 29.5 (slow) | GOhm | extracted, CI (row rout: at least 1; stretch 5) |
 | output ripple | 100 mV pk-pk, 1 MHz on VDD | 0.050 (tt) | 0.050 | 0.059 (slow) | uA pk-pk | extracted, CI (row psrr: at most 0.2) |
 | output ripple | the same, whole macro | 0.049 (tt) | 0.049 | 0.057 (slow) | uA pk-pk | whole macro, CI (row psrr_macro: at most 0.2) |
 | output-to-output mismatch | sigma of (I1 - I2)/mean, 40 samples | | 0.322 (0.26 to 0.41) | | % | extracted, CI (row match: at most 1); 95 % interval from the sample count (below) |
@@ -133,7 +133,7 @@ stated.
 | settling after a 10 us VDD ramp | every output within 10 % | 8.77 (fast) | 8.78 | 9.61 (slow) | us | extracted, CI (row settle: at most 20) |
 | PGOOD after a 10 us VDD ramp | | 7.57 (fast) | 8.17 | 9.50 (slow) | us | extracted, CI (row pgood_time: at most 20) |
 | lowest VDD with PGOOD high | over the ramp and a 1 ms fall and rise, read where VDD is above 0.1 V | 2.50 (tt) | 2.50 | 2.57 (slow) | V | extracted, CI (row pgood_floor: at least 2.2) |
-| output deviation while PGOOD is high | over the 1 ms fall and rise, read where VDD is above 0.1 V | 0.15 (slow) | 0.15 | 0.81 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
+| output deviation while PGOOD is high | over the 1 ms fall and rise, read where VDD is above 0.1 V, trim pins held at the full supply while VDD falls. With the pins on VDD a bit drops out below its VIH (up to 2.88 V), above PGOOD's falling trip, and the outputs fall by several per cent while PGOOD and OUTOK are still high: 2.8 / 4.3 / 1.1 % ("Trim pins on VDD while the supply falls", below) | 0.15 (slow) | 0.15 | 0.81 (fast) | % | extracted, CI (project row pgood_dropout: at most 2) |
 | lowest VDD with PGOOD high, supply collapsed and back | the least over four events at each corner: a 1 us fall to 0 V, off 2 us, the 10 us ramp; the same off 200 us; a dip to 0.5 V with 1 us edges; a 3 us fall, off 2 us; EN and the trim pins on VDD | 2.53 (slow) | 2.55 | 2.70 (fast) | V | extracted, CI (project row powercycle_floor: at least 2.2) |
 | lowest VDD with OUTOK high | the same four events | 2.51 (slow) | 2.53 | 2.70 (fast) | V | extracted, CI (project row powercycle_outok_vdd: at least 2.2) |
 | PGOOD after the 10 us ramp that follows a collapse | the worst of the three ramps at each corner | 11.9 (fast) | 14.3 | 14.3 (tt) | us | extracted, CI (project row powercycle_pgood_time: at most 20) |
@@ -149,6 +149,18 @@ untrimmed output ranges from 11.26 uA (ff with res high, -40 C) to 40.99 uA (ss 
 125 C), settling is 10.2 us at most, the phase margin 85.05 deg at least, PGOOD's lowest VDD
 2.28 V, and the trimmed error 1.085 % at most over 20 samples at each trim crossing. That record
 is of the schematic before the leaves were drawn; it has not been run again on the drawn leaves.
+
+**Trim pins on VDD while the supply falls.** The startup bench holds the trim pins at the full
+supply from its own sources while VDD falls and rises over 1 ms, and the rows pgood_dropout and
+outok_power read the outputs under that drive. Driven as the pin table asks, from logic on VDD,
+a bit drops out once VDD falls below its pin's VIH (2.62 to 2.88 V, "Input levels"), which is
+above PGOOD's falling trip (2.50 to 2.57 V), so the outputs move while PGOOD and OUTOK are still
+high: by 2.83 / 4.25 / 1.08 % while PGOOD is high and 2.83 / 4.27 / 1.08 % while OUTOK is high
+(tt / slow / fast, at the trimmed codes 30 / 54 / 7; trial runs of the startup deck with each trim
+pin driven through 1 kOhm by a source that follows VDD, on the extracted netlists of the CI run on
+8351962). No requirement bounds the outputs below the 3.0 V supply minimum, and the circuit is not
+changed for it; a system that needs the bias within 2 % until PGOOD falls holds the trim pins on a
+supply that stays up longer than VDD, as the bench's own sources do.
 
 **Output-to-output mismatch, and what 40 samples say of it.** The row's sigma is an estimate from
 40 samples: its 95 % confidence interval is 0.819 to 1.284 times the estimate (chi-square with 39
@@ -248,7 +260,7 @@ printed by the same benches); tt / slow / fast as in "Electrical characteristics
 | the others' dip / overshoot | an output left open, then reconnected | -93 / +28 | -95 / +38 | -90 / +19 | % | none; back within 1 % in 3.1 / 3.7 / 2.6 us |
 | OUTOK high after PGOOD | 10 us VDD ramp | 10.7 | 15.8 | 6.5 | us | none (the settling delay) |
 | OUTOK high after EN rises | at full VDD (PGOOD after 0.72 / 0.69 / 0.85 us) | 11.3 | 15.9 | 7.3 | us | none |
-| output deviation while OUTOK is high | the ramp, the EN toggles, a 1 ms fall and rise | 1.50 | 2.04 | 0.81 | % | outok_power, at most 2: missed at slow, in signoff/pending (below) |
+| output deviation while OUTOK is high | the ramp, the EN toggles, a 1 ms fall and rise, trim pins held at the full supply while VDD falls (with the pins on VDD: 2.83 / 4.27 / 1.08 %, "Trim pins on VDD while the supply falls", above) | 1.50 | 2.04 | 0.81 | % | outok_power, at most 2: missed at slow, in signoff/pending (below) |
 | lowest VDD with OUTOK high | the same record | 2.51 | 2.57 | 2.54 | V | outok_power_vdd, at least 2.2 |
 | OUTOK with EN low | from 2 us after EN falls | 2e-10 | 2e-10 | 3e-10 | V | outok_power_off, at most 0.3 |
 | OUTOK with the core held at zero current | VBN held at 0 V by a bench source | 2e-6 | 2e-6 | 3e-6 | V | outok_power_dead, at most 0.3 |

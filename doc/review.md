@@ -14,7 +14,7 @@ cases of the second reading of the plan are in the document "Design review: seco
 |---|---|---|---|
 | DR1 | trim coverage left out the core's own mismatch | `trim` at tt, slow, fast prints `code` and `codes_to_end`; `trim_mismatch` (20 samples); a refused sample prints its untrimmed error (benches/trim.py); in the crossings record also at ss with res low and ff with res high (27 C, 3.3 V), each with 20 samples; `core_sigma` row in signoff/crossing_cases.toml | met: codes 30 (tt), 54 (slow), 7 (fast); tt samples 27 to 32. Crossings record: codes 4 to 7 (ss, res low) and 52 to 59 (ff, res high), at least 4 codes to the end, none refused. Core sigma 1.425 % over 60 samples at tt against the plan's revised 1.5 % (crossings record; also in CI through crossing_cases.toml) |
 | DR2 | quantisation is 0.5/(F + code) | `trim` at fast, with the code printed | met: code 7 at fast, 0.60 % after trim (the outputs' own spread, not the step); worst of 20 samples at fast 1.01 % (crossings record) |
-| DR3 | Rout capped by M5's impact ionisation | `rout` at 1.6 to 3.0 V at every corner, pin current including the substrate current; design note 4 gives g_ii of M5 | met, extracted: least 8.15 GOhm (fast), 20.6 (tt), 29.5 (slow). M5 at L = 0.5 um, g_ii 7 pA/V (tt), 16 pA/V (-40 C) |
+| DR3 | Rout capped by M5's impact ionisation | `rout` at 1.6 to 3.0 V at every corner, pin current including the substrate current; design note 4 gives g_ii of M5 | met, extracted: least 8.15 GOhm (fast), 20.6 (tt), 29.5 (slow), each the least chord over 0.1 V steps; at tt and slow the resistance falls further within the last step to 3.0 V. M5 at L = 0.5 um, g_ii 7 pA/V (tt), 16 pA/V (-40 C) |
 | DR4 | start-up kick of the wrong sign | `startup` from every node at 0 V (VBP = VDD = 0, VBN = 0) at every corner and crossing | met: settled 8.8 to 9.9 us; crossings record 8.0 to 10.2 us; the core without its kick stays at zero current (trial runs, core and start-up) |
 | DR5 | enable fought start-up; no PD in out_core | `startup`: t_en_us, idd_off_ua, iout_off_na, kick_ua at every corner (project rows) | met: t_en 1.9 to 2.7 us, EN-low supply current 0.0061 uA at most, outputs off 0.083 nA at most, kick after settling 0.0001 uA at most |
 | DR6 | PGOOD high in the core's drop-out band | `startup` counts PGOOD high above VDD/2 from VDD = 0, over a 1 ms fall and rise; the project row pgood_dropout (largest deviation of any output from its settled value while PGOOD is high) at every corner and crossing | met: PGOOD never high below 2.51 V (tt), 2.54 V (fast), 2.57 V (slow); crossings record 2.28 V at least (ff, res high, 125 C). pgood_dropout 0.80 % at most (fast), crossings record 0.76 % at most (ss, res low, 125 C), limit 2 % |

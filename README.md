@@ -217,7 +217,9 @@ the device finders, the ngspice session, and the bench rule on the transistors),
 run` whole on each configuration in `signoff/`, then the pending list; it first builds the five
 drawn blocks' GDS and the macro's GDS, LEF and device-only top (`make layout`), since CI builds everything from source. In the whole run of
 `.ci/run` on a clean clone of commit 8351962, `make test` took 1909 s on 8 cores, over the
-specification's aim of 30 minutes (1151 s on 0fe49c5, before the power-cycle bench).
+specification's aim of 30 minutes (1151 s on 0fe49c5, before the power-cycle bench); a second
+whole run on a clean clone of 2cfb692 (documents and the rows' words since) read the same figures
+and verdicts, in 1643 s.
 
 ## Sign-off
 

@@ -9,7 +9,7 @@ import pytest
 
 from cgmbias import measure as m
 from cgmbias import post
-from test_post_short_gm import ROLES, figures, margins, write
+from test_post_short_gm import ROLES, dead, figures, margins, printed_no_figure, write
 
 
 # --- first_crossing -------------------------------------------------------------------------
@@ -83,12 +83,9 @@ def test_outok_false_never_trips_and_dead_output(tmp_path, capsys):
     post.outok_false(tmp_path)
     out = capsys.readouterr().out
     assert "no figure: OUTOK did not fall" in out and "outok_trip_v" not in post.parse_figures(out)
-    cols = outok_false_record()
-    cols["i(vm2)"] = np.full_like(cols["time"], 1e-9)
-    write(tmp_path, "outok_false.dat", cols)
+    write(tmp_path, "outok_false.dat", dead(outok_false_record(), 2))
     post.outok_false(tmp_path)
-    out = capsys.readouterr().out
-    assert "no figure" in out and not post.parse_figures(out)
+    assert printed_no_figure(capsys)
 
 
 def detect_record(t_flag=0.5e-6, t_clear=0.2e-6, skip=None, shift=0.0):

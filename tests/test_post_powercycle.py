@@ -6,7 +6,7 @@ import pytest
 
 from cgmbias import measure as m
 from cgmbias import post
-from test_post_short_gm import figures, margins, write
+from test_post_short_gm import dead, figures, margins, printed_no_figure, write
 
 VDD = 3.3
 # the deck's supply (benches/powercycle.sp VSUP)
@@ -93,12 +93,9 @@ def test_powercycle_worse_of_two_codes():
 
 
 def test_powercycle_dead_output_gives_no_figure(tmp_path, capsys):
-    cols = record()
-    cols["i(vm3)"] = np.full_like(cols["time"], 1e-9)
-    write(tmp_path, "powercycle.dat", cols)
+    write(tmp_path, "powercycle.dat", dead(record(), 3))
     post.powercycle(tmp_path)
-    out = capsys.readouterr().out
-    assert "no figure" in out and not post.parse_figures(out)
+    assert printed_no_figure(capsys)
 
 
 def test_powercycle_flag_never_high_fails(tmp_path):

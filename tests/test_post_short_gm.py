@@ -49,6 +49,18 @@ def figures(capsys):
     return post.parse_figures(capsys.readouterr().out)
 
 
+def dead(cols, k):
+    """The record with output k dead (1 nA), for the bench rule."""
+    cols[f"i(vm{k})"] = np.full_like(cols["time"], 1e-9)
+    return cols
+
+
+def printed_no_figure(capsys):
+    """True when the bench said why it printed no figure, and printed none."""
+    out = capsys.readouterr().out
+    return "no figure" in out and not post.parse_figures(out)
+
+
 def test_short_known_answer(tmp_path, capsys):
     write(tmp_path, "short.dat", short_record())
     post.short(tmp_path)
@@ -62,12 +74,9 @@ def test_short_known_answer(tmp_path, capsys):
 
 
 def test_short_rule_prints_no_figure_for_a_dead_output(tmp_path, capsys):
-    cols = short_record()
-    cols["i(vm3)"] = np.full_like(cols["time"], 1e-9)
-    write(tmp_path, "short.dat", cols)
+    write(tmp_path, "short.dat", dead(short_record(), 3))
     post.short(tmp_path)
-    out = capsys.readouterr().out
-    assert "no figure" in out and not post.parse_figures(out)
+    assert printed_no_figure(capsys)
 
 
 def test_short_missing_or_garbled_fails(tmp_path):

@@ -361,7 +361,8 @@ set xn [expr {($x23+$x24)/2.0}]
 m4v $xn [expr {$lb+1.0}] $T(c2,NDIV); via3 $xn $T(c2,NDIV)
 # XCFF between those two runs, over XRA's legs (poly only there): its bottom plate's m4 strip
 # (the generator's, 9.67 um right of the centre) lies on the NDIV run, its top plate (m4, from
-# 9.535 um left of the centre) is joined to the DTOP run beside it
+# 9.535 um left of the centre) is joined to the DTOP run beside it by a strip that reaches past the
+# plate's ends, so that no notch is left between the run and the plate's corners (design note 68)
 set xf [expr {$xn - 9.67}]
 place d_cff $xf $yr
 rect metal4 [expr {$x0-0.2}] [expr {$yr-11.3}] [expr {$xf-9.4}] [expr {$yr+11.3}]

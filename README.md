@@ -61,7 +61,7 @@ bench at tt, slow and fast (`doc/datasheet.md`, "Input levels").
 | EN | input | right, met3, y 109.3 | high = on; a weak pull-down reads an open pin as off; low powers every block down (outputs below 10 nA, supply below 1 uA). VIH 2.21 V, VIL 1.35 V |
 | TRIM0..TRIM5 | inputs, static | bottom, met2, x 207.055, 183.855, 160.655, 247.455, 224.255, 201.055 | trim code = TRIM5..TRIM0 as a binary number (pin high = bit on); 32 is untrimmed; each output is (60 + code)/92 of the untrimmed current. VIH 2.89 V, VIL 1.79 V: drive from logic on VDD, not from 1.8 V |
 | IOUT1..IOUT4 | analog outputs (sinks) | bottom, met3, x 8.31, 35.31, 62.31, 89.31 | 20 uA each at the trimmed code, regulated from 1.6 to 3.0 V; each is a regulated-cascode sink |
-| PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0, also on the power-up that follows a collapse of the supply to 0 V in 1 us (the power-cycle bench; on that fall it is low by VDD = 2.53 V), and with EN low |
+| PGOOD | output | right, met3, y 180.0 | high when VDD is above its trip point and the core is in regulation; low from VDD = 0, also on the power-up that follows a collapse of the supply to 0 V in 1 us (the power-cycle bench; on that fall it is low by VDD = 2.53 V at the worst, CI run on 8351962, extracted), and with EN low |
 | OUTOK | output | right, met3, y 92.97 | high while every output regulates and PGOOD has been high for its settling delay (6.5 to 15.8 us); low within 1.8 us of an output left open, shorted to ground or pulled below its compliance, at once with EN low, and from VDD = 0, also after a collapse of the supply to 0 V in 1 us (doc/datasheet.md, "Diagnostic mode: OUTOK") |
 
 ## Key parameters

@@ -24,8 +24,9 @@ outputs scale by (60 + code)/92 (code 32 is untrimmed; -34.8 % to +33.7 % in all
 (out_core) mirrors IREF into four regulated-cascode cells through an RC-filtered gate line. A
 power-good comparator (pgood) flags PGOOD high when VDD is above its trip point and the core
 current is in regulation; a capacitor across the top of its VDD divider makes it trip early on a
-fast fall of the supply, so that on a fall to 0 V in 1 us PGOOD is low before VDD reaches 2.2 V.
-EN low powers every block down. Each of the five blocks is drawn, by a
+fast fall of the supply, so that on a fall to 0 V in 1 us PGOOD is low before VDD reaches 2.2 V
+(2.53 V at the worst: extracted, CI run on 8351962, "PGOOD on a supply collapse"). EN low powers
+every block down. Each of the five blocks is drawn, by a
 Magic script from the kit's device generators (layout/NAME.tcl, doc/NAME_layout.md), and checked
 alone (DRC, LVS, extraction, one row). `layout/cgm_bias.tcl` places the five into the macro,
 286.2 x 220.5 um, and draws the top (doc/cgm_bias_layout.md); the whole macro is checked as one

@@ -450,3 +450,10 @@ the block's layout key set.
     continuous time the row is missed at slow, before this fix as after it. Not mended here: the
     margin needs OUTOK's clamp on a signal earlier than PD (EN itself, routed to out_core), as note
     60 found; the row stands in signoff/pending with these figures.
+68. **A 0.1 um notch of m4 beside XCFF's top plate** (`signoff run signoff/pgood.toml` on the
+    working tree of the fix, before 8351962: KLayout m4.5ab and Magic met4.2 and met4.5b at the
+    plate's two left corners). The strip that joins the plate to the DTOP run ended 10.9 um from the
+    plate's centre, 5 nm inside the plate's ends (10.905), so a 0.1 um gap between the run and each
+    of the plate's corners was left open beyond it, and Magic took the wide plate for unrelated
+    metal across it. Fix: the strip reaches 11.3 um from the centre, past the plate's ends: no
+    violation in either deck.

@@ -239,7 +239,8 @@ def plain_deck(deck_file: Path, header: Path, netlist: Path, probes: RuleProbes,
                code: int | None = None, extra_saves: str = "") -> str:
     """A plain bench deck of benches/ made ready to run on the sign-off's header and netlist:
     absolute includes, the bench rule's saves (and extra_saves) written after its `.include
-    drive.inc` (or `.include dut.inc`, for a deck that drives the trim pins itself), and the given trim code (None: the deck's own). Its `.include` of the top becomes
+    drive.inc` (or `.include dut.inc`, for a deck that drives the trim pins itself), and the
+    given trim code (None: the deck's own). Its `.include` of the top becomes
     netlist/cgm_bias.spice's absolute path, or a comment when the netlist defines cgm_bias."""
     text = deck_file.read_text()
     title, rest = text.split("\n", 1)

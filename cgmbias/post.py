@@ -241,7 +241,6 @@ def startup(folder):
     figure("outok_dev_pct", max(ramp_dev, rest_dev))
 
 
-
 # the power-cycle bench (benches/powercycle.sp): (fall, start of the return, settled window, True
 # for a return on the 10 us ramp) of each event, the window the last 10 us before the next fall
 # or the record's end: a 1 us fall, off 2 us; the same off 200 us; a dip to 0.5 V with 1 us
@@ -433,8 +432,7 @@ def outok_order(folder):
 
 BENCHES = {"function": function, "rout": rout, "psrr": psrr, "match": match, "startup": startup,
            "short": short, "gm": gm, "outok_false": outok_false, "outok_detect": outok_detect,
-           "outok_order": outok_order,
-           "powercycle": powercycle}
+           "outok_order": outok_order, "powercycle": powercycle}
 
 
 def main(argv=None) -> int:

@@ -219,7 +219,8 @@ drawn blocks' GDS and the macro's GDS, LEF and device-only top (`make layout`), 
 `.ci/run` on a clean clone of commit 8351962, `make test` took 1909 s on 8 cores, over the
 specification's aim of 30 minutes (1151 s on 0fe49c5, before the power-cycle bench); a second
 whole run on a clean clone of 2cfb692 (documents and the rows' words since) read the same figures
-and verdicts, in 1643 s.
+and verdicts, in 1643 s, and a third on d35151d (a test helper, layout of the code) likewise, in
+1861 s.
 
 ## Sign-off
 
